@@ -9,14 +9,15 @@
 namespace eval notch {
     variable fclk 2000.0
     variable ratio 40.0
-    variable unit_ff 40.5
+    # 4.5 um square unit, 43.2 fF at tt because the kit widens each side by its dw
+    variable unit_ff 43.2
     variable pi [expr {acos(-1.0)}]
 
     # chosen counts
     variable counts {
         c1 150 c2 78 cin 8 cdamp 64 cloop 4
         sx 8 sbp 8 sdamp 8 sint 4
-        bpload 0 sumload 0
+        bpload 24 sumload 0
     }
 
     # rules of the unit-count search

@@ -1,0 +1,207 @@
+Switched-capacitor notch
+========================
+
+Design
+------
+
+The notch core is a fully differential switched-capacitor multiple-feedback (MFB) band-pass
+whose output a damped switched-capacitor integrator, the summer, subtracts from the front-end
+output. Both stages run on the same non-overlapping phases phi1 and phi2 at fclk = 2 kHz. The
+input capacitors of both stages sample the front-end output x on the falling edge of phi1, so
+both paths carry the same sample x[n]. The band-pass output settles in phi2 and the summer takes
+it delay-free in that same phi2, together with the charge of x[n]. The notch zeros then lie on the
+unit circle, at an angle set by capacitor ratios alone.
+
+Every capacitor is a whole count of one MIM unit (cap_mim_m3_1, W = L = 4.5 um, 43.2 fF at tt).
+Signals below are referred to vcm, which is the ground of every switched capacitor.
+
+Band-pass
+~~~~~~~~~
+
+Each half of the band-pass has a floating node X, the op-amp input V (a virtual ground) and the
+output Vo.
+
+========= ============ ===================================== =====================================
+Capacitor Units        phi1                                  phi2
+========= ============ ===================================== =====================================
+C1        150          fixed from X (top plate) to V         fixed
+C2        78           fixed from X (top plate) to Vo        fixed
+Cin       8            bottom plate to x, top plate to vcm   bottom plate to vcm, top plate to X
+Cdamp     64           from the top plate of Cin to vcm, so it is reset with it in phi1 and joins X in phi2
+Cloop     4            both plates to vcm                    bottom plate to Vo, top plate to V
+========= ============ ===================================== =====================================
+
+In phi1 the switched capacitors leave X and V, so the charge on both nodes is held and the
+op-amp holds Vo. Let vX[n] and vo[n] be the values at the end of phi2 of cycle n, and
+Cs = Cin + Cdamp. Charge conservation from the end of phi1 to the end of phi2 gives, at X,
+
+    (C1 + C2 + Cs) vX[n] - C2 vo[n] = C1 vX[n-1] + C2 (vX[n-1] - vo[n-1]) - Cin x[n]
+
+and at V
+
+    C1 (vX[n] - vX[n-1]) = -Cloop vo[n]
+
+With D = 1 - z^-1 this gives
+
+    H(z) = C1 Cin D / (C1 C2 D^2 + Cloop (C1 + C2) D + Cloop Cs)
+
+that is H(z) = n0 (1 - z^-1) / (d0 + d1 z^-1 + d2 z^-2), with n0 = C1 Cin,
+d0 = C1 C2 + Cloop (C1 + C2 + Cs), d1 = -(2 C1 C2 + Cloop (C1 + C2)) and d2 = C1 C2.
+This is the MFB's own form. It has one zero at DC and none at fclk/2.
+
+Summer
+~~~~~~
+
+The summer has the op-amp input Vs and the output Vout.
+
+========= ===== ===================================== =====================================
+Capacitor Units phi1                                  phi2
+========= ===== ===================================== =====================================
+Sint      4     fixed from Vs to Vout                 fixed
+Sx        8     bottom plate to x, top plate to vcm   bottom plate to vcm, top plate to Vs
+Sbp       8     both plates to vcm                    bottom plate to the band-pass output, top plate to Vs
+Sdamp     8     both plates to vcm                    bottom plate to Vout, top plate to Vs
+========= ===== ===================================== =====================================
+
+The top plates of Sx, Sbp and Sdamp share one node and one pair of switches. Charge at Vs gives
+
+    (Sint + Sdamp) vout[n] = Sint vout[n-1] + Sx x[n] - Sbp vo[n]
+
+so the output is N(z) L(z) with
+
+    N(z) = a - b H(z),   a = Sx / Sdamp,   b = Sbp / Sdamp
+    L(z) = Sdamp / ((Sint + Sdamp) - Sint z^-1)
+
+L(1) = 1, and its pole Sint / (Sint + Sdamp) = 1/3 lies at 350 Hz.
+
+Notch conditions
+~~~~~~~~~~~~~~~~
+
+The numerator of N is c0 + c1 z^-1 + c2 z^-2 with c0 = a d0 - b n0, c1 = a d1 + b n0 and
+c2 = a d2. Its zeros lie on the unit circle when c0 = c2, which is the weight condition
+
+    Sbp C1 Cin = Sx Cloop (C1 + C2 + Cs)
+
+and then they sit at
+
+    4 sin^2(w0 / 2) = Cloop Cs / (C1 C2)
+
+independent of a and b. At the zero H = a / b, so b = a = 1 also gives the band-pass unity gain
+there. A fixed capacitance Cp from X to ground leaves the centre unchanged and adds Cp to
+C1 + C2 + Cs in the weight condition, which is why the floating node is held to top plates and
+one switch.
+
+Unit counts
+-----------
+
+tcl/notch.tcl computes the ideal transfer from the counts and searches them. The search holds
+the summer at Sx = Sbp = Sdamp = 8 (a = b = 1) and Sint = 4, takes Cloop from 4 to 8 units, C1
+and C2 up to 200, picks Cs and Cin from the two conditions, and keeps the smallest band-pass that
+meets every rule, with the centre within 0.025 % and the weight within 0.05 %.
+
+======================== ============ ====================
+Figure                   Value        Rule
+======================== ============ ====================
+notch zero               49.992 Hz    within 0.1 % of 50 Hz
+weight condition error   0            within 0.2 %
+residual at fclk/40      -66.1 dB     (ideal op-amps)
+band-pass Q (poles)      1.57         1.5 to 2.5
+band-pass peak gain      1.003        unity
+notch gain at 10 Hz      -0.065 dB
+notch gain at 150 Hz     -1.37 dB     (with the summer pole)
+summer pole              350 Hz       200 Hz or above
+smallest capacitor       4 units      at least 4 units
+MIM, differential total  30.8 pF      at most 40 pF
+======================== ============ ====================
+
+The band-pass poles sit at 46.2 Hz and its peak at 48.8 Hz, below the notch zero, because the
+numerator has no zero at fclk/2. The notch is therefore slightly asymmetric, which costs
+nothing at 10 Hz. Q = 1.57 is the smallest array that meets the Q rule. A lower Q also lowers the
+sensitivity of the depth to centre errors (about 2 Q times the relative error). The MIM total
+includes a load of 24 units on each band-pass output, which holds the op-amp's hold-phase
+crossover down (see Failures).
+
+Op-amp
+------
+
+sc_ota is a folded cascode with an lvt PMOS input pair (W/L = 8/4, n-well on the common
+source), NMOS folding sinks of W/L = 3/8 and cascodes of 4/4, and a continuous-time
+common-mode loop made of two lvt PMOS pairs that compare each output with vcm and steer current
+into an NMOS diode mirrored 3:1 into the folding sinks. A stacked pair of long NMOS diodes sets
+the n-cascode gate so the folding nodes sit near 0.3 V. The ibias pin is a diode-connected lvt
+PMOS that the bias block pulls 0.5 uA out of. The op-amp draws 1.91 uA at tt, including that
+0.5 uA.
+
+The transmission gate uses nfet_01v8 and pfet_01v8 at W/L = 0.42/0.15. Its bodies need a supply,
+so the cell has the ports a, b, ph, phb, vdd and vss.
+
+Results at tt
+-------------
+
+Every figure below is from the schematic (xschem leaves, SPICE levels), with bench stand-ins for
+the bias block (0.5 uA sinks, vcm = 0.65 V) and for the clock generator (PULSE sources through
+1 kOhm, 20 ns edges).
+
+=================================== =========== ========== ==========
+Figure                              tt          ss_cold    ff_hot
+=================================== =========== ========== ==========
+notch gain at 10 Hz (dB)            -0.065      -0.068     -0.049
+notch rejection at 50 Hz (dB)       57.4        58.0       41.4
+notch core supply current (uA)      3.83        3.74       3.90
+band-pass pm_deg (phi1 / phi2)      85.8 / 90.6 86.2 / 94.7 85.2 / 90.2
+band-pass cm_pm_deg (phi1 / phi2)   56.2 / 76.4 57.5 / 80.4 55.2 / 76.0
+summer pm_deg (phi1 / phi2)         88.4 / 90.1 88.3 / 90.5 88.6 / 90.0
+summer cm_pm_deg (phi1 / phi2)      69.7 / 72.1 68.0 / 71.0 72.0 / 74.0
+sat_margin_mv (band-pass, summer)   169, 169    175, 175   166, 166
+=================================== =========== ========== ==========
+
+The runs were `signoff sim signoff/rosnotch.toml BENCH --corner CORNER` for BENCH notch,
+bandpass_loop and summer_loop. The notch bench takes 25 s. It settles from uncharged capacitors
+for 0.1 s and integrates over 0.1 to 0.2 s. With gmin lowered from 1e-15 to 1e-16 (the tt deck
+run again by hand) the rejection moved from 57.410 dB to 57.406 dB and the gain did not move.
+
+The phase margins are the worse of the phi1 and phi2 configurations, with the switches held by
+DC phase levels, each stage loaded by its real next stage (the summer for the band-pass, 2 pF
+per output for the summer). The differential loop is broken at the op-amp inputs by Tian's
+method. The common-mode loop is read from the transfer of the op-amp's vcm pin to its output
+common mode, as T = H / (1 - H). That holds as far as vcm enters the common-mode pairs exactly as
+the sensed outputs do, so this figure is an estimate. The loop benches tie the op-amp inputs and
+the floating nodes to vcm through 1 TOhm, which sets the operating point and is far above the
+capacitive impedances at crossover.
+
+Open-loop DC gain of sc_ota, from a scratch deck outside the project at vcm = 0.65 V: 85.5 dB
+at tt, 85.8 dB at ss (1.62 V, 0 C) and 85.0 dB at ff (1.98 V, 70 C). No
+project bench prints it yet.
+
+Failures
+--------
+
+The first folded cascode reached only 69 dB. The folding nodes sat at 0.17 V, so the NMOS sinks
+were near the edge of saturation, and the 1 um input devices had a low output resistance. A
+stacked pair of long NMOS diodes for the cascode gate raised the folding nodes to 0.3 V, and the
+input pair went to L = 4 um, which gave 85 to 87 dB over the corners.
+
+The 0.42 x 20 um nfet_01v8 bin stops ngspice at ss with a negative Pclm. The bias diodes are
+0.5 um wide instead.
+
+The band-pass common-mode loop had -22 deg of margin in phi1. In that phase the switched
+capacitors leave the outputs, and the only load left is C2 in series with C1, which floats in
+common mode, so the common-mode loop crossed far above its second pole. A fixed load of 24
+units on each band-pass output brought it to 56 deg, and the differential margin in phi1 from 54
+to 86 deg. The summer needs no fixed load while its outputs drive the channel's 2 pF.
+
+The quadrature measurement first took a window that ran past the end of the transient and
+returned half the amplitude without an error, because meas integrates only over the data it has.
+It now checks the window against the time axis. The pick of the worse margin passed silently
+when one margin was missing, and now adds both first, so a missing one stops the run.
+
+In ngspice control code, @$d[vds] with the device name in a variable returned the device width.
+The braced form @{$d}[vds] reads the operating point.
+
+The rejection depends on the supply. At tt it is 57.4 dB at 1.8 V and 44.5 dB at 1.98 V, and at
+ff and 70 C it is 52.0 dB at 1.8 V and 41.4 dB at 1.98 V, while tt at 70 C gives 56.9 dB. A run
+with the 50 Hz tone alone at tt and 1.98 V gave the same residual (out/in = 5.6e-3), so it is a
+shift of the notch, not a harmonic of 10 Hz. The likely cause is signal-dependent charge
+injection at the input capacitors of both stages, whose top-plate and bottom-plate switches open
+on the same phi1 edge. Bottom-plate sampling with an early phi1 for the top-plate switches would
+remove it, but needs an early phase from the clock generator. This is not yet tried.
