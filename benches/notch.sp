@@ -1,6 +1,4 @@
 notch core alone, 10 Hz and 50 Hz tones, passband gain and 50 Hz rejection
-.include ../spice/bandpass.spice
-.include ../spice/summer.spice
 .include ../spice/notch_core.spice
 
 vsupply vdd 0 {vdd}
