@@ -1,0 +1,13 @@
+ideal phases, phi2 rises 100 ns before phi1 falls
+vsupply vdd 0 1.8
+vphi1 phi1 0 pulse(0.0 1.8 9.99e-07 2e-09 2e-09 2.998e-06 1e-05)
+vphi1b phi1b 0 pulse(1.8 0.0 9.99e-07 2e-09 2e-09 2.998e-06 1e-05)
+vphi2 phi2 0 pulse(0.0 1.8 3.899e-06 2e-09 2e-09 6.798e-06 1e-05)
+vphi2b phi2b 0 pulse(1.8 0.0 3.899e-06 2e-09 2e-09 6.798e-06 1e-05)
+.control
+tran 1n 40u
+let nonoverlap_from = 12u
+.include ../../../benches/lib/nonoverlap.sp
+echo "nonoverlap_ns = $&nonoverlap_ns"
+.endc
+.end
