@@ -1,30 +1,16 @@
-* gains at two tones from quadrature integrals over a window of whole periods of both
-* set quadrature_out and quadrature_in (vectors), quadrature_f1 and quadrature_f2 (Hz),
-* quadrature_from and quadrature_to (s); gives quadrature_gain1_db and quadrature_gain2_db
-let quadrature_sin1 = sin(2*pi*quadrature_f1*time)
-let quadrature_cos1 = cos(2*pi*quadrature_f1*time)
-let quadrature_sin2 = sin(2*pi*quadrature_f2*time)
-let quadrature_cos2 = cos(2*pi*quadrature_f2*time)
-
-* output at each tone
-let quadrature_product = quadrature_out*quadrature_sin1
-meas tran quadrature_out_s1 integ quadrature_product from=$&quadrature_from to=$&quadrature_to
-let quadrature_product = quadrature_out*quadrature_cos1
-meas tran quadrature_out_c1 integ quadrature_product from=$&quadrature_from to=$&quadrature_to
-let quadrature_product = quadrature_out*quadrature_sin2
-meas tran quadrature_out_s2 integ quadrature_product from=$&quadrature_from to=$&quadrature_to
-let quadrature_product = quadrature_out*quadrature_cos2
-meas tran quadrature_out_c2 integ quadrature_product from=$&quadrature_from to=$&quadrature_to
-
-* input at each tone
-let quadrature_product = quadrature_in*quadrature_sin1
-meas tran quadrature_in_s1 integ quadrature_product from=$&quadrature_from to=$&quadrature_to
-let quadrature_product = quadrature_in*quadrature_cos1
-meas tran quadrature_in_c1 integ quadrature_product from=$&quadrature_from to=$&quadrature_to
-let quadrature_product = quadrature_in*quadrature_sin2
-meas tran quadrature_in_s2 integ quadrature_product from=$&quadrature_from to=$&quadrature_to
-let quadrature_product = quadrature_in*quadrature_cos2
-meas tran quadrature_in_c2 integ quadrature_product from=$&quadrature_from to=$&quadrature_to
-
-let quadrature_gain1_db = 10*log10((quadrature_out_s1^2 + quadrature_out_c1^2)/(quadrature_in_s1^2 + quadrature_in_c1^2))
-let quadrature_gain2_db = 10*log10((quadrature_out_s2^2 + quadrature_out_c2^2)/(quadrature_in_s2^2 + quadrature_in_c2^2))
+* amplitude of the quad_hz component of vector quad_signal, by quadrature integrals over
+* quad_from to quad_to, which must hold whole periods
+let quad_periods = (quad_to - quad_from)*quad_hz
+if abs(quad_periods - floor(quad_periods + 0.5)) > 1e-6 or quad_periods < 0.5
+  echo "Error: the quadrature window holds no whole number of periods"
+end
+if quad_from < time[0] or quad_to > time[length(time) - 1]
+  echo "Error: the quadrature window runs outside the transient"
+end
+let quad_cos = quad_signal*cos(2*pi*quad_hz*time)
+let quad_sin = quad_signal*sin(2*pi*quad_hz*time)
+unlet quad_c
+unlet quad_s
+meas tran quad_c integ quad_cos from=$&quad_from to=$&quad_to
+meas tran quad_s integ quad_sin from=$&quad_from to=$&quad_to
+let quad_amplitude = 2*sqrt(quad_c^2 + quad_s^2)/(quad_to - quad_from)

@@ -1,19 +1,0 @@
-the known pair with its amplitudes swapped, 9.54 dB at 10 Hz and 40 dB at 50 Hz
-vin1 in1 0 sin(0 1m 10)
-vin2 in in1 sin(0 1m 50)
-vout1 out1 0 sin(20m 3m 10 0 0 0)
-vout2 out out1 sin(0 100m 50 0 0 0)
-.control
-tran 50u 0.32
-let quadrature_out = v(out)
-let quadrature_in = v(in)
-let quadrature_f1 = 10
-let quadrature_f2 = 50
-let quadrature_from = 0.12
-let quadrature_to = 0.32
-.include ../../../benches/lib/quadrature.sp
-let rejection_db = quadrature_gain1_db - quadrature_gain2_db
-echo "gain_db = $&quadrature_gain1_db"
-echo "rejection_db = $&rejection_db"
-.endc
-.end
