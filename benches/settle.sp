@@ -1,0 +1,72 @@
+front-end output settling at the end of phi1, with the notch core's sampling capacitors on it
+.include ../spice/frontend.spice
+.include ../spice/notch_core.spice
+
+vsupply vdd 0 {vdd}
+xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
+xfrontend vdd 0 inp inn fep fen ib_fe vcm vpr frontend
+xnotch vdd 0 fep fen outp outn ib_bp ib_sum vcm phi1 phi1b phi2 phi2b notch_core
+xclock vdd 0 clk phi1 phi1b phi2 phi2b clkgen
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* an unloaded twin of the front end with its own bias; the difference of the two outputs is
+* the kick of the sampling capacitors alone, free of the signal's own slope
+xtwinbias vdd 0 twin_fe twin_bp twin_sum twin_cm twin_pr bias
+xtwin vdd 0 twinp twinn tp tn twin_fe twin_cm twin_pr frontend
+vtwinbp twin_bp vdd 0
+vtwinsum twin_sum vdd 0
+
+* wire loads of the channel on the front-end outputs and phase lines
+cwfep fep 0 30f
+cwfen fen 0 30f
+cwphi1 phi1 0 50f
+cwphi1b phi1b 0 50f
+cwphi2 phi2 0 50f
+cwphi2b phi2b 0 50f
+
+* 2 mV differential at 10 Hz about vdd/2, as a cosine, so that its crests fall at 50 ms and 100 ms
+vcommon common 0 {vdd/2}
+vp sp common sin(0 1m 10 0 0 90)
+vn sn common sin(0 -1m 10 0 0 90)
+rep sp inp 51k
+cep sp inp 47n
+ren sn inn 51k
+cen sn inn 47n
+rtp sp twinp 51k
+ctp sp twinp 47n
+rtn sn twinn 51k
+ctn sn twinn 47n
+
+* clock rising 125 us before each crest, so that phi1 is centred on it
+vclock source 0 pulse(0 {vdd} 375u 20n 20n {250u - 20n} 500u)
+rclock source clk 1k
+
+.nodeset v(xbias.n1)=0.55 v(xbias.p1)=1.1 v(vcm)=0.65 v(vpr)=0.2 v(xbias.st)=0
+.nodeset v(xtwinbias.n1)=0.55 v(xtwinbias.p1)=1.1 v(twin_cm)=0.65 v(twin_pr)=0.2 v(xtwinbias.st)=0
+.nodeset v(fep)=0.65 v(fen)=0.65 v(tp)=0.65 v(tn)=0.65
+.ic v(xnotch.xbandpass.vgp)=0.65 v(xnotch.xbandpass.vgn)=0.65
+.ic v(xnotch.xbandpass.xnetwork.flp)=0.65 v(xnotch.xbandpass.xnetwork.fln)=0.65
+.ic v(xnotch.xbandpass.xnetwork.swp)=0.65 v(xnotch.xbandpass.xnetwork.swn)=0.65
+.ic v(xnotch.xbandpass.xnetwork.ibp)=0.65 v(xnotch.xbandpass.xnetwork.ibn)=0.65
+.ic v(xnotch.xbandpass.xnetwork.ltp)=0.65 v(xnotch.xbandpass.xnetwork.ltn)=0.65
+.ic v(xnotch.xbandpass.xnetwork.lbp)=0.65 v(xnotch.xbandpass.xnetwork.lbn)=0.65
+.ic v(xnotch.xsummer.vgp)=0.65 v(xnotch.xsummer.vgn)=0.65
+.ic v(xnotch.xsummer.xnetwork.topp)=0.65 v(xnotch.xsummer.xnetwork.topn)=0.65
+.ic v(xnotch.xsummer.xnetwork.bxp)=0.65 v(xnotch.xsummer.xnetwork.bxn)=0.65
+.ic v(xnotch.xsummer.xnetwork.bbp)=0.65 v(xnotch.xsummer.xnetwork.bbn)=0.65
+.ic v(xnotch.xsummer.xnetwork.bdp)=0.65 v(xnotch.xsummer.xnetwork.bdn)=0.65
+
+.control
+save vdd phi1 fep fen tp tn
+* fine steps through the two phi1 windows that are measured
+tran 1u 0.1003 0 2u
+
+let settle_signal = (v(fep) - v(fen)) - (v(tp) - v(tn))
+let settle_phase = v(phi1)
+let settle_supply = v(vdd)
+compose settle_starts values 49.8m 99.8m
+.include lib/settle.sp
+echo "settle_pct = $&settle_pct"
+.endc
+.end

@@ -1,0 +1,47 @@
+whole channel, 10 Hz and 50 Hz at 1 mV each, gain and 50 Hz rejection
+.include ../spice/rosnotch.spice
+
+vsupply vdd 0 {vdd}
+xchannel vdd 0 inp inn clk outp outn rosnotch
+
+* electrodes, each tone 1 mV differential about vdd/2
+vcommon common 0 {vdd/2}
+vp10 p10 common sin(0 0.5m 10)
+vp50 sp p10 sin(0 0.5m 50)
+vn10 n10 common sin(0 -0.5m 10)
+vn50 sn n10 sin(0 -0.5m 50)
+rep sp inp 51k
+cep sp inp 47n
+ren sn inn 51k
+cen sn inn 47n
+
+vclock source 0 pulse(0 {vdd} 250u 20n 20n {250u - 20n} 500u)
+rclock source clk 1k
+
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.include lib/channel_start.sp
+
+.control
+save outp outn sp sn vsupply#branch
+* the output is held between clock updates, so 10 us steps resolve the tones and the clock edges add their own points
+tran 10u 0.32 0 10u
+
+let tones_out = v(outp) - v(outn)
+let tones_in = v(sp) - v(sn)
+let tones_f1 = 10
+let tones_f2 = 50
+let quad_from = 0.12
+let quad_to = 0.32
+.include lib/tones.sp
+let gain_db = tones_gain1_db
+let rejection_db = tones_gain1_db - tones_gain2_db
+echo "gain_db = $&gain_db"
+echo "rejection_db = $&rejection_db"
+
+meas tran supply_avg avg vsupply#branch from=0.12 to=0.32
+let idd_ua = -1e6*supply_avg
+echo "idd_ua = $&idd_ua"
+.endc
+.end
