@@ -25,7 +25,8 @@ cloadn outn 0 2p
 
 .control
 save outp outn sp sn
-tran 10u 0.22 0 10u
+* the run ends 0.1 ms past the window, because its last point can fall a rounding error short of the stop time
+tran 10u 0.2201 0 10u
 
 * one period of 10 Hz and fifteen of 150 Hz, once the notch has settled
 let tones_out = v(outp) - v(outn)

@@ -25,10 +25,10 @@ cwphi1b phi1b 0 50f
 cwphi2 phi2 0 50f
 cwphi2b phi2b 0 50f
 
-* 2 mV differential at 10 Hz about vdd/2, as a cosine, so that its crests fall at 50 ms and 100 ms
+* 2 mV differential at 10 Hz about vdd/2, crests at 25 ms and 75 ms
 vcommon common 0 {vdd/2}
-vp sp common sin(0 1m 10 0 0 90)
-vn sn common sin(0 -1m 10 0 0 90)
+vp sp common sin(0 1m 10)
+vn sn common sin(0 -1m 10)
 rep sp inp 51k
 cep sp inp 47n
 ren sn inn 51k
@@ -58,14 +58,15 @@ rclock source clk 1k
 .ic v(xnotch.xsummer.xnetwork.bdp)=0.65 v(xnotch.xsummer.xnetwork.bdn)=0.65
 
 .control
-save vdd phi1 fep fen tp tn
+save vdd phi1 phi1b fep fen tp tn
 * fine steps through the two phi1 windows that are measured
-tran 1u 0.1003 0 2u
+tran 1u 75.3m 0 2u
 
 let settle_signal = (v(fep) - v(fen)) - (v(tp) - v(tn))
-let settle_phase = v(phi1)
+* a line is on while phi1 is high or phi1b low, whichever comes first
 let settle_supply = v(vdd)
-compose settle_starts values 49.8m 99.8m
+let settle_phase = (v(phi1) + v(vdd) - v(phi1b) + abs(v(phi1) - v(vdd) + v(phi1b)))/2
+compose settle_starts values 24.8m 74.8m
 .include lib/settle.sp
 echo "settle_pct = $&settle_pct"
 .endc

@@ -26,7 +26,8 @@ cloadn outn 0 2p
 .control
 save outp outn sp sn vsupply#branch
 * the output is held between clock updates, so 10 us steps resolve the tones and the clock edges add their own points
-tran 10u 0.32 0 10u
+* the run ends 0.1 ms past the window, because its last point can fall a rounding error short of the stop time
+tran 10u 0.3201 0 10u
 
 let tones_out = v(outp) - v(outn)
 let tones_in = v(sp) - v(sn)

@@ -1,0 +1,33 @@
+Clock generator
+===============
+
+The clock generator is a cross-coupled pair of NOR gates, one for each phase. Each NOR output passes
+through two starved inverters (W/L = 0.42/8 for both devices), each loading a 12 um x 12 um MIM
+capacitor of about 0.29 pF, and the delayed output is fed back to the other gate. The non-overlap is the
+delay of one such chain plus one NOR gate. A weak inverter (L = 2 um) squares the slow ramp at the end of
+the chain, so that its crowbar current stays small. Each phase and its complement come from the same
+squared node: the complement through two inverters, the phase through an always-on pass gate and one
+inverter, so that the two paths have about the same delay. The output inverters (nfet 2/0.15, pfet 4/0.35)
+drive 0.2 pF per line.
+
+The first cut used pfet_01v8_lvt for every PMOS. At ff_hot a minimum-length lvt PMOS (W/L = 0.84/0.35)
+leaks 0.27 uA when off, and the whole generator drew 1.4 uA against its 0.5 uA budget. The inverters,
+which hold no stack, now use pfet_01v8 at L = 0.35 um (a few pA off at ff_hot). The NOR pull-up stacks stay
+on pfet_01v8_lvt, lengthened to L = 1 um, which leaks about 3 nA at ff_hot. The average current is now
+8 to 12 nA over the three corners.
+
+The non-overlap is measured with each line counted as on while its phase is above vdd/2 or its complement
+below it, since a transmission gate conducts in either case. This reads lower than phi1 against phi2
+alone whenever a complement lags its phase.
+
+Results of the clkgen bench on the schematic (`signoff sim signoff/rosnotch.toml clkgen --corner C`):
+
+========================  ===============  ================
+Corner                    nonoverlap_ns    clk_idd_ua
+========================  ===============  ================
+tt                        260              0.0092
+ss_cold                   442              0.0081
+ff_hot                    183              0.0121
+ff_hot at 0 C             158              0.0103
+ss_cold at 70 C           459              0.0085
+========================  ===============  ================
