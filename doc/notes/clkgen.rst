@@ -31,3 +31,17 @@ ff_hot                    183              0.0121
 ff_hot at 0 C             158              0.0103
 ss_cold at 70 C           459              0.0085
 ========================  ===============  ================
+
+Channel benches
+---------------
+
+The settling bench compares the front end that drives the notch core with an unloaded twin fed from
+the same electrodes, so that the difference of the two outputs holds the sampling kick alone and not the
+slope of the signal. Its first version took the settled value at the half-supply crossing of phi1. Since
+phi1b leads phi1 by a few nanoseconds, the PMOS switches were already on at that instant, the kick of
+about 60 mV was nearly complete, and the error read as 99.8 %. The settled value is now taken where the
+on-envelope of phi1 and phi1b rises through 10 % of vdd, and the end sample where it falls through 90 %.
+
+The two-tone and band-edge transients run 0.1 ms past the end of their quadrature window. A run that
+stopped exactly at 0.32 s had its last time point a rounding error short of the window's end, and the
+quadrature's window check voided it.
