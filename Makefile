@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test clean
+.PHONY: all netlists check clean
 
 all: netlists
 
@@ -18,3 +18,6 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+check: netlists
+	tclsh tcl/check.tcl
