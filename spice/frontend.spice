@@ -1,0 +1,36 @@
+* capacitively coupled front end, gain set by Cin/Cf = 215/2 units of 7 um x 7 um MIM
+.subckt frontend vdd vss inp inn outp outn ibias vcm vpr
+xcore vdd vss inp inn outp outn outp outn ibias vcm vpr frontend_core
+.ends frontend
+
+* otap and otan are the amplifier outputs, kept apart from outp and outn only so that
+* a loop-gain bench can measure the current between them
+.subckt frontend_core vdd vss inp inn outp outn otap otan ibias vcm vpr
+
+* input and feedback capacitors, top plates on the amplifier inputs
+xcinp gp inp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=215 m=215
+xcinn gn inn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=215 m=215
+xcfp gp outn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=2 m=2
+xcfn gn outp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=2 m=2
+
+* pseudo-resistors across the feedback capacitors
+xprp gp outn vpr vcm vss pseudo_res
+xprn gn outp vpr vcm vss pseudo_res
+
+xota vdd vss gp gn otap otan ibias vcm fe_ota
+
+* load that sets the closed-loop bandwidth near 7 kHz
+xclp outp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=13 m=13
+xcln outn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=13 m=13
+
+* estimated wire loads: input routing with the MIM bottom plates, amplifier inputs,
+* outputs, and 0.3 fF of coupling between each input and its feedback output
+cwip inp vss 0.5p
+cwin inn vss 0.5p
+cwgp gp vss 20f
+cwgn gn vss 20f
+cwop outp vss 40f
+cwon outn vss 40f
+cwfp gp outn 0.3f
+cwfn gn outp 0.3f
+.ends frontend_core

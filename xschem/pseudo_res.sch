@@ -1,0 +1,46 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -360 0 0 {name=p1 lab=a}
+C {iopin.sym} -200 -320 0 0 {name=p2 lab=b}
+C {ipin.sym} -200 -280 0 0 {name=p3 lab=vpr}
+C {ipin.sym} -200 -240 0 0 {name=p4 lab=vcm}
+C {iopin.sym} -200 -200 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MA W=0.42 L=20 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=mid}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=a}
+T {half at the amplifier input, gate held below vcm} 40 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MB W=0.42 L=20 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=b}
+C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=b}
+T {half at the output, gate follows b} 300 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MRA W=0.42 L=20 mult=50 model=pfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vcm}
+T {replica of MA, 50 units in parallel} 560 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MNA W=0.42 L=20 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MRB W=0.42 L=20 mult=50 model=pfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=b}
+T {replica of MB, hangs from b} 1080 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNB W=0.42 L=20 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vss}
