@@ -1,0 +1,63 @@
+front-end noise with bias, input-referred estimate
+.include ../spice/frontend.spice
+
+vdd vdd 0 {vdd}
+xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
+xfe vdd 0 ep en outp outn ib_fe vcm vpr frontend
+
+* differential electrode drive through noiseless controlled sources and resistors
+vin drive 0 dc 0 ac 1
+vcmin cm 0 {vdd/2}
+esp sp cm drive 0 0.5
+esn sn cm drive 0 -0.5
+rep sp ep 51k noisy=0
+cep sp ep 47n
+ren sn en 51k noisy=0
+cen sn en 47n
+
+xlp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+
+.include lib/fe_nodeset.sp
+
+.control
+ac dec 20 0.01 1000
+let response_db = db(v(outp) - v(outn))
+meas ac passband_db max response_db
+let corner_db = response_db - passband_db + 3
+meas ac hp_hz when corner_db=0 rise=1
+meas ac gain_db find response_db at=10
+set gain_db_value = $&gain_db
+set hp_hz_value = $&hp_hz
+
+noise v(outp,outn) vin dec 20 0.5 150
+let noise_uvrms = 1e6*inoise_total
+
+set fold_output = "v(outp,outn)"
+set fold_source = vin
+let fold_fclk = 2000
+let fold_kmax = 20
+let fold_low = 0.5
+let fold_high = 150
+let fold_gain = 10^($gain_db_value/20)
+.include lib/fold.sp
+
+* input capacitor: 215 units of 0.102 pF
+let pr_cin = 21.9e-12
+let pr_hp = $hp_hz_value
+let pr_gain = fold_gain
+let pr_temp = @rep[temp]
+let pr_low = 0.5
+let pr_high = 150
+.include lib/pr_noise.sp
+
+let irn_uvrms = sqrt(noise_uvrms^2 + fold_uvrms^2 + pr_uvrms^2)
+echo "estimate from .noise, 0.5 to 150 Hz, with fold-over at 2 kHz and pseudo-resistor terms"
+echo "irn_uvrms = $&irn_uvrms"
+echo "noise_only_uvrms = $&noise_uvrms"
+echo "fold_estimate_uvrms = $&fold_uvrms"
+echo "pr_estimate_uvrms = $&pr_uvrms"
+.endc
+.end
