@@ -1,0 +1,37 @@
+front-end CMRR at 50 Hz, one mismatch sample a run
+.include ../spice/frontend.spice
+.param mc_mm_switch=1
+
+vdd vdd 0 {vdd}
+xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
+xfe vdd 0 ep en outp outn ib_fe vcm vpr frontend
+
+vsp sp 0 dc {vdd/2} ac 0.5
+vsn sn 0 dc {vdd/2} ac 0.5 180
+rep sp ep 51k
+cep sp ep 47n
+ren sn en 51k
+cen sn en 47n
+
+xlp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+
+.include lib/fe_nodeset.sp
+
+.control
+ac lin 1 50 50
+let differential_gain = mag(v(outp) - v(outn))
+set differential_gain_value = $&differential_gain
+let differential_gain_db = db(differential_gain)
+echo "differential_gain_db = $&differential_gain_db"
+alter @vsn[acphase]=0
+alter @vsp[acmag]=1
+alter @vsn[acmag]=1
+ac lin 1 50 50
+let common_gain = mag(v(outp) - v(outn))
+let cmrr_db = db($differential_gain_value/common_gain)
+echo "cmrr_db = $&cmrr_db"
+.endc
+.end

@@ -1,0 +1,45 @@
+front-end 10 Hz gain under a 300 mV electrode offset of either sign
+.include ../spice/frontend.spice
+
+.param offset=0
+vdd vdd 0 {vdd}
+xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
+xfe vdd 0 ep en outp outn ib_fe vcm vpr frontend
+
+* 1 mV differential at 10 Hz, offset on the positive electrode
+vsp sp 0 dc {vdd/2 + offset} sin({vdd/2 + offset} 0.5m 10)
+vsn sn 0 dc {vdd/2} sin({vdd/2} -0.5m 10)
+rep sp ep 51k
+cep sp ep 47n
+ren sn en 51k
+cen sn en 47n
+
+xlp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+
+.include lib/fe_nodeset.sp
+.save v(outp) v(outn)
+
+.control
+set gains = ( )
+foreach value 0 0.3 -0.3
+  alterparam offset = $value
+  reset
+  tran 0.1m 0.3 0 0.1m
+  let differential = v(outp) - v(outn)
+  let in_phase = differential*sin(2*pi*10*time)
+  let quadrature = differential*cos(2*pi*10*time)
+  meas tran in_phase_integral integ in_phase from=0.1 to=0.3
+  meas tran quadrature_integral integ quadrature from=0.1 to=0.3
+  let gain_db = db(sqrt(in_phase_integral^2 + quadrature_integral^2)/0.2*2/1m)
+  echo "gain at offset $value V: $&gain_db dB"
+  set gains = ( $gains $&gain_db )
+end
+compose shift_values values $gains[2] $gains[3]
+let shift_reference = $gains[1]
+.include lib/largest_shift.sp
+echo "shift_db = $&shift_largest"
+.endc
+.end

@@ -1,0 +1,10 @@
+smallest, smaller first
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+compose smallest_values values 0.21 0.27
+.include ../../../benches/lib/smallest.sp
+echo "iref_ua = $&smallest_value"
+.endc
+.end

@@ -1,0 +1,10 @@
+smallest, smaller second
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+compose smallest_values values 0.27 0.21
+.include ../../../benches/lib/smallest.sp
+echo "iref_ua = $&smallest_value"
+.endc
+.end
