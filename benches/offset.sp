@@ -28,12 +28,13 @@ foreach value 0 0.3 -0.3
   alterparam offset = $value
   reset
   tran 0.1m 0.3 0 0.1m
-  let differential = v(outp) - v(outn)
-  let in_phase = differential*sin(2*pi*10*time)
-  let quadrature = differential*cos(2*pi*10*time)
-  meas tran in_phase_integral integ in_phase from=0.1 to=0.3
-  meas tran quadrature_integral integ quadrature from=0.1 to=0.3
-  let gain_db = db(sqrt(in_phase_integral^2 + quadrature_integral^2)/0.2*2/1m)
+  let tone_signal = v(outp) - v(outn)
+  let tone_hz = 10
+  let tone_input = 1m
+  let tone_from = 0.1
+  let tone_to = 0.3
+  .include lib/tone_gain.sp
+  let gain_db = tone_gain_db
   echo "gain at offset $value V: $&gain_db dB"
   set gains = ( $gains $&gain_db )
 end

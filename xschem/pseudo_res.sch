@@ -44,3 +44,14 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MCL W=0.42 L=2 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
+C {lab_pin.sym} 20 190 0 0 {name=l25 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 20 250 0 0 {name=l26 sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 220 0 0 {name=l27 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=vcm}
+T {common-mode clamp, off within 0.3 V of vcm} 40 150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MCH W=0.42 L=2 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
+C {lab_pin.sym} 280 190 0 0 {name=l29 sig_type=std_logic lab=a}
+C {lab_pin.sym} 280 250 0 0 {name=l30 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 240 220 0 0 {name=l31 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 280 220 0 0 {name=l32 sig_type=std_logic lab=a}

@@ -1,0 +1,50 @@
+front-end input common-mode recovery from a supply ramp and from electrode steps between the supply ends
+.include ../spice/frontend.spice
+
+* event 0: supply ramp with the electrodes at vdd/2; 1: electrodes fall from vdd to 0; 2: they rise from 0
+.param event=1
+.param ramp={event == 0 ? 1 : 0}
+.param before={event == 0 ? vdd/2 : (event == 1 ? vdd : 0)}
+.param after={event == 0 ? vdd/2 : (event == 1 ? 0 : vdd)}
+vdd vdd 0 dc {vdd} pwl(0 {vdd*(1 - ramp)} 10m {vdd*(1 - ramp)} 10.1m {vdd})
+xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
+xfe vdd 0 ep en outp outn ib_fe vcm vpr frontend
+
+vsp sp 0 pwl(0 {before} 10m {before} 10.01m {after})
+rep sp ep 51k
+cep sp ep 47n
+ren sp en 51k
+cen sp en 47n
+
+xlp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+
+.include lib/fe_nodeset.sp
+.save v(xfe.xcore.gp) v(xfe.xcore.gn) v(vcm)
+
+* the recovery runs on femtoampere currents, far below the default abstol of 1 pA, and
+* trapezoidal steps of seconds ring on the nearly floating pseudo-resistor nodes
+.option abstol=1e-18 chgtol=1e-20 method=gear
+
+.control
+set recoveries = ( )
+foreach value 0 1 2
+  alterparam event = $value
+  reset
+  tran 1m 1000 0 10
+  let gate_error = (v(xfe.xcore.gp) + v(xfe.xcore.gn))/2 - v(vcm)
+  let gate_error_mv = 1000*abs(gate_error)
+  meas tran extreme_error_v find gate_error at=11m
+  meas tran settled_at when gate_error_mv=10 fall=last
+  let recovery_s = settled_at - 10m
+  echo "event $value: gate common mode $&extreme_error_v V from vcm after 1 ms, within 10 mV after $&recovery_s s"
+  set recoveries = ( $recoveries $&recovery_s )
+end
+compose shift_values values $recoveries
+let shift_reference = 0
+.include lib/largest_shift.sp
+echo "cm_recovery_s = $&shift_largest"
+.endc
+.end

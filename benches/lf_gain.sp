@@ -1,0 +1,45 @@
+front-end gain at 2 Hz with a 2 mV 50 Hz tone present, against the small-signal gain
+.include ../spice/frontend.spice
+
+.param mains=0
+vdd vdd 0 {vdd}
+xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
+xfe vdd 0 ep en outp outn ib_fe vcm vpr frontend
+
+* 0.5 mV at 2 Hz and, in the second run, 2 mV at 50 Hz, both differential
+vsp sp mp dc {vdd/2} sin({vdd/2} 0.25m 2)
+vmp mp 0 sin(0 {mains*1m} 50)
+vsn sn mn dc {vdd/2} sin({vdd/2} -0.25m 2)
+vmn mn 0 sin(0 {-mains*1m} 50)
+rep sp ep 51k
+cep sp ep 47n
+ren sn en 51k
+cen sn en 47n
+
+xlp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+
+.include lib/fe_nodeset.sp
+.save v(outp) v(outn)
+
+.control
+set gains = ( )
+foreach value 0 1
+  alterparam mains = $value
+  reset
+  tran 0.25m 1.5 0 0.25m
+  let tone_signal = v(outp) - v(outn)
+  let tone_hz = 2
+  let tone_input = 0.5m
+  let tone_from = 0.5
+  let tone_to = 1.5
+  .include lib/tone_gain.sp
+  echo "2 Hz gain, 50 Hz tone $value: $&tone_gain_db dB"
+  set gains = ( $gains $&tone_gain_db )
+end
+let lf_loss_db = $gains[1] - $gains[2]
+echo "lf_loss_db = $&lf_loss_db"
+.endc
+.end
