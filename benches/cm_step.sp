@@ -1,7 +1,7 @@
 front-end input common-mode recovery from a supply ramp and from electrode steps between the supply ends
 .include ../spice/frontend.spice
 
-* event 0: supply ramp with the electrodes at vdd/2; 1: electrodes fall from vdd to 0; 2: they rise from 0
+* event 0: supply ramp from every node at zero, electrodes at vdd/2; 1: electrodes fall from vdd to 0; 2: they rise from 0
 .param event=1
 .param ramp={event == 0 ? 1 : 0}
 .param before={event == 0 ? vdd/2 : (event == 1 ? vdd : 0)}
@@ -18,8 +18,8 @@ cen sp en 47n
 
 xlp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
 xln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
-xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 
 .include lib/fe_nodeset.sp
 .save v(xfe.xcore.gp) v(xfe.xcore.gn) v(vcm)
@@ -33,7 +33,11 @@ set recoveries = ( )
 foreach value 0 1 2
   alterparam event = $value
   reset
-  tran 1m 1000 0 10
+  if $value = 0
+    tran 1m 1000 0 10 uic
+  else
+    tran 1m 1000 0 10
+  end
   let gate_error = (v(xfe.xcore.gp) + v(xfe.xcore.gn))/2 - v(vcm)
   let gate_error_mv = 1000*abs(gate_error)
   meas tran extreme_error_v find gate_error at=11m

@@ -12,13 +12,13 @@ C {iopin.sym} -200 -240 0 0 {name=p4 lab=ib_bp}
 C {iopin.sym} -200 -200 0 0 {name=p5 lab=ib_sum}
 C {opin.sym} -200 -160 0 0 {name=p6 lab=vcm}
 C {opin.sym} -200 -120 0 0 {name=p7 lab=vpr}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 W=2 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {beta multiplier, 0.25 uA a branch} 40 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP2 W=2 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP2 W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=p1}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 20 410 0 0 {name=l48 sig_type=std_logic lab=ib_sum}
 C {lab_pin.sym} 20 470 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 440 0 0 {name=l50 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 440 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 440 0 0 {name=MPV W=2 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 440 0 0 {name=MPV W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 280 410 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 470 0 0 {name=l53 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 240 440 0 0 {name=l54 sig_type=std_logic lab=p1}
@@ -104,7 +104,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CV W=32 L=32 MF=1 model=cap
 C {lab_pin.sym} 1040 410 0 0 {name=l63 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1040 470 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {2 pF decoupling} 1080 370 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 440 0 0 {name=MNR1 W=0.42 L=20 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 440 0 0 {name=MNR1 W=0.42 L=15 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 1320 410 0 0 {name=l65 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 1320 470 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 440 0 0 {name=l67 sig_type=std_logic lab=n1}
@@ -120,12 +120,12 @@ C {lab_pin.sym} 280 630 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 690 0 0 {name=l74 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 240 660 0 0 {name=l75 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 280 660 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MNR2 W=0.42 L=20 mult=44 model=nfet_01v8 spiceprefix=X nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MNR2 W=0.42 L=15 mult=62 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 540 630 0 0 {name=l77 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 540 690 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 660 0 0 {name=l79 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 540 660 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {each pseudo-resistor sink carries 1/44 of this diode} 560 590 0 0 0.18 0.18 {}
+T {each pseudo-resistor sink carries 1/62 of this diode} 560 590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 660 0 0 {name=CR W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 780 630 0 0 {name=l81 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 780 690 0 0 {name=l82 sig_type=std_logic lab=vss}

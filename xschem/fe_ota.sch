@@ -13,13 +13,13 @@ C {opin.sym} -200 -200 0 0 {name=p5 lab=outp}
 C {opin.sym} -200 -160 0 0 {name=p6 lab=outn}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=ibias}
 C {ipin.sym} -200 -80 0 0 {name=p8 lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD W=2 L=4 mult=2 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD W=4 L=4 mult=2 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {reference diode, 0.5 uA sunk by the bias block} 40 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP0 W=2 L=4 mult=8 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP0 W=4 L=4 mult=8 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
@@ -36,13 +36,13 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=cs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP5 W=2 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP5 W=4 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {output branch source, 1 uA} 1080 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MP6 W=2 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MP6 W=4 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=ibias}
@@ -78,33 +78,33 @@ C {lab_pin.sym} 1320 190 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1320 250 0 0 {name=l46 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1280 220 0 0 {name=l47 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1320 220 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MPC0 W=2 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MPC0 W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 20 410 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 470 0 0 {name=l50 sig_type=std_logic lab=ca}
 C {lab_pin.sym} -20 440 0 0 {name=l51 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 440 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {common-mode sense, two pairs against vcm} 40 370 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 440 0 0 {name=MPC5 W=2 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 440 0 0 {name=MPC5 W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 280 410 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 470 0 0 {name=l54 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 240 440 0 0 {name=l55 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 440 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 440 0 0 {name=MPC1 W=1 L=12 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 440 0 0 {name=MPC1 W=1 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 540 410 0 0 {name=l57 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 540 470 0 0 {name=l58 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 500 440 0 0 {name=l59 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 540 440 0 0 {name=l60 sig_type=std_logic lab=ca}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 440 0 0 {name=MPC2 W=1 L=12 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 440 0 0 {name=MPC2 W=1 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 800 410 0 0 {name=l61 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 800 470 0 0 {name=l62 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 760 440 0 0 {name=l63 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 800 440 0 0 {name=l64 sig_type=std_logic lab=ca}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 440 0 0 {name=MPC3 W=1 L=12 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 440 0 0 {name=MPC3 W=1 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 1060 410 0 0 {name=l65 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1060 470 0 0 {name=l66 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 1020 440 0 0 {name=l67 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1060 440 0 0 {name=l68 sig_type=std_logic lab=cb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 440 0 0 {name=MPC4 W=1 L=12 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 440 0 0 {name=MPC4 W=1 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 1320 410 0 0 {name=l69 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1320 470 0 0 {name=l70 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1280 440 0 0 {name=l71 sig_type=std_logic lab=vcm}
@@ -120,13 +120,13 @@ C {lab_pin.sym} 280 630 0 0 {name=l77 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 280 690 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 660 0 0 {name=l79 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 280 660 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 660 0 0 {name=MPB1 W=2 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 660 0 0 {name=MPB1 W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 540 630 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 690 0 0 {name=l82 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 500 660 0 0 {name=l83 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 540 660 0 0 {name=l84 sig_type=std_logic lab=vdd}
 T {cascode gate bias} 560 590 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 660 0 0 {name=MNB1 W=0.42 L=20 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 780 660 0 0 {name=MNB1 W=0.42 L=15 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 800 630 0 0 {name=l85 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 800 690 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 660 0 0 {name=l87 sig_type=std_logic lab=ncas}

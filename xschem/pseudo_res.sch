@@ -10,12 +10,15 @@ C {iopin.sym} -200 -320 0 0 {name=p2 lab=b}
 C {ipin.sym} -200 -280 0 0 {name=p3 lab=vpr}
 C {ipin.sym} -200 -240 0 0 {name=p4 lab=vcm}
 C {iopin.sym} -200 -200 0 0 {name=p5 lab=vss}
+T {vcm: the replica of the input-side half hangs from vcm, since the amplifier input can carry no current} -200 -550 0 0 0.2 0.2 {}
+T {vss: return of the replica sinks; vpr is the gate line of those sinks and sets each replica current} -200 -580 0 0 0.2 0.2 {}
+T {standard-threshold pfet_01v8: an lvt half leaks more at zero gate drive (14 pA at ff_hot) than the 33 fA it must carry} -200 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MA W=0.42 L=20 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=a}
-T {half at the amplifier input, gate held below vcm} 40 -70 0 0 0.18 0.18 {}
+T {half at the amplifier input, gate a replica voltage below vcm} 40 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MB W=0.42 L=20 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=b}
 C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=mid}
@@ -28,7 +31,7 @@ C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vcm}
 T {replica of MA, 50 units in parallel} 560 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MNA W=0.42 L=20 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MNA W=0.42 L=15 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=vpr}
@@ -39,7 +42,7 @@ C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=b}
 T {replica of MB, hangs from b} 1080 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNB W=0.42 L=20 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNB W=0.42 L=15 model=nfet_01v8 spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vpr}
