@@ -35,7 +35,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {K = 4} 820 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 0 0 0 {name=R1 W=0.35 L=200 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1040 0 0 0 {name=R1 W=0.35 L=222 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l17 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1040 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=vss}
@@ -120,12 +120,12 @@ C {lab_pin.sym} 280 630 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 690 0 0 {name=l74 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 240 660 0 0 {name=l75 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 280 660 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MNR2 W=0.42 L=15 mult=62 model=nfet_01v8 spiceprefix=X nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MNR2 W=0.42 L=15 mult=56 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 540 630 0 0 {name=l77 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 540 690 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 660 0 0 {name=l79 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 540 660 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {each pseudo-resistor sink carries 1/62 of this diode} 560 590 0 0 0.18 0.18 {}
+T {each pseudo-resistor sink carries 1/56 of this diode} 560 590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 660 0 0 {name=CR W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 780 630 0 0 {name=l81 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 780 690 0 0 {name=l82 sig_type=std_logic lab=vss}
