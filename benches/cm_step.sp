@@ -39,11 +39,12 @@ foreach value 0 1 2
     tran 1m 1000 0 10
   end
   let gate_error = (v(xfe.xcore.gp) + v(xfe.xcore.gn))/2 - v(vcm)
-  let gate_error_mv = 1000*abs(gate_error)
   meas tran extreme_error_v find gate_error at=11m
-  meas tran settled_at when gate_error_mv=10 fall=last
+  meas tran final_error_v find gate_error at=1000
+  let settle_mv = 1000*abs(gate_error - final_error_v)
+  meas tran settled_at when settle_mv=10 fall=last
   let recovery_s = settled_at - 10m
-  echo "event $value: gate common mode $&extreme_error_v V from vcm after 1 ms, within 10 mV after $&recovery_s s"
+  echo "event $value: gate common mode $&extreme_error_v V from vcm after 1 ms, within 10 mV of its final $&final_error_v V after $&recovery_s s"
   set recoveries = ( $recoveries $&recovery_s )
 end
 compose shift_values values $recoveries

@@ -45,7 +45,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1320 0 0 0 {name=l23 sig_type=std_logic lab=vdd}
-T {start-up pull-up, three diodes, about 20 nA when running} 1340 -70 0 0 0.18 0.18 {}
+T {start-up pull-up, three diodes, about 12 nA when running} 1340 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MPS2 W=0.42 L=20 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 20 190 0 0 {name=l24 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 250 0 0 {name=l25 sig_type=std_logic lab=s2}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1320 410 0 0 {name=l65 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 1320 470 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 440 0 0 {name=l67 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1320 440 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {pseudo-resistor reference, divided from 0.25 uA in unit steps} 1340 370 0 0 0.18 0.18 {}
+T {pseudo-resistor reference, about 4 nA, then 1/50 in the pmos mirror} 1340 370 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 660 0 0 {name=MPR1 W=0.42 L=20 mult=50 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 20 630 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 690 0 0 {name=l70 sig_type=std_logic lab=r1}
