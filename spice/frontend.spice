@@ -20,8 +20,8 @@ xprn gn outp vpr vcm vss pseudo_res
 xota vdd vss gp gn otap otan ibias vcm fe_ota
 
 * load that sets the closed-loop bandwidth near 7 kHz
-xclp outp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=13 m=13
-xcln outn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=13 m=13
+xclp outp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=12 m=12
+xcln outn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=12 m=12
 
 * estimated wire loads: input routing with the MIM bottom plates, amplifier inputs,
 * outputs, and 0.3 fF of coupling between each input and its feedback output
