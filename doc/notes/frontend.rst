@@ -1,0 +1,172 @@
+Front end, pseudo-resistor and bias
+===================================
+
+Design
+------
+
+The front end is a capacitively coupled fully differential amplifier. Each input capacitor is
+215 units and each feedback capacitor 2 units of one 7 um x 7 um cap_mim_m3_1 (0.102 pF), so
+the gain is set by the ratio 107.5 (40.63 dB). Loop-gain and high-pass losses bring the 10 Hz
+gain to 40.41 dB at tt. A load of 12 units on each output sets the closed-loop bandwidth near
+7 kHz with the 2 pF sampling capacitors of the following stages in place. Estimated wire loads
+are in the front-end netlist, among them 0.3 fF of coupling across each feedback capacitor.
+
+fe_ota is a folded cascode with a pfet_01v8_lvt input pair (100 um / 4 um, four fingers, n-well
+on the common source) in weak inversion. The ibias pin is a diode-connected lvt pair of units
+that the bias block pulls 0.5 uA from. The tail carries 2 uA and each output branch 1 uA, and
+each nfet folding sink 2 uA. Common-mode feedback uses two lvt pairs that compare each output
+with vcm and steer current into a diode that is one eighth of a folding sink. The pairs are
+long (1 um / 10 um) to keep the common-mode loop well below the pole at the sink gates. The
+front end draws 5.55 uA at tt.
+
+pseudo_res is a series pair of standard-threshold pfet_01v8 halves (0.42 um / 20 um). The half
+at the amplifier input has its gate a replica voltage below vcm. The half at the output has its
+gate a replica voltage below the output itself, so that the gate follows the signal. Each
+replica is 50 units in parallel, carries 1.5 pA from an nfet sink on the vpr line and has its
+n-well on its own source. Two diode-connected pfet_01v8 clamps from the amplifier input to vcm
+limit input common-mode excursions.
+
+bias is a weak-inversion beta multiplier (K = 4, res_high_po 0.35 um x 222 um) with 0.25 uA in
+each branch and a start-up of three lvt diodes, which draws about 12 nA once the reference
+runs. The outputs ib_fe, ib_bp and ib_sum are nfet mirrors of twice the reference. vcm is a
+copy of the reference through a res_high_po resistor and an nfet diode, so that a PTAT drop
+offsets the CTAT diode, with 2 pF of MIM decoupling. vpr is the gate line of an nfet diode that
+carries 83 pA, taken from the reference in an nfet step to about 4 nA and a 1/50 pfet mirror.
+Every pseudo-resistor sink is 1/56 of that diode. The bias block draws 0.71 uA at tt.
+
+Ports
+-----
+
+=========== ====================================================== ==========================
+Cell        Ports                                                  Note
+=========== ====================================================== ==========================
+fe_ota      vdd vss inp inn outp outn ibias vcm                    ibias sits near vdd - 0.6 V
+pseudo_res  a b vpr vcm vss                                        a at the amplifier input
+bias        vdd vss ib_fe ib_bp ib_sum vcm vpr                     ib_* sink 0.5 uA at tt
+frontend    vdd vss inp inn outp outn ibias vcm vpr                hand-written SPICE
+=========== ====================================================== ==========================
+
+pseudo_res has two ports beyond a, b and vpr. The replica of the input-side half hangs from
+vcm, because the amplifier input can carry no DC current. vss returns the replica sinks, whose
+gate line is vpr.
+
+Results
+-------
+
+Every figure below comes from the schematics (xschem leaves, netlisted by make) with the
+front-end level in spice/frontend.spice, run with
+``signoff sim signoff/rosnotch.toml BENCH --corner CORNER``.
+
+================================= ========= ========= ========= =====================
+Figure                            tt        ss_cold   ff_hot    Row
+================================= ========= ========= ========= =====================
+noise.irn_uvrms (estimate)        13.08     13.30     13.10     at most 25
+noise, .noise alone               11.76     12.22     11.44
+noise, fold-over estimate         5.53      5.09      6.06
+noise, pseudo-resistor estimate   1.51      1.24      1.94
+offset.shift_db                   0         0         0         at most 1
+frontend_loop.pm_deg              90.7      90.8      90.7      at least 60
+frontend_loop.cm_pm_deg           54.1      57.1      52.3      at least 45
+frontend_loop.hp_hz               0.496     0.368     0.722     0.05 to 2 (project)
+frontend_loop.lp_hz               7246      5377      9751
+frontend_loop.gain_10hz_db        40.41     40.41     40.45
+frontend_loop.sat_margin_mv       126       102       135       at least 50 (project)
+startup.iref_ua                   0.252     0.198     0.332     at least 0.1
+lf_gain.lf_loss_db                -0.23     -0.16     -0.30     -0.5 to 0.5 (project)
+cm_step.cm_recovery_s             158       390       9.9       at most 200 (project)
+================================= ========= ========= ========= =====================
+
+cmrr.cmrr_db over 30 mismatch samples at tt (``--samples 30``) lies between 74.1 and 96.8 dB,
+against the specification's 70 dB. The stretch noise row of 15 uVrms is met at every corner run.
+
+The high-pass corner at tt reads 0.4963 Hz with gmin 1e-15, as configured, and 0.5012 Hz with
+gmin 1e-16 (the frontend_loop deck of the tt run, rerun by hand with the option changed), a move
+of 1.0 %. The differential and common-mode phase margins and the 10 Hz gain move by less than
+0.001 deg and 0.001 dB.
+
+Mains pickup and the high-pass corner
+-------------------------------------
+
+With the gate of a pseudo-resistor held at a fixed voltage, a large output swing at 50 Hz makes
+the device conduct exponentially whenever the output is its source. Averaged over a period, the
+conductance rises and the high-pass corner moves up, which small-signal AC cannot show. The
+shortest bench that shows it is lf_gain: a 0.5 mV tone at 2 Hz, alone and then with a 2 mV tone
+at 50 Hz, for 1.5 s each, with the 2 Hz gain taken by quadrature over 0.5 to 1.5 s. With both
+halves of the stack held at the fixed replica gate (a copy of the netlist in a scratch folder),
+the 2 Hz gain fell by 6.1 dB with the 50 Hz tone present at tt. With the output-side gate
+following the output, as built, the 2 Hz gain rises by 0.23 dB instead, because the stack
+saturates at its replica current and conducts slightly less on large swings. The project row
+holds the change within 0.5 dB either way.
+
+Input common-mode recovery
+--------------------------
+
+The common-mode feedback holds the outputs, so the amplifier inputs return to vcm only through
+the pseudo-resistors, with a time constant of R(Cin + Cf + Cp). A large electrode step moves
+both inputs together, and the pseudo-resistor then passes no more than its saturation current
+of about 33 fA. The bench cm_step starts the front end from a supply ramp with every node at
+zero, and steps both electrodes from vdd to 0 and from 0 to vdd through the electrode model. It
+prints the time after which the mean of the two inputs stays within 10 mV of its settled level.
+Without clamps the inputs fell 1.67 V below vcm and had not recovered after 1000 s at tt. With
+the two pfet_01v8 clamps in each pseudo_res the excursion stays within about 0.5 V, the pair
+keeps its bias, and the inputs settle within 158 s at tt and 9.9 s at ff_hot. At ss_cold they
+take 390 s, which misses the project row of 200 s. The settled level lies 6 mV above vcm at tt
+and 13 mV at ss_cold, from the residual output common-mode error and the replica currents.
+
+The clamps connect the input to vcm, not across Cf. Because the input is a virtual ground, a
+conductance to vcm leaves the high-pass corner in place. Their junctions conduct 4.1e-14 S at
+tt and 3.3e-12 S at ff_hot, about four times the pseudo-resistor conductance at ff_hot. That
+raises the amplifier's DC offset at the output by the same factor plus one at ff_hot, and adds
+shot noise that .noise does not model. A faster and quieter recovery needs an automatic reset
+of the inputs to vcm, started by a common-mode detector and held for a fixed time, which this
+first cut does not have.
+
+Design failures
+---------------
+
+A pseudo-resistor of lvt devices could not be biased by a replica. An lvt half of 0.42 um /
+20 um conducts 70 fA at zero gate drive at tt and 14 pA at ff_hot, while each half must carry
+about 33 fA for 0.5 Hz with 0.2 pF of feedback capacitance. A diode-connected replica then sat
+at a few millivolts and stopped working as a diode, and the corner read 1.3 Hz at tt. The
+halves and replicas are standard-threshold pfet_01v8, which carry that current at a source-gate
+voltage of 0.27 to 0.45 V across the corners. The replica stack from vcm fits below vcm with the
+sink still in saturation at ss_cold. Wide replicas in another width bin did not track the
+narrow halves (their current ratio moved by a factor of two over the corners), so each replica
+is made of parallel copies of the half itself.
+
+The operating point failed at ss_cold with NaN voltages whenever an nfet_01v8 of 0.42 um /
+20 um sat at zero current. Its ss model reports a negative Pclm at that geometry. These devices
+are now 15 um long, and the start-up bench at ss_cold runs from the zero-current state.
+
+The common-mode feedback first left the outputs 40 to 70 mV from vcm, because the diode and
+the folding sinks were in different width bins and did not mirror at their drawn ratio. The
+sinks are now eight copies of the diode. A first common-mode loop with wider sense pairs had
+42 deg of margin, with its crossover at the pole of the sink gates. Longer sense pairs
+brought it to 54 deg at tt.
+
+The CMFB tail sources first had 23 mV of saturation margin at ss_cold. The lvt current unit
+was widened from 2 um to 4 um at 4 um length, and the margin became 102 mV.
+
+Transient runs of hundreds of seconds gave a middle node of the pseudo-resistor at -1.75 V.
+ngspice's default abstol of 1 pA is far above the femtoampere currents that move these nodes,
+and trapezoidal steps of seconds rang on them. cm_step sets abstol 1e-18, chgtol 1e-20 and
+Gear integration. The 2 Hz bench moved by less than 0.01 dB when abstol and chgtol were
+tightened the same way, so it keeps the configured tolerances.
+
+ngspice's BSIM4 gives the pseudo-resistor halves almost no noise at zero drain-source voltage
+(27 nV input-referred for each half, against about 1 uV from 4kTG). The noise bench therefore
+adds an estimate from the measured corner, 4kT times 2 pi f_hp Cf across each feedback
+capacitor, to the .noise figure and to the fold-over estimate, in root sum of squares.
+
+Open items
+----------
+
+- cm_step misses its project row at ss_cold (390 s against 200 s). An automatic input reset is
+  the planned fix.
+- The clamp junctions at ff_hot conduct four times the pseudo-resistor; their effect on the
+  output offset and on noise is estimated above, not simulated.
+- The offset bench applies the electrode offset as a DC level, which the input capacitors take
+  in the operating point, so shift_db reads exactly zero. A step of the offset during the run
+  is not benched.
+- The n-well of each pseudo-resistor half and clamp sits on a signal node. Well-to-substrate
+  junctions are not in the schematic netlists.
