@@ -3,25 +3,20 @@ notch core alone, 10 Hz and 50 Hz tones, passband gain and 50 Hz rejection
 
 vsupply vdd 0 {vdd}
 
-* bench stand-ins for the bias block, to be replaced by: xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
-ibbp ib_bp 0 0.5u
-ibsum ib_sum 0 0.5u
-vvcm vcm 0 0.65
+* bias block; the front-end sink is returned to the supply
+xbias vdd 0 vdd ib_bp ib_sum vcm vpr bias
+.nodeset v(xbias.n1)=0.55 v(xbias.p1)=1.1 v(vcm)=0.65 v(vpr)=0.2 v(xbias.st)=0
 
-* bench stand-in for the clock generator: 2 kHz, 20 ns edges, at least 100 ns between phases
-vclk1 clk1 0 pulse(0 {vdd} 100n 20n 20n 249.76u 500u)
-vclk1b clk1b 0 pulse({vdd} 0 100n 20n 20n 249.76u 500u)
-vclk2 clk2 0 pulse(0 {vdd} 250u 20n 20n 249.76u 500u)
-vclk2b clk2b 0 pulse({vdd} 0 250u 20n 20n 249.76u 500u)
-rclk1 clk1 phi1 1k
-rclk1b clk1b phi1b 1k
-rclk2 clk2 phi2 1k
-rclk2b clk2b phi2b 1k
+* clock generator from a 2 kHz clock through 1 kOhm with 20 ns edges
+vclock source 0 pulse(0 {vdd} 250u 20n 20n {250u - 20n} 500u)
+rclock source clk 1k
+xclock vdd 0 clk phi1 phi1b phi2 phi2b clkgen
 
-* front-end output stand-in: 50 mV of each tone on each side, through 100 kOhm and its 5 pF load
-vtonep tonep vcm dc 0 sin(0 50m 10 0 0 0) 
+* front-end output stand-in: 50 mV of each tone on each side about 0.65 V, through 100 kOhm and its 5 pF load
+vcommon common 0 0.65
+vtonep tonep common dc 0 sin(0 50m 10 0 0 0) 
 vtone50p srcp tonep dc 0 sin(0 50m 50 0 0 0)
-vtonen tonen vcm dc 0 sin(0 -50m 10 0 0 0)
+vtonen tonen common dc 0 sin(0 -50m 10 0 0 0)
 vtone50n srcn tonen dc 0 sin(0 -50m 50 0 0 0)
 rsrcp srcp xp 100k
 rsrcn srcn xn 100k

@@ -4,10 +4,9 @@ summer op-amp loop gain in its charge-transfer configuration, hold and transfer 
 
 vsupply vdd 0 {vdd}
 
-* bench stand-ins for the bias block, to be replaced by: xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
-ibbp ib_bp 0 0.5u
-ibsum ib_sum 0 0.5u
-vvcm vcm 0 0.65
+* bias block; the front-end sink is returned to the supply
+xbias vdd 0 vdd ib_bp ib_sum vcm vpr bias
+.nodeset v(xbias.n1)=0.55 v(xbias.p1)=1.1 v(vcm)=0.65 v(vpr)=0.2 v(xbias.st)=0
 
 * front-end output held at vcm
 vfep xp vcm 0
