@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it and reported only faults that they could show. A second reading of
+the plan added three cases (S1 to S3). The table keeps each failing case, its severity, the fix,
+the test or run that covers it, and its status on the first-cut schematics. Figures name their
+run and come from the schematic unless marked otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A long pfet_01v8 needs 1.10 to 1.15 V of source-gate voltage at 1.3 uA, which leaves an
+       input pair's tail no headroom at ss_cold (1.62 V, 0 C).
+     - serious
+     - Every PMOS in a stack that must fit 1.62 V is pfet_01v8_lvt, and vcm lies between 0.55
+       and 0.75 V. The pseudo-resistors and their replicas are the exception. They run in deep
+       subthreshold with no headroom to fit, and an lvt half leaks 14 pA at ff_hot with zero gate
+       drive, far above the 33 fA it must carry, so they are pfet_01v8.
+     - sat_margin_mv of frontend_loop, bandpass_loop and summer_loop at every corner; twotone at
+       ss_cold.
+     - Met. Saturation margin 102 mV (front end) and 175 mV (SC stages) at ss_cold, vcm 0.641 to
+       0.670 V; twotone at ss_cold 40.40 dB and 54.2 dB.
+   * - R2
+     - ngspice's default gmin of 1e-12 S shunts the pseudo-resistors and the SC branches.
+     - serious
+     - gmin is 1e-15 in the configuration's spice options for every bench.
+     - hp_hz and the rejection at gmin 1e-15 and 1e-16, at tt.
+     - Met. hp_hz 0.4963 Hz and 0.5012 Hz (1.0 %). Notch core rejection 57.410 dB and
+       57.406 dB. The whole-channel rejection at 1e-16 is recorded in the design notes.
+   * - R3
+     - A fixed-gate pseudo-resistor spreads about 10^4 in corner frequency over the corners.
+     - serious
+     - The pseudo-resistor gates follow vpr, a replica bias from the bias block.
+     - frontend_loop prints hp_hz; project row frontend_highpass (0.05 to 2 Hz, every corner).
+     - Met. 0.496 Hz (tt), 0.368 Hz (ss_cold), 0.722 Hz (ff_hot).
+   * - R4
+     - A failed operating point silently becomes a 10 us transient, leaving the pseudo-resistor
+       nodes where source stepping put them.
+     - serious
+     - The configuration's init line ``optran 1 1 1 0 10u 0`` deselects the fallback, so a failed
+       operating point stops the run with an error, which voids it.
+     - A deck with no DC solution, run through signoff with and without the line: without it the
+       log shows "Transient op finished successfully", with it the run fails. Offset and twotone
+       at ss_cold with gmin 1e-15.
+     - Met. Offset and twotone at ss_cold solve their operating point without the fallback.
+   * - R5
+     - Every term of the 10 Hz gain budget is a loss, so a gain centred at 40 dB fails at
+       ff_hot.
+     - serious
+     - Gain centred near 40.3 dB by the unit ratio (Cin 215 units, Cf 2 units), Cf of two
+       units, 0.3 fF estimated across Cf.
+     - gain_10hz at every corner.
+     - Met. 40.40 dB (tt), 40.40 dB (ss_cold), 40.39 dB (ff_hot). The crossings are not run yet.
+   * - R6
+     - Small SC capacitors miss the mismatch and floating-node parasitic budgets.
+     - serious
+     - One MIM unit of 4.5 um x 4.5 um (43 fF), at least 4 units in the smallest centre or
+       damping capacitor, only top plates on the MFB floating node, 30.8 pF of MIM in the notch
+       core.
+     - tcl/notch.tcl and its test; a 30-sample MIM mismatch run of the notch core (make target).
+     - Counts met. The mismatch run and the extracted comparison wait for the drawn core.
+   * - R7
+     - A model built from unit counts alone misses the transistors by 4 to 8 dB once the notch
+       is deep.
+     - serious
+     - The model takes its notch coefficients, op-amp gain and front-end response from block
+       simulations at the same corner.
+     - model_agreement at tt.
+     - Not built. Pending.
+   * - R8
+     - A summer pole at 150 Hz pulls the channel's band edge below 150 Hz.
+     - serious
+     - Summer pole at 350 Hz (Sint 4, Sdamp 8 units).
+     - Project row band_edge_150hz on transistors at tt (bandedge bench); the model's row at
+       every corner comes with the model.
+     - Met at tt, -1.37 dB (bandedge, tt).
+   * - R9
+     - The charge-kick rule asked for 100 pF of front-end load, where settling is what matters.
+     - minor
+     - The front-end output settles to 0.05 % by the end of phi1 with the SC inputs attached.
+     - Project row frontend_settling (settle bench, tt).
+     - Met, 0.00045 % at tt.
+   * - R10
+     - The noise budget left out pseudo-resistor noise and wideband noise folded by sampling.
+     - minor
+     - The noise bench adds both terms as estimates beside the .noise total; the front end's
+       closed-loop bandwidth is set near 7 kHz by a load capacitor.
+     - noise at every corner.
+     - Met. 13.08 uVrms at tt, 13.30 uVrms worst (ss_cold), with 5.1 to 6.1 uVrms of fold-over
+       and 1.2 to 1.9 uVrms of pseudo-resistor estimate.
+   * - R11
+     - The CI time estimate counted one two-tone run.
+     - minor
+     - Transient to 0.32 s with the window 0.12 to 0.32 s, configurations side by side, faults
+       aimed at short benches.
+     - Wall time of the tt two-tone run; CI time of each step.
+     - Recorded. 234 s at tt on one core with two other runs beside it.
+   * - S1
+     - A fixed pseudo-resistor gate lets 50 Hz pickup raise the high-pass corner, which
+       small-signal AC does not show.
+     - serious
+     - The output-side half of each pseudo-resistor has its gate a replica voltage below the
+       output, so the gate follows the signal.
+     - Project row frontend_mains_lf_loss (lf_gain bench: 2 Hz gain with a 2 mV 50 Hz tone).
+     - Fixed. With both gates fixed the 2 Hz gain fell 6.1 dB at tt; as built it moves
+       +0.23 dB (tt), +0.16 dB (ss_cold), +0.30 dB (ff_hot).
+   * - S2
+     - The SC op-amps' hold phase has a larger feedback factor and a lighter load than the
+       charge-transfer phase, so its margin can be far worse.
+     - serious
+     - pm_deg and cm_pm_deg are the worse of the phi1 and phi2 configurations, each with its own
+       load. A fixed load of 24 units on each band-pass output.
+     - bandpass_loop and summer_loop at every corner.
+     - Fixed. The band-pass common-mode margin was -22 deg in phi1 without the fixed load, and is
+       56 deg at tt now.
+   * - S3
+     - After a large electrode common-mode step the front-end inputs recover only through the
+       pseudo-resistors' saturation current, for minutes.
+     - serious
+     - Diode clamps from each amplifier input to vcm.
+     - Project row frontend_input_recovery (cm_step bench: supply ramp, electrode steps between
+       the supply ends).
+     - Still open. 158 s at tt, 9.9 s at ff_hot, 390 s at ss_cold against 200 s. An automatic
+       input reset is the fix, not built yet. Listed in signoff/pending.
