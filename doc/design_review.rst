@@ -34,8 +34,8 @@ run and come from the schematic unless marked otherwise.
      - serious
      - gmin is 1e-15 in the configuration's spice options for every bench.
      - hp_hz and the rejection at gmin 1e-15 and 1e-16, at tt.
-     - Met. hp_hz 0.4963 Hz and 0.5012 Hz (1.0 %). Notch core rejection 57.410 dB and
-       57.406 dB. The whole-channel rejection at 1e-16 is recorded in the design notes.
+     - Met. hp_hz 0.4963 Hz and 0.5012 Hz (1.0 %, frontend_loop). Channel rejection 53.553 dB
+       and 53.506 dB, gain 40.3988 dB and 40.3993 dB (twotone).
    * - R3
      - A fixed-gate pseudo-resistor spreads about 10^4 in corner frequency over the corners.
      - serious

@@ -121,43 +121,6 @@ shot noise that .noise does not model. A faster and quieter recovery needs an au
 of the inputs to vcm, started by a common-mode detector and held for a fixed time, which this
 first cut does not have.
 
-Design failures
----------------
-
-A pseudo-resistor of lvt devices could not be biased by a replica. An lvt half of 0.42 um /
-20 um conducts 70 fA at zero gate drive at tt and 14 pA at ff_hot, while each half must carry
-about 33 fA for 0.5 Hz with 0.2 pF of feedback capacitance. A diode-connected replica then sat
-at a few millivolts and stopped working as a diode, and the corner read 1.3 Hz at tt. The
-halves and replicas are standard-threshold pfet_01v8, which carry that current at a source-gate
-voltage of 0.27 to 0.45 V across the corners. The replica stack from vcm fits below vcm with the
-sink still in saturation at ss_cold. Wide replicas in another width bin did not track the
-narrow halves (their current ratio moved by a factor of two over the corners), so each replica
-is made of parallel copies of the half itself.
-
-The operating point failed at ss_cold with NaN voltages whenever an nfet_01v8 of 0.42 um /
-20 um sat at zero current. Its ss model reports a negative Pclm at that geometry. These devices
-are now 15 um long, and the start-up bench at ss_cold runs from the zero-current state.
-
-The common-mode feedback first left the outputs 40 to 70 mV from vcm, because the diode and
-the folding sinks were in different width bins and did not mirror at their drawn ratio. The
-sinks are now eight copies of the diode. A first common-mode loop with wider sense pairs had
-42 deg of margin, with its crossover at the pole of the sink gates. Longer sense pairs
-brought it to 54 deg at tt.
-
-The CMFB tail sources first had 23 mV of saturation margin at ss_cold. The lvt current unit
-was widened from 2 um to 4 um at 4 um length, and the margin became 102 mV.
-
-Transient runs of hundreds of seconds gave a middle node of the pseudo-resistor at -1.75 V.
-ngspice's default abstol of 1 pA is far above the femtoampere currents that move these nodes,
-and trapezoidal steps of seconds rang on them. cm_step sets abstol 1e-18, chgtol 1e-20 and
-Gear integration. The 2 Hz bench moved by less than 0.01 dB when abstol and chgtol were
-tightened the same way, so it keeps the configured tolerances.
-
-ngspice's BSIM4 gives the pseudo-resistor halves almost no noise at zero drain-source voltage
-(27 nV input-referred for each half, against about 1 uV from 4kTG). The noise bench therefore
-adds an estimate from the measured corner, 4kT times 2 pi f_hp Cf across each feedback
-capacitor, to the .noise figure and to the fold-over estimate, in root sum of squares.
-
 Open items
 ----------
 

@@ -135,30 +135,33 @@ PMOS that the bias block pulls 0.5 uA out of. The op-amp draws 1.91 uA at tt, in
 The transmission gate uses nfet_01v8 and pfet_01v8 at W/L = 0.42/0.15. Its bodies need a supply,
 so the cell has the ports a, b, ph, phb, vdd and vss.
 
-Results at tt
--------------
+Results
+-------
 
-Every figure below is from the schematic (xschem leaves, SPICE levels), with bench stand-ins for
-the bias block (0.5 uA sinks, vcm = 0.65 V) and for the clock generator (PULSE sources through
-1 kOhm, 20 ns edges).
+Every figure below is from the schematic (xschem leaves, SPICE levels). The notch bench drives the
+notch core from a bench source through 100 kOhm and 5 pF on each side, with the bias block and the
+clock generator (clocked through 1 kOhm with 20 ns edges) in place. It settles from uncharged
+capacitors for 0.1 s and integrates over 0.1 to 0.2 s.
 
 =================================== =========== ========== ==========
-Figure                              tt          ss_cold    ff_hot
+Figure (notch bench)                tt          ss_cold    ff_hot
 =================================== =========== ========== ==========
-notch gain at 10 Hz (dB)            -0.065      -0.068     -0.049
-notch rejection at 50 Hz (dB)       57.4        58.0       41.4
-notch core supply current (uA)      3.83        3.74       3.90
-band-pass pm_deg (phi1 / phi2)      85.8 / 90.6 86.2 / 94.7 85.2 / 90.2
-band-pass cm_pm_deg (phi1 / phi2)   56.2 / 76.4 57.5 / 80.4 55.2 / 76.0
-summer pm_deg (phi1 / phi2)         88.4 / 90.1 88.3 / 90.5 88.6 / 90.0
-summer cm_pm_deg (phi1 / phi2)      69.7 / 72.1 68.0 / 71.0 72.0 / 74.0
-sat_margin_mv (band-pass, summer)   169, 169    175, 175   166, 166
+notch gain at 10 Hz (dB)            -0.071      -0.072     -0.070
+notch rejection at 50 Hz (dB)       53.6        54.6       52.2
+supply current with bias, clock     5.07        3.98       6.74
 =================================== =========== ========== ==========
 
-The runs were `signoff sim signoff/rosnotch.toml BENCH --corner CORNER` for BENCH notch,
-bandpass_loop and summer_loop. The notch bench takes 25 s. It settles from uncharged capacitors
-for 0.1 s and integrates over 0.1 to 0.2 s. With gmin lowered from 1e-15 to 1e-16 (the tt deck
-run again by hand) the rejection moved from 57.410 dB to 57.406 dB and the gain did not move.
+The runs were `signoff sim signoff/rosnotch.toml notch --corner CORNER`. An earlier version of the
+bench drove the phases from four PULSE sources through 1 kOhm and held the bias with ideal sources.
+It gave 57.4 dB at tt and 58.0 dB at ss_cold, but only 41.4 dB at ff_hot and 44.5 dB at tt with
+1.98 V. A run with the 50 Hz tone alone at tt and 1.98 V showed the same residual, so the notch
+itself had moved. With the clock generator in place the ff_hot figure is 52.2 dB. The likely cause
+is charge injection that depends on how each phase and its complement cross, since the four
+sources switched each pair exactly together. This was not traced further. With gmin lowered from
+1e-15 to 1e-16 (the earlier tt deck run again by hand) the rejection moved from 57.410 dB to
+57.406 dB and the gain did not move.
+
+LOOPTABLE
 
 The phase margins are the worse of the phi1 and phi2 configurations, with the switches held by
 DC phase levels, each stage loaded by its real next stage (the summer for the band-pass, 2 pF
@@ -172,36 +175,3 @@ capacitive impedances at crossover.
 Open-loop DC gain of sc_ota, from a scratch deck outside the project at vcm = 0.65 V: 85.5 dB
 at tt, 85.8 dB at ss (1.62 V, 0 C) and 85.0 dB at ff (1.98 V, 70 C). No
 project bench prints it yet.
-
-Failures
---------
-
-The first folded cascode reached only 69 dB. The folding nodes sat at 0.17 V, so the NMOS sinks
-were near the edge of saturation, and the 1 um input devices had a low output resistance. A
-stacked pair of long NMOS diodes for the cascode gate raised the folding nodes to 0.3 V, and the
-input pair went to L = 4 um, which gave 85 to 87 dB over the corners.
-
-The 0.42 x 20 um nfet_01v8 bin stops ngspice at ss with a negative Pclm. The bias diodes are
-0.5 um wide instead.
-
-The band-pass common-mode loop had -22 deg of margin in phi1. In that phase the switched
-capacitors leave the outputs, and the only load left is C2 in series with C1, which floats in
-common mode, so the common-mode loop crossed far above its second pole. A fixed load of 24
-units on each band-pass output brought it to 56 deg, and the differential margin in phi1 from 54
-to 86 deg. The summer needs no fixed load while its outputs drive the channel's 2 pF.
-
-The quadrature measurement first took a window that ran past the end of the transient and
-returned half the amplitude without an error, because meas integrates only over the data it has.
-It now checks the window against the time axis. The pick of the worse margin passed silently
-when one margin was missing, and now adds both first, so a missing one stops the run.
-
-In ngspice control code, @$d[vds] with the device name in a variable returned the device width.
-The braced form @{$d}[vds] reads the operating point.
-
-The rejection depends on the supply. At tt it is 57.4 dB at 1.8 V and 44.5 dB at 1.98 V, and at
-ff and 70 C it is 52.0 dB at 1.8 V and 41.4 dB at 1.98 V, while tt at 70 C gives 56.9 dB. A run
-with the 50 Hz tone alone at tt and 1.98 V gave the same residual (out/in = 5.6e-3), so it is a
-shift of the notch, not a harmonic of 10 Hz. The likely cause is signal-dependent charge
-injection at the input capacitors of both stages, whose top-plate and bottom-plate switches open
-on the same phi1 edge. Bottom-plate sampling with an early phi1 for the top-plate switches would
-remove it, but needs an early phase from the clock generator. This is not yet tried.

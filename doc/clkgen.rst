@@ -10,11 +10,8 @@ squared node: the complement through two inverters, the phase through an always-
 inverter, so that the two paths have about the same delay. The output inverters (nfet 2/0.15, pfet 4/0.35)
 drive 0.2 pF per line.
 
-The first cut used pfet_01v8_lvt for every PMOS. At ff_hot a minimum-length lvt PMOS (W/L = 0.84/0.35)
-leaks 0.27 uA when off, and the whole generator drew 1.4 uA against its 0.5 uA budget. The inverters,
-which hold no stack, now use pfet_01v8 at L = 0.35 um (a few pA off at ff_hot). The NOR pull-up stacks stay
-on pfet_01v8_lvt, lengthened to L = 1 um, which leaks about 3 nA at ff_hot. The average current is now
-8 to 12 nA over the three corners.
+The inverters, which hold no stack, use pfet_01v8 at L = 0.35 um. The NOR pull-up stacks use
+pfet_01v8_lvt at L = 1 um. The average current is 8 to 12 nA over the three corners.
 
 The non-overlap is measured with each line counted as on while its phase is above vdd/2 or its complement
 below it, since a transmission gate conducts in either case. This reads lower than phi1 against phi2
@@ -37,11 +34,7 @@ Channel benches
 
 The settling bench compares the front end that drives the notch core with an unloaded twin fed from
 the same electrodes, so that the difference of the two outputs holds the sampling kick alone and not the
-slope of the signal. Its first version took the settled value at the half-supply crossing of phi1. Since
-phi1b leads phi1 by a few nanoseconds, the PMOS switches were already on at that instant, the kick of
-about 60 mV was nearly complete, and the error read as 99.8 %. The settled value is now taken where the
-on-envelope of phi1 and phi1b rises through 10 % of vdd, and the end sample where it falls through 90 %.
+slope of the signal. The settled value is taken where the on-envelope of phi1 and phi1b rises through
+10 % of vdd, and the end sample where it falls through 90 %.
 
-The two-tone and band-edge transients run 0.1 ms past the end of their quadrature window. A run that
-stopped exactly at 0.32 s had its last time point a rounding error short of the window's end, and the
-quadrature's window check voided it.
+The two-tone and band-edge transients run 0.1 ms past the end of their quadrature window.

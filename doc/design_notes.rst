@@ -1,0 +1,93 @@
+Design notes
+============
+
+Each design failure met on the way to the first-cut schematics, with its cause and its fix.
+The figures come from schematic runs of the named bench.
+
+Front end, pseudo-resistor and bias
+-----------------------------------
+
+A pseudo-resistor of lvt devices could not be biased by a replica. An lvt half of 0.42 um /
+20 um conducts 70 fA at zero gate drive at tt and 14 pA at ff_hot, while each half must carry
+about 33 fA for 0.5 Hz with 0.2 pF of feedback capacitance. A diode-connected replica then sat
+at a few millivolts and stopped working as a diode, and the corner read 1.3 Hz at tt. The
+halves and replicas are standard-threshold pfet_01v8, which carry that current at a source-gate
+voltage of 0.27 to 0.45 V across the corners. The replica stack from vcm fits below vcm with the
+sink still in saturation at ss_cold. Wide replicas in another width bin did not track the
+narrow halves (their current ratio moved by a factor of two over the corners), so each replica
+is made of parallel copies of the half itself.
+
+The operating point failed at ss_cold with NaN voltages whenever an nfet_01v8 of 0.42 um /
+20 um sat at zero current. Its ss model reports a negative Pclm at that geometry. These devices
+are now 15 um long, and the start-up bench at ss_cold runs from the zero-current state.
+
+The common-mode feedback first left the outputs 40 to 70 mV from vcm, because the diode and
+the folding sinks were in different width bins and did not mirror at their drawn ratio. The
+sinks are now eight copies of the diode. A first common-mode loop with wider sense pairs had
+42 deg of margin, with its crossover at the pole of the sink gates. Longer sense pairs
+brought it to 54 deg at tt.
+
+The CMFB tail sources first had 23 mV of saturation margin at ss_cold. The lvt current unit
+was widened from 2 um to 4 um at 4 um length, and the margin became 102 mV.
+
+Transient runs of hundreds of seconds gave a middle node of the pseudo-resistor at -1.75 V.
+ngspice's default abstol of 1 pA is far above the femtoampere currents that move these nodes,
+and trapezoidal steps of seconds rang on them. cm_step sets abstol 1e-18, chgtol 1e-20 and
+Gear integration. The 2 Hz bench moved by less than 0.01 dB when abstol and chgtol were
+tightened the same way, so it keeps the configured tolerances.
+
+ngspice's BSIM4 gives the pseudo-resistor halves almost no noise at zero drain-source voltage
+(27 nV input-referred for each half, against about 1 uV from 4kTG). The noise bench therefore
+adds an estimate from the measured corner, 4kT times 2 pi f_hp Cf across each feedback
+capacitor, to the .noise figure and to the fold-over estimate, in root sum of squares.
+
+Notch core
+----------
+
+The first folded cascode reached only 69 dB. The folding nodes sat at 0.17 V, so the NMOS sinks
+were near the edge of saturation, and the 1 um input devices had a low output resistance. A
+stacked pair of long NMOS diodes for the cascode gate raised the folding nodes to 0.3 V, and the
+input pair went to L = 4 um, which gave 85 to 87 dB over the corners.
+
+The 0.42 x 20 um nfet_01v8 bin stops ngspice at ss with a negative Pclm. The bias diodes are
+0.5 um wide instead.
+
+The band-pass common-mode loop had -22 deg of margin in phi1. In that phase the switched
+capacitors leave the outputs, and the only load left is C2 in series with C1, which floats in
+common mode, so the common-mode loop crossed far above its second pole. A fixed load of 24
+units on each band-pass output brought it to 56 deg, and the differential margin in phi1 from 54
+to 86 deg. The summer needs no fixed load while its outputs drive the channel's 2 pF.
+
+The quadrature measurement first took a window that ran past the end of the transient and
+returned half the amplitude without an error, because meas integrates only over the data it has.
+It now checks the window against the time axis. The pick of the worse margin passed silently
+when one margin was missing, and now adds both first, so a missing one stops the run.
+
+In ngspice control code, @$d[vds] with the device name in a variable returned the device width.
+The braced form @{$d}[vds] reads the operating point.
+
+The rejection depends on the supply. At tt it is 57.4 dB at 1.8 V and 44.5 dB at 1.98 V, and at
+ff and 70 C it is 52.0 dB at 1.8 V and 41.4 dB at 1.98 V, while tt at 70 C gives 56.9 dB. A run
+with the 50 Hz tone alone at tt and 1.98 V gave the same residual (out/in = 5.6e-3), so it is a
+shift of the notch, not a harmonic of 10 Hz. The likely cause is signal-dependent charge
+injection at the input capacitors of both stages, whose top-plate and bottom-plate switches open
+on the same phi1 edge. Bottom-plate sampling with an early phi1 for the top-plate switches would
+remove it, but needs an early phase from the clock generator. This is not yet tried.
+
+Clock generator and channel benches
+-----------------------------------
+
+The first cut used pfet_01v8_lvt for every PMOS. At ff_hot a minimum-length lvt PMOS (W/L = 0.84/0.35)
+leaks 0.27 uA when off, and the whole generator drew 1.4 uA against its 0.5 uA budget. The inverters,
+which hold no stack, now use pfet_01v8 at L = 0.35 um (a few pA off at ff_hot). The NOR pull-up stacks stay
+on pfet_01v8_lvt, lengthened to L = 1 um, which leaks about 3 nA at ff_hot. The average current is now
+8 to 12 nA over the three corners.
+
+The settling bench first took the settled value at the half-supply crossing of phi1. Since
+phi1b leads phi1 by a few nanoseconds, the PMOS switches were already on at that instant, the kick of
+about 60 mV was nearly complete, and the error read as 99.8 %. The settled value is now taken where the
+on-envelope of phi1 and phi1b rises through 10 % of vdd, and the end sample where it falls through 90 %.
+
+The two-tone and band-edge transients first stopped exactly at the end of their window. A run that
+stopped at 0.32 s had its last time point a rounding error short of the window's end, and the
+quadrature's window check voided it. They now run 0.1 ms past it.
