@@ -29,14 +29,16 @@ save outp outn sp sn
 tran 10u 0.2201 0 10u
 
 * one period of 10 Hz and fifteen of 150 Hz, once the notch has settled
-let tones_out = v(outp) - v(outn)
-let tones_in = v(sp) - v(sn)
-let tones_f1 = 10
-let tones_f2 = 150
+let tone_out = v(outp) - v(outn)
+let tone_in = v(sp) - v(sn)
 let quad_from = 0.12
 let quad_to = 0.22
-.include lib/tones.sp
-let edge_db = tones_gain2_db - tones_gain1_db
+let tone_hz = 10
+.include lib/tone_gain.sp
+let gain_10hz_db = tone_gain_db
+let tone_hz = 150
+.include lib/tone_gain.sp
+let edge_db = tone_gain_db - gain_10hz_db
 echo "edge_db = $&edge_db"
 .endc
 .end

@@ -48,6 +48,7 @@ foreach value 0 1 2
   set recoveries = ( $recoveries $&recovery_s )
 end
 compose shift_values values $recoveries
+let shift_count = 3
 let shift_reference = 0
 .include lib/largest_shift.sp
 echo "cm_recovery_s = $&shift_largest"

@@ -22,7 +22,7 @@ xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.1
 xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 
 .include lib/fe_nodeset.sp
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(sp) v(sn)
 
 .control
 set gains = ( )
@@ -30,11 +30,11 @@ foreach value 0 1
   alterparam mains = $value
   reset
   tran 0.25m 1.5 0 0.25m
-  let tone_signal = v(outp) - v(outn)
+  let tone_out = v(outp) - v(outn)
+  let tone_in = v(sp) - v(sn)
   let tone_hz = 2
-  let tone_input = 0.5m
-  let tone_from = 0.5
-  let tone_to = 1.5
+  let quad_from = 0.5
+  let quad_to = 1.5
   .include lib/tone_gain.sp
   echo "2 Hz gain, 50 Hz tone $value: $&tone_gain_db dB"
   set gains = ( $gains $&tone_gain_db )

@@ -48,24 +48,14 @@ tran 2u 0.2 0 10u
 let quad_from = 0.1
 let quad_to = 0.2
 
-let quad_signal = v(outp) - v(outn)
-let quad_hz = 10
-.include lib/quadrature.sp
-let out_10 = quad_amplitude
-let quad_hz = 50
-.include lib/quadrature.sp
-let out_50 = quad_amplitude
-
-let quad_signal = v(srcp) - v(srcn)
-let quad_hz = 10
-.include lib/quadrature.sp
-let in_10 = quad_amplitude
-let quad_hz = 50
-.include lib/quadrature.sp
-let in_50 = quad_amplitude
-
-let gain_db = db(out_10/in_10)
-let rejection_db = db((out_10/in_10)/(out_50/in_50))
+let tone_out = v(outp) - v(outn)
+let tone_in = v(srcp) - v(srcn)
+let tone_hz = 10
+.include lib/tone_gain.sp
+let gain_db = tone_gain_db
+let tone_hz = 50
+.include lib/tone_gain.sp
+let rejection_db = gain_db - tone_gain_db
 meas tran idd_avg avg i(vsupply) from=0.1 to=0.2
 let idd_ua = -1e6*idd_avg
 echo "gain_db = $&gain_db"

@@ -20,7 +20,7 @@ xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.1
 xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 
 .include lib/fe_nodeset.sp
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(sp) v(sn)
 
 .control
 set gains = ( )
@@ -28,17 +28,18 @@ foreach value 0 0.3 -0.3
   alterparam offset = $value
   reset
   tran 0.1m 0.3 0 0.1m
-  let tone_signal = v(outp) - v(outn)
+  let tone_out = v(outp) - v(outn)
+  let tone_in = v(sp) - v(sn)
   let tone_hz = 10
-  let tone_input = 1m
-  let tone_from = 0.1
-  let tone_to = 0.3
+  let quad_from = 0.1
+  let quad_to = 0.3
   .include lib/tone_gain.sp
   let gain_db = tone_gain_db
   echo "gain at offset $value V: $&gain_db dB"
   set gains = ( $gains $&gain_db )
 end
 compose shift_values values $gains[2] $gains[3]
+let shift_count = 2
 let shift_reference = $gains[1]
 .include lib/largest_shift.sp
 echo "shift_db = $&shift_largest"

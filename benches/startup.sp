@@ -31,6 +31,7 @@ foreach case 0 1
   set currents = ( $currents $&reference_ua )
 end
 compose smallest_values values $currents
+let smallest_count = 2
 .include lib/smallest.sp
 echo "iref_ua = $&smallest_value"
 .endc

@@ -26,8 +26,13 @@ vtp gp vgp dc 0 ac 0
 vtn gn vgn dc 0 ac 0
 itp 0 gp dc 0 ac 0
 itn 0 gn dc 0 ac 0
-vcmtest vcmota vcm dc 0 ac 0
-xota vdd 0 gn gp outp outn ib_sum vcmota sc_ota
+
+* common-mode break at the op-amp outputs, whose common-mode sense stays on the amplifier side
+vzp otap outp dc 0 ac 0
+vzn otan outn dc 0 ac 0
+izp 0 outp dc 0 ac 0
+izn 0 outn dc 0 ac 0
+xota vdd 0 gn gp otap otan ib_sum vcm sc_ota
 
 * channel output load
 cloadp outp 0 2p
@@ -45,7 +50,7 @@ rfln xbandpass.xnetwork.fln vcm 1e12
 .control
 set sat_devices = ( m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt m.xota.xm4.msky130_fd_pr__pfet_01v8_lvt m.xota.xm5.msky130_fd_pr__nfet_01v8 m.xota.xm6.msky130_fd_pr__nfet_01v8 m.xota.xm7.msky130_fd_pr__nfet_01v8 m.xota.xm8.msky130_fd_pr__nfet_01v8 m.xota.xm9.msky130_fd_pr__pfet_01v8_lvt m.xota.xm10.msky130_fd_pr__pfet_01v8_lvt m.xota.xm11.msky130_fd_pr__pfet_01v8_lvt m.xota.xm12.msky130_fd_pr__pfet_01v8_lvt m.xota.xm13.msky130_fd_pr__pfet_01v8_lvt m.xota.xm14.msky130_fd_pr__pfet_01v8_lvt m.xota.xm15.msky130_fd_pr__pfet_01v8_lvt m.xota.xm16.msky130_fd_pr__pfet_01v8_lvt m.xota.xm17.msky130_fd_pr__pfet_01v8_lvt m.xota.xm18.msky130_fd_pr__pfet_01v8_lvt m.xota.xm20.msky130_fd_pr__pfet_01v8_lvt m.xota.xm23.msky130_fd_pr__nfet_01v8 )
 op
-.include lib/saturation.sp
+.include lib/sat_margin.sp
 set sat_margin_mv = "$&sat_margin_mv"
 let supply = v(vdd)
 set supply = "$&supply"
@@ -64,48 +69,49 @@ foreach phase 2 1
   alter @vtn[acphase] = 180
   alter @itp[acmag] = 0
   alter @itn[acmag] = 0
-  alter @vcmtest[acmag] = 0
+  alter @izp[acmag] = 0
+  alter @izn[acmag] = 0
   ac dec 20 10 1e8
   set voltage_plot = $curplot
-  let vin = v(gp) - v(gn)
-  let vout = v(vgp) - v(vgn)
+  let tv = -(v(vgp) - v(vgn))/(v(gp) - v(gn))
 
-  * differential loop, current injection
+  * differential loop, current injection on the amplifier side of the input break
   alter @vtp[acmag] = 0
   alter @vtn[acmag] = 0
   alter @itp[acmag] = 0.5
   alter @itn[acmag] = 0.5
   alter @itn[acphase] = 180
   ac dec 20 10 1e8
-  let tian_vin = {$voltage_plot}.vin
-  let tian_vout = {$voltage_plot}.vout
-  let tian_iout = i(vtn) - i(vtp)
-  .include lib/tian.sp
+  let ti = (i(vtp) - i(vtn))/(1 - i(vtp) + i(vtn))
+  let tv = {$voltage_plot}.tv
+  .include lib/middlebrook.sp
   .include lib/margin.sp
   set pm_phase$phase = "$&margin_deg"
   set ugf_phase$phase = "$&margin_hz"
   let gain_low = db(loop_gain[0])
   set gain_phase$phase = "$&gain_low"
 
-  * common-mode loop through the op-amp's vcm pin
+  * common-mode loop, by current injection alone: voltage injection does not open a loop whose
+  * sense sits on the amplifier side of the break, and the op-amp's output resistance is far
+  * above the network's impedance at the crossover, so the current ratio is the return ratio
   alter @itp[acmag] = 0
   alter @itn[acmag] = 0
-  alter @vcmtest[acmag] = 1
+  alter @izp[acmag] = 1
+  alter @izn[acmag] = 1
   ac dec 20 10 1e8
-  let cm_closed = (v(outp) + v(outn))/2
-  .include lib/cmloop.sp
+  let loop_gain = -(i(vzp) + i(vzn))/(2 + i(vzp) + i(vzn))
   .include lib/margin.sp
   set cm_phase$phase = "$&margin_deg"
+  set cm_ugf_phase$phase = "$&margin_hz"
 end
 
-let worst_first = $pm_phase1
-let worst_second = $pm_phase2
-.include lib/worst.sp
-let pm_deg = worst
-let worst_first = $cm_phase1
-let worst_second = $cm_phase2
-.include lib/worst.sp
-let cm_pm_deg = worst
+compose smallest_values values $pm_phase1 $pm_phase2
+let smallest_count = 2
+.include lib/smallest.sp
+let pm_deg = smallest_value
+compose smallest_values values $cm_phase1 $cm_phase2
+.include lib/smallest.sp
+let cm_pm_deg = smallest_value
 
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
@@ -115,6 +121,8 @@ echo "cm_pm_phi1_deg = $cm_phase1"
 echo "cm_pm_phi2_deg = $cm_phase2"
 echo "ugf_phi1_hz = $ugf_phase1"
 echo "ugf_phi2_hz = $ugf_phase2"
+echo "cm_ugf_phi1_hz = $cm_ugf_phase1"
+echo "cm_ugf_phi2_hz = $cm_ugf_phase2"
 echo "loop_gain_phi2_db = $gain_phase2"
 echo "sat_margin_mv = $sat_margin_mv"
 .endc

@@ -29,15 +29,16 @@ save outp outn sp sn vsupply#branch
 * the run ends 0.1 ms past the window, because its last point can fall a rounding error short of the stop time
 tran 10u 0.3201 0 10u
 
-let tones_out = v(outp) - v(outn)
-let tones_in = v(sp) - v(sn)
-let tones_f1 = 10
-let tones_f2 = 50
+let tone_out = v(outp) - v(outn)
+let tone_in = v(sp) - v(sn)
 let quad_from = 0.12
 let quad_to = 0.32
-.include lib/tones.sp
-let gain_db = tones_gain1_db
-let rejection_db = tones_gain1_db - tones_gain2_db
+let tone_hz = 10
+.include lib/tone_gain.sp
+let gain_db = tone_gain_db
+let tone_hz = 50
+.include lib/tone_gain.sp
+let rejection_db = gain_db - tone_gain_db
 echo "gain_db = $&gain_db"
 echo "rejection_db = $&rejection_db"
 

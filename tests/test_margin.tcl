@@ -18,3 +18,8 @@ check margin_inverted_fails {$status != 0} $output
 lassign [spice_run $cases/below_unity.sp] status output
 set figures [spice_figures $output]
 check margin_no_crossing_fails {$status != 0 && ![dict exists $figures pm_deg]} $output
+
+# figures of an earlier loop must not stand in for a loop without a crossing
+lassign [spice_run $cases/stale.sp] status output
+set figures [spice_figures $output]
+check margin_stale_fails {$status != 0 && ![dict exists $figures pm_deg]} $output

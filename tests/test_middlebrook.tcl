@@ -9,3 +9,10 @@ check middlebrook_phase {[dict exists $figures t_phase] && [near [dict get $figu
 
 lassign [spice_run $cases/missing_tv.sp] status output
 check middlebrook_missing_ratio_fails {$status != 0} $output
+
+# the replica is opened at an ideal control input, so its margin is the known answer
+lassign [spice_run $cases/replica.sp] status output
+set figures [spice_figures $output]
+check middlebrook_replica_runs {$status == 0} $output
+check middlebrook_matches_replica {[dict exists $figures pm_injection] && [near [dict get $figures pm_injection] [dict get $figures pm_replica] 0.2]} $figures
+check middlebrook_not_voltage_only {abs([dict get $figures pm_voltage_only] - [dict get $figures pm_replica]) > 2.0} $figures

@@ -14,3 +14,12 @@ check sat_margin_pmos {$status == 0 && [dict exists $figures sat_margin_mv] && [
 
 lassign [spice_run $cases/missing.sp] status output
 check sat_margin_missing_device_fails {$status != 0} $output
+
+# a sky130 device in triode sets the margin whichever place it has in the list
+foreach order {first second} {
+    lassign [spice_run $cases/bsim_triode_$order.sp] status output
+    set figures [spice_figures $output]
+    check sat_margin_bsim_triode_$order {$status == 0 && [dict exists $figures sat_margin_mv]
+        && [near [dict get $figures sat_margin_mv] [dict get $figures lin_margin_mv] 0.01]
+        && [dict get $figures sat_margin_mv] < 0} $figures
+}

@@ -1,5 +1,9 @@
 * phase margin of the return ratio held in vector loop_gain
 * loop_gain must be positive at the lowest frequency, as a negative-feedback return ratio is
+* a failed meas keeps its old value, so the figures of an earlier loop are cleared first
+unlet margin_hz
+unlet margin_at
+unlet margin_deg
 let margin_db = db(loop_gain)
 meas ac margin_hz when margin_db=0 fall=1
 let margin_phase = cph(loop_gain)*180/pi

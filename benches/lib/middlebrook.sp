@@ -1,3 +1,5 @@
-* return ratio from a voltage-injection ratio tv and a current-injection ratio ti, both taken at
-* the same break point; exact for a single loop whatever the impedances on either side
+* return ratio of a loop broken by a series voltage source and a shunt current source at one point
+* tv = -vy/vx from the voltage-injection run and ti = iy/ix from the current-injection run, where
+* x is the side the loop signal enters after the break and ix, iy split the injected current
+* exact for a single loop whatever the impedances on either side of the break
 let loop_gain = (tv*ti - 1)/(tv + ti + 2)

@@ -4,6 +4,7 @@ r1 a 0 1k
 .control
 op
 compose smallest_values values 0.21 0.27
+let smallest_count = 2
 .include ../../../benches/lib/smallest.sp
 echo "iref_ua = $&smallest_value"
 .endc

@@ -27,22 +27,20 @@ clr gr 0 5n
 alter @vt[acmag] = 1
 ac dec 50 1 1e8
 set voltage_plot = $curplot
-let vin = v(g)
-let vout = v(v)
+let tv = -v(v)/v(g)
 let loop_gain = -v(gr)
 .include ../../../benches/lib/margin.sp
 echo "pm_replica = $&margin_deg"
-let loop_gain = -vout/vin
+let loop_gain = tv
 .include ../../../benches/lib/margin.sp
 echo "pm_voltage_only = $&margin_deg"
 alter @vt[acmag] = 0
 alter @it[acmag] = 1
 ac dec 50 1 1e8
-let tian_vin = {$voltage_plot}.vin
-let tian_vout = {$voltage_plot}.vout
-let tian_iout = -i(vt)
-.include ../../../benches/lib/tian.sp
+let ti = i(vt)/(1 - i(vt))
+let tv = {$voltage_plot}.tv
+.include ../../../benches/lib/middlebrook.sp
 .include ../../../benches/lib/margin.sp
-echo "pm_tian = $&margin_deg"
+echo "pm_injection = $&margin_deg"
 .endc
 .end

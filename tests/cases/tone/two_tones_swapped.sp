@@ -5,15 +5,18 @@ vout1 out1 0 sin(20m 3m 10 0 0 0)
 vout2 out out1 sin(0 100m 50 0 0 0)
 .control
 tran 50u 0.32
-let tones_out = v(out)
-let tones_in = v(in)
-let tones_f1 = 10
-let tones_f2 = 50
+let tone_out = v(out)
+let tone_in = v(in)
 let quad_from = 0.12
 let quad_to = 0.32
-.include ../../../benches/lib/tones.sp
-let rejection_db = tones_gain1_db - tones_gain2_db
-echo "gain_db = $&tones_gain1_db"
+let tone_hz = 10
+.include ../../../benches/lib/tone_gain.sp
+let gain_low_db = tone_gain_db
+let tone_hz = 50
+.include ../../../benches/lib/tone_gain.sp
+let gain_high_db = tone_gain_db
+let rejection_db = gain_low_db - gain_high_db
+echo "gain_db = $&gain_low_db"
 echo "rejection_db = $&rejection_db"
 .endc
 .end

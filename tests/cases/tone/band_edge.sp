@@ -5,14 +5,17 @@ vout1 out1 0 sin(-5m 100m 10 0 0 20)
 vout2 out out1 sin(0 70m 150 0 0 -40)
 .control
 tran 20u 0.2
-let tones_out = v(out)
-let tones_in = v(in)
-let tones_f1 = 10
-let tones_f2 = 150
+let tone_out = v(out)
+let tone_in = v(in)
 let quad_from = 0.1
 let quad_to = 0.2
-.include ../../../benches/lib/tones.sp
-let edge_db = tones_gain2_db - tones_gain1_db
+let tone_hz = 10
+.include ../../../benches/lib/tone_gain.sp
+let gain_low_db = tone_gain_db
+let tone_hz = 150
+.include ../../../benches/lib/tone_gain.sp
+let gain_high_db = tone_gain_db
+let edge_db = gain_high_db - gain_low_db
 echo "edge_db = $&edge_db"
 .endc
 .end
