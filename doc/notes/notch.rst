@@ -148,26 +148,37 @@ Figure                              tt          ss_cold    ff_hot
 notch gain at 10 Hz (dB)            -0.065      -0.068     -0.049
 notch rejection at 50 Hz (dB)       57.4        58.0       41.4
 notch core supply current (uA)      3.83        3.74       3.90
-band-pass pm_deg (phi1 / phi2)      85.8 / 90.6 86.2 / 94.7 85.2 / 90.2
-band-pass cm_pm_deg (phi1 / phi2)   56.2 / 76.4 57.5 / 80.4 55.2 / 76.0
-summer pm_deg (phi1 / phi2)         88.4 / 90.1 88.3 / 90.5 88.6 / 90.0
-summer cm_pm_deg (phi1 / phi2)      69.7 / 72.1 68.0 / 71.0 72.0 / 74.0
-sat_margin_mv (band-pass, summer)   169, 169    175, 175   166, 166
 =================================== =========== ========== ==========
 
 The runs were `signoff sim signoff/rosnotch.toml BENCH --corner CORNER` for BENCH notch,
-bandpass_loop and summer_loop. The notch bench takes 25 s. It settles from uncharged capacitors
-for 0.1 s and integrates over 0.1 to 0.2 s. With gmin lowered from 1e-15 to 1e-16 (the tt deck
+bandpass_loop and summer_loop, the loop margins below included. The notch bench takes 25 s. It
+settles from uncharged capacitors for 0.1 s and integrates over 0.1 to 0.2 s. With gmin lowered from 1e-15 to 1e-16 (the tt deck
 run again by hand) the rejection moved from 57.410 dB to 57.406 dB and the gain did not move.
 
-The phase margins are the worse of the phi1 and phi2 configurations, with the switches held by
-DC phase levels, each stage loaded by its real next stage (the summer for the band-pass, 2 pF
-per output for the summer). The differential loop is broken at the op-amp inputs by Tian's
-method. The common-mode loop is read from the transfer of the op-amp's vcm pin to its output
-common mode, as T = H / (1 - H). That holds as far as vcm enters the common-mode pairs exactly as
-the sensed outputs do, so this figure is an estimate. The loop benches tie the op-amp inputs and
-the floating nodes to vcm through 1 TOhm, which sets the operating point and is far above the
-capacitive impedances at crossover.
+The op-amp loops run from the bias block itself, with the switches held by DC phase levels and
+each stage loaded by its real next stage (the summer for the band-pass, 2 pF per output for the
+summer).
+
+=================================== =========== =========== ===========
+Figure                              tt          ss_cold     ff_hot
+=================================== =========== =========== ===========
+band-pass pm_deg (phi1 / phi2)      85.8 / 90.6 86.3 / 94.2 85.1 / 90.2
+band-pass cm_pm_deg (phi1 / phi2)   56.0 / 69.6 57.9 / 72.1 53.9 / 69.8
+summer pm_deg (phi1 / phi2)         88.4 / 90.1 88.3 / 90.5 88.6 / 90.0
+summer cm_pm_deg (phi1 / phi2)      69.4 / 71.8 68.3 / 71.5 70.5 / 72.1
+sat_margin_mv (band-pass, summer)   169, 169    164, 164    169, 169
+=================================== =========== =========== ===========
+
+pm_deg and cm_pm_deg are the worse of the two phases. The differential loop is broken at the
+op-amp inputs and measured by voltage and current injection, which is exact for a single loop
+whatever the impedances on either side. The common-mode loop is broken at the op-amp outputs, by
+0 V sources with current sources on the network side, while the common-mode sense pairs stay on
+the amplifier side. Voltage injection does not open that loop, so it is taken from the current
+ratio alone, which is the return ratio as far as the op-amp's output resistance is far above
+the network's impedance at crossover. A scratch deck that broke the loop inside the op-amp, at
+the gates of the folding sinks, agreed within 0.2 deg in both phases of both stages at tt. The
+loop benches tie the op-amp inputs and the floating nodes to vcm through 1 TOhm, which sets the
+operating point and is far above the capacitive impedances at crossover.
 
 Open-loop DC gain of sc_ota, from a scratch deck outside the project at vcm = 0.65 V: 85.5 dB
 at tt, 85.8 dB at ss (1.62 V, 0 C) and 85.0 dB at ff (1.98 V, 70 C). No
@@ -193,7 +204,20 @@ to 86 deg. The summer needs no fixed load while its outputs drive the channel's 
 The quadrature measurement first took a window that ran past the end of the transient and
 returned half the amplitude without an error, because meas integrates only over the data it has.
 It now checks the window against the time axis. The pick of the worse margin passed silently
-when one margin was missing, and now adds both first, so a missing one stops the run.
+when one margin was missing. The margins are now composed into a vector whose length is checked
+against the number expected, because a list entry past the end expands to nothing in ngspice.
+
+The common-mode loop was first read from the op-amp's vcm pin, as T = H / (1 - H) with H the
+transfer from that pin to the output common mode. With stand-ins for the bias block this gave
+76.4 deg for the band-pass in phi2. Once the bench ran from the bias block, whose vcm node has a
+finite impedance and also feeds the switched capacitors, the source at the pin moved the network
+as well, and the band-pass figure in phi2 read 399.65 deg, which is no margin at all. The
+summer's read 65.3 deg. Only the pick of the worse phase hid it, since phi1 gave the smaller
+figure. The loop is now broken at the op-amp outputs and measured by current injection. The
+phi1 figures hardly moved (56.2 to 56.0 deg, 69.7 to 69.4 deg). In phi2 the band-pass now gives
+69.6 deg and the summer 71.8 deg. The band-pass figure is 6.4 deg below the stand-in one, because
+the output common mode reaches vcm through the network and comes back through the sense pairs'
+reference; with vcm held by an ideal source in a scratch deck the same measurement gave 76.0 deg.
 
 In ngspice control code, @$d[vds] with the device name in a variable returned the device width.
 The braced form @{$d}[vds] reads the operating point.
