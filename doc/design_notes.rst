@@ -61,18 +61,34 @@ to 86 deg. The summer needs no fixed load while its outputs drive the channel's 
 The quadrature measurement first took a window that ran past the end of the transient and
 returned half the amplitude without an error, because meas integrates only over the data it has.
 It now checks the window against the time axis. The pick of the worse margin passed silently
-when one margin was missing, and now adds both first, so a missing one stops the run.
+when one margin was missing. The margins are now composed into a vector whose length is checked
+against the number expected, because a list entry past the end expands to nothing in ngspice.
+
+The common-mode loop was first read from the op-amp's vcm pin, as T = H / (1 - H) with H the
+transfer from that pin to the output common mode. With stand-ins for the bias block this gave
+76.4 deg for the band-pass in phi2. Once the bench ran from the bias block, whose vcm node has a
+finite impedance and also feeds the switched capacitors, the source at the pin moved the network
+as well, and the band-pass figure in phi2 read 399.65 deg, which is no margin at all. The
+summer's read 65.3 deg. Only the pick of the worse phase hid it, since phi1 gave the smaller
+figure. The loop is now broken at the op-amp outputs and measured by current injection. The
+phi1 figures hardly moved (56.2 to 56.0 deg, 69.7 to 69.4 deg). In phi2 the band-pass now gives
+69.6 deg and the summer 71.8 deg. The band-pass figure is 6.4 deg below the stand-in one, because
+the output common mode reaches vcm through the network and comes back through the sense pairs'
+reference; with vcm held by an ideal source in a scratch deck the same measurement gave 76.0 deg.
 
 In ngspice control code, @$d[vds] with the device name in a variable returned the device width.
 The braced form @{$d}[vds] reads the operating point.
 
-The rejection depends on the supply. At tt it is 57.4 dB at 1.8 V and 44.5 dB at 1.98 V, and at
-ff and 70 C it is 52.0 dB at 1.8 V and 41.4 dB at 1.98 V, while tt at 70 C gives 56.9 dB. A run
+With bench stand-ins for the clock generator the rejection depended on the supply. At tt it was
+57.4 dB at 1.8 V and 44.5 dB at 1.98 V, and at ff and 70 C it was 52.0 dB at 1.8 V and 41.4 dB at
+1.98 V, while tt at 70 C gave 56.9 dB. A run
 with the 50 Hz tone alone at tt and 1.98 V gave the same residual (out/in = 5.6e-3), so it is a
 shift of the notch, not a harmonic of 10 Hz. The likely cause is signal-dependent charge
 injection at the input capacitors of both stages, whose top-plate and bottom-plate switches open
 on the same phi1 edge. Bottom-plate sampling with an early phi1 for the top-plate switches would
-remove it, but needs an early phase from the clock generator. This is not yet tried.
+remove it, but needs an early phase from the clock generator. This is not yet tried. With the
+clock generator in place of the four PULSE sources the notch bench gives 52.2 dB at ff_hot, and
+the whole channel 53.3 dB (twotone).
 
 Clock generator and channel benches
 -----------------------------------
@@ -91,3 +107,13 @@ on-envelope of phi1 and phi1b rises through 10 % of vdd, and the end sample wher
 The two-tone and band-edge transients first stopped exactly at the end of their window. A run that
 stopped at 0.32 s had its last time point a rounding error short of the window's end, and the
 quadrature's window check voided it. They now run 0.1 ms past it.
+
+Measurement code
+----------------
+
+A failed let or meas in ngspice keeps the value that the vector had before. A tone-gain deck with
+a missing input node therefore printed 0 dB instead of failing. The quadrature, tone-gain and
+margin includes now clear their results before they compute them, and each has a test case with a
+stale value in place. A list entry past the end of an ngspice list expands to nothing without an
+error, so the smallest-value and largest-shift includes check the number of values against the
+count that the bench expects.

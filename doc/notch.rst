@@ -149,28 +149,31 @@ Figure (notch bench)                tt          ss_cold    ff_hot
 notch gain at 10 Hz (dB)            -0.071      -0.072     -0.070
 notch rejection at 50 Hz (dB)       53.6        54.6       52.2
 supply current with bias, clock     5.07        3.98       6.74
-=================================== =========== ========== ==========
+=================================== =========== ========== ===
+The op-amp loops run from the bias block itself, with the switches held by DC phase levels and
+each stage loaded by its real next stage (the summer for the band-pass, 2 pF per output for the
+summer).
 
-The runs were `signoff sim signoff/rosnotch.toml notch --corner CORNER`. An earlier version of the
-bench drove the phases from four PULSE sources through 1 kOhm and held the bias with ideal sources.
-It gave 57.4 dB at tt and 58.0 dB at ss_cold, but only 41.4 dB at ff_hot and 44.5 dB at tt with
-1.98 V. A run with the 50 Hz tone alone at tt and 1.98 V showed the same residual, so the notch
-itself had moved. With the clock generator in place the ff_hot figure is 52.2 dB. The likely cause
-is charge injection that depends on how each phase and its complement cross, since the four
-sources switched each pair exactly together. This was not traced further. With gmin lowered from
-1e-15 to 1e-16 (the earlier tt deck run again by hand) the rejection moved from 57.410 dB to
-57.406 dB and the gain did not move.
+=================================== =========== =========== ===========
+Figure                              tt          ss_cold     ff_hot
+=================================== =========== =========== ===========
+band-pass pm_deg (phi1 / phi2)      85.8 / 90.6 86.3 / 94.2 85.1 / 90.2
+band-pass cm_pm_deg (phi1 / phi2)   56.0 / 69.6 57.9 / 72.1 53.9 / 69.8
+summer pm_deg (phi1 / phi2)         88.4 / 90.1 88.3 / 90.5 88.6 / 90.0
+summer cm_pm_deg (phi1 / phi2)      69.4 / 71.8 68.3 / 71.5 70.5 / 72.1
+sat_margin_mv (band-pass, summer)   169, 169    164, 164    169, 169
+=================================== =========== =========== ===========
 
-LOOPTABLE
-
-The phase margins are the worse of the phi1 and phi2 configurations, with the switches held by
-DC phase levels, each stage loaded by its real next stage (the summer for the band-pass, 2 pF
-per output for the summer). The differential loop is broken at the op-amp inputs by Tian's
-method. The common-mode loop is read from the transfer of the op-amp's vcm pin to its output
-common mode, as T = H / (1 - H). That holds as far as vcm enters the common-mode pairs exactly as
-the sensed outputs do, so this figure is an estimate. The loop benches tie the op-amp inputs and
-the floating nodes to vcm through 1 TOhm, which sets the operating point and is far above the
-capacitive impedances at crossover.
+pm_deg and cm_pm_deg are the worse of the two phases. The differential loop is broken at the
+op-amp inputs and measured by voltage and current injection, which is exact for a single loop
+whatever the impedances on either side. The common-mode loop is broken at the op-amp outputs, by
+0 V sources with current sources on the network side, while the common-mode sense pairs stay on
+the amplifier side. Voltage injection does not open that loop, so it is taken from the current
+ratio alone, which is the return ratio as far as the op-amp's output resistance is far above
+the network's impedance at crossover. A scratch deck that broke the loop inside the op-amp, at
+the gates of the folding sinks, agreed within 0.2 deg in both phases of both stages at tt. The
+loop benches tie the op-amp inputs and the floating nodes to vcm through 1 TOhm, which sets the
+operating point and is far above the capacitive impedances at crossover.
 
 Open-loop DC gain of sc_ota, from a scratch deck outside the project at vcm = 0.65 V: 85.5 dB
 at tt, 85.8 dB at ss (1.62 V, 0 C) and 85.0 dB at ff (1.98 V, 70 C). No
