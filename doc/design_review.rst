@@ -27,7 +27,7 @@ run and come from the schematic unless marked otherwise.
        drive, far above the 33 fA it must carry, so they are pfet_01v8.
      - sat_margin_mv of frontend_loop, bandpass_loop and summer_loop at every corner; twotone at
        ss_cold.
-     - Met. Saturation margin 102 mV (front end) and 175 mV (SC stages) at ss_cold, vcm 0.641 to
+     - Met. Saturation margin 102 mV (front end) and 164 mV (SC stages) at ss_cold, vcm 0.641 to
        0.670 V; twotone at ss_cold 40.40 dB and 54.2 dB.
    * - R2
      - ngspice's default gmin of 1e-12 S shunts the pseudo-resistors and the SC branches.
@@ -120,8 +120,8 @@ run and come from the schematic unless marked otherwise.
      - pm_deg and cm_pm_deg are the worse of the phi1 and phi2 configurations, each with its own
        load. A fixed load of 24 units on each band-pass output.
      - bandpass_loop and summer_loop at every corner.
-     - Fixed. The band-pass common-mode margin was -22 deg in phi1 without the fixed load, and is
-       56 deg at tt now.
+     - Fixed. The band-pass common-mode margin was -22 deg in phi1 without the fixed load. It is
+       56.0 deg (phi1) and 69.6 deg (phi2) at tt, 53.9 deg worst at ff_hot (bandpass_loop).
    * - S3
      - After a large electrode common-mode step the front-end inputs recover only through the
        pseudo-resistors' saturation current, for minutes.

@@ -47,10 +47,10 @@ figure is an estimate from `.noise`, because ngspice has no periodic noise analy
 | Gain shift with 300 mV electrode offset | at most 1 dB | 0 | 0 | 0 | offset |
 | Front-end phase margin, differential | at least 60 deg | 90.7 | 90.8 | 90.7 | frontend_loop |
 | Front-end phase margin, common mode | at least 45 deg | 54.1 | 57.1 | 52.3 | frontend_loop |
-| Band-pass op-amp phase margin, worse phase | at least 60 deg | LOOPBP | | | bandpass_loop |
-| Band-pass op-amp common-mode margin, worse phase | at least 45 deg | LOOPBPCM | | | bandpass_loop |
-| Summer op-amp phase margin, worse phase | at least 60 deg | LOOPSUM | | | summer_loop |
-| Summer op-amp common-mode margin, worse phase | at least 45 deg | LOOPSUMCM | | | summer_loop |
+| Band-pass op-amp phase margin, worse phase | at least 60 deg | 85.8 | 86.3 | 85.1 | bandpass_loop |
+| Band-pass op-amp common-mode margin, worse phase | at least 45 deg | 56.0 | 57.9 | 53.9 | bandpass_loop |
+| Summer op-amp phase margin, worse phase | at least 60 deg | 88.4 | 88.3 | 88.6 | summer_loop |
+| Summer op-amp common-mode margin, worse phase | at least 45 deg | 69.4 | 68.3 | 70.5 | summer_loop |
 | Bias current 1 ms after release | at least 0.1 uA | 0.252 | 0.198 | 0.332 | startup |
 | Model against transistors, rejection | within 3 dB at tt | not built | | | model |
 
@@ -60,6 +60,8 @@ Rows of the project's own:
 |---|---|---|---|---|---|
 | Front-end high-pass corner | 0.05 to 2 Hz | 0.496 | 0.368 | 0.722 | frontend_loop |
 | Front-end saturation margin | at least 50 mV | 126 | 102 | 135 | frontend_loop |
+| Band-pass op-amp saturation margin | at least 50 mV | 169 | 164 | 169 | bandpass_loop |
+| Summer op-amp saturation margin | at least 50 mV | 169 | 164 | 169 | summer_loop |
 | 2 Hz gain change with a 2 mV 50 Hz tone | within 0.5 dB | +0.23 | +0.16 | +0.30 | lf_gain |
 | Input common-mode recovery after an electrode step | at most 200 s | 158 | 390 (unmet) | 9.9 | cm_step |
 | Clock non-overlap | at least 100 ns | 260 | 442 | 183 | clkgen |
