@@ -88,7 +88,7 @@ run and come from the schematic unless marked otherwise.
      - minor
      - The front-end output settles to 0.05 % by the end of phi1 with the SC inputs attached.
      - Project row frontend_settling (settle bench, tt).
-     - Met, 0.00045 % at tt.
+     - Met, 0.036 % at tt (settle). The margin is thin, and ss_cold is not run.
    * - R10
      - The noise budget left out pseudo-resistor noise and wideband noise folded by sampling.
      - minor
@@ -103,7 +103,8 @@ run and come from the schematic unless marked otherwise.
      - Transient to 0.32 s with the window 0.12 to 0.32 s, configurations side by side, faults
        aimed at short benches.
      - Wall time of the tt two-tone run; CI time of each step.
-     - Recorded. 234 s at tt on one core with two other runs beside it.
+     - Recorded. The tt two-tone run takes 234 s on one core with two other runs beside it. The
+       whole test command took 3 min 35 s on a clean clone, 195 s of it in signoff run.
    * - S1
      - A fixed pseudo-resistor gate lets 50 Hz pickup raise the high-pass corner, which
        small-signal AC does not show.

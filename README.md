@@ -32,8 +32,9 @@ complete the channel. There is no trim input and no reference pin.
 ## Results
 
 Every figure below comes from the schematic: xschem leaves netlisted by `make`, the SPICE
-levels in `spice/`, junction areas and estimated wire loads, run by
-`signoff sim signoff/rosnotch.toml BENCH --corner CORNER` on the commit that added this table.
+levels in `spice/`, junction areas and estimated wire loads. The figures are those of the
+`signoff run` that `make check` made on a clean clone of the commit that added this table
+(build/signoff/rosnotch/spec/table.md); the gmin comparison below was run by hand.
 None comes from an extracted layout or from the model, since neither exists yet. The noise
 figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
@@ -43,7 +44,7 @@ figure is an estimate from `.noise`, because ngspice has no periodic noise analy
 | Rejection at 50 Hz | at least 30 dB (stretch 40) | 53.6 | 54.2 | 53.3 | twotone |
 | Supply current | at most 20 uA at tt | 10.1 | 7.9 | 13.5 | twotone |
 | Input-referred noise, 0.5 to 150 Hz (estimate) | at most 25 uVrms (stretch 15) | 13.1 | 13.3 | 13.1 | noise |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 70 dB | 74.1 | | | cmrr |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 70 dB | 74.06 | | | cmrr |
 | Gain shift with 300 mV electrode offset | at most 1 dB | 0 | 0 | 0 | offset |
 | Front-end phase margin, differential | at least 60 deg | 90.7 | 90.8 | 90.7 | frontend_loop |
 | Front-end phase margin, common mode | at least 45 deg | 54.1 | 57.1 | 52.3 | frontend_loop |
@@ -62,12 +63,12 @@ Rows of the project's own:
 | Front-end saturation margin | at least 50 mV | 126 | 102 | 135 | frontend_loop |
 | Band-pass op-amp saturation margin | at least 50 mV | 169 | 164 | 169 | bandpass_loop |
 | Summer op-amp saturation margin | at least 50 mV | 169 | 164 | 169 | summer_loop |
-| 2 Hz gain change with a 2 mV 50 Hz tone | within 0.5 dB | +0.23 | +0.16 | +0.30 | lf_gain |
+| Loss of the 2 Hz gain with a 2 mV 50 Hz tone (negative: the gain rises) | within 0.5 dB | -0.23 | -0.16 | -0.30 | lf_gain |
 | Input common-mode recovery after an electrode step | at most 200 s | 158 | 390 (unmet) | 9.9 | cm_step |
 | Clock non-overlap | at least 100 ns | 260 | 442 | 183 | clkgen |
 | Clock generator current | at most 0.5 uA | 0.009 | 0.008 | 0.012 | clkgen |
 | Channel at 150 Hz against 10 Hz | at least -3 dB, tt | -1.37 | | | bandedge |
-| Front-end settling at the end of phi1 | at most 0.05 %, tt | 0.00045 | | | settle |
+| Front-end settling at the end of phi1 | at most 0.05 %, tt | 0.036 | | | settle |
 | Notch core rejection at 50 Hz | at least 40 dB, tt | 53.6 | | | notch |
 | Notch core gain at 10 Hz | within 0.2 dB, tt | -0.071 | | | notch |
 
