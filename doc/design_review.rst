@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked
-concrete cases through it and reported only faults that they could show. A second reading of
-the plan added three cases (S1 to S3). The table keeps each failing case, its severity, the fix,
-the test or run that covers it, and its status on the first-cut schematics. Figures name their
-run and come from the schematic unless marked otherwise.
+Before design work the plan was checked by working concrete cases through it: headroom, range,
+stability and start-up at the worst corner with real loads, and the CPU time of the longest run.
+Only faults that a case could show were kept (R1 to R11), and a second reading of the plan added
+three more (S1 to S3). The table keeps each failing case, its severity, the fix, the test or run
+that covers it, and its status on the first-cut schematics. Figures name their bench and come
+from the schematic.
 
 .. list-table::
    :header-rows: 1
