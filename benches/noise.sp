@@ -15,8 +15,12 @@ cep sp ep 47n
 ren sn en 51k noisy=0
 cen sn en 47n
 
-xlp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
-xln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+* notch core inputs, held in phi1
+.include lib/sampling_load.sp
+xloadp outp vcm load load_b vdd 0 sampling_load
+xloadn outn vcm load load_b vdd 0 sampling_load
+vload load 0 {vdd}
+vload_b load_b 0 0
 xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 

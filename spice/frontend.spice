@@ -19,9 +19,10 @@ xprn gn outp vpr vcm vss pseudo_res
 
 xota vdd vss gp gn otap otan ibias vcm fe_ota
 
-* load that sets the closed-loop bandwidth near 7 kHz
-xclp outp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=12 m=12
-xcln outn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=12 m=12
+* load that sets the closed-loop bandwidth near 6 to 8 kHz at tt
+* sized for the common-mode loop in phi2, when the notch inputs leave the outputs unloaded
+xclp outp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=30 m=30
+xcln outn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=30 m=30
 
 * estimated wire loads: input routing with the MIM bottom plates, amplifier inputs,
 * outputs, and 0.3 fF of coupling between each input and its feedback output
