@@ -66,6 +66,8 @@ let settle_signal = (v(fep) - v(fen)) - (v(tp) - v(tn))
 * a line is on while phi1 is high or phi1b low, whichever comes first
 let settle_supply = v(vdd)
 let settle_phase = (v(phi1) + v(vdd) - v(phi1b) + abs(v(phi1) - v(vdd) + v(phi1b)))/2
+* both devices conduct while phi1 is high and phi1b low
+let settle_hold = (v(phi1) + v(vdd) - v(phi1b) - abs(v(phi1) - v(vdd) + v(phi1b)))/2
 compose settle_starts values 24.8m 74.8m
 .include lib/settle.sp
 echo "settle_pct = $&settle_pct"

@@ -1,7 +1,10 @@
 set cases [file join $here cases settle]
 
-# a kick decaying with 40 us leaves exp(-250/40) = 0.193 % at the end of a 250 us phi1, one of 25 us 0.0046 %
-foreach {deck expected tolerance} {slow_first.sp 0.193 0.005 slow_second.sp 0.193 0.005 fast.sp 0.0046 0.0003} {
+# the decay is timed from the 10 % point of the edge, 0.2 us before each kick, and against the end
+# value, which still holds 0.2 % of a 40 us kick, so that kick reads exp(-250.01/40.08) = 0.195 %
+# and a 25 us one exp(-250.01/25.2) = 0.0049 %
+# a level held through phi1 leaves the 25 us figure as it is
+foreach {deck expected tolerance} {slow_first.sp 0.195 0.003 slow_second.sp 0.195 0.003 fast.sp 0.0049 0.0002 shifted.sp 0.0049 0.0002} {
     lassign [spice_run $cases/$deck] status output
     set figures [spice_figures $output]
     check settle_[file rootname $deck] {$status == 0 && [dict exists $figures settle_pct] && [near [dict get $figures settle_pct] $expected $tolerance]} $figures

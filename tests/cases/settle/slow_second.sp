@@ -8,6 +8,7 @@ rsignal signal 0 1k
 tran 100n 1m 0 100n
 let settle_signal = v(signal)
 let settle_phase = v(phi1)
+let settle_hold = v(phi1)
 let settle_supply = v(vdd)
 compose settle_starts values 50u 550u
 .include ../../../benches/lib/settle.sp
