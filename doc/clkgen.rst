@@ -34,7 +34,10 @@ Channel benches
 
 The settling bench compares the front end that drives the notch core with an unloaded twin fed from
 the same electrodes, so that the difference of the two outputs holds the sampling kick alone and not the
-slope of the signal. The settled value is taken where the on-envelope of phi1 and phi1b rises through
-10 % of vdd, and the end sample where it falls through 90 %.
+slope of the signal. The kick starts where the on-envelope of phi1 and phi1b rises through 10 % of vdd.
+Its time constant is the time it takes to fall to 1/e of its peak, and the error is the kick's
+exp(-t/tau) at the instant the first of the two switch devices starts to open (both-on envelope
+falling through 90 % of vdd). A level that the output holds through phi1 but not through phi2 is
+common to both notch paths and is not counted.
 
 The two-tone and band-edge transients run 0.1 ms past the end of their quadrature window.

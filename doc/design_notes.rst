@@ -41,6 +41,16 @@ ngspice's BSIM4 gives the pseudo-resistor halves almost no noise at zero drain-s
 adds an estimate from the measured corner, 4kT times 2 pi f_hp Cf across each feedback
 capacitor, to the .noise figure and to the fold-over estimate, in root sum of squares.
 
+The front-end benches first loaded each output with 2 pF of MIM, a stand-in for the notch
+core's sampling capacitors while the notch was still being sized. The real load is 16 units
+(0.69 pF) through a switch in phi1 and only wiring in phi2. With it the common-mode margin fell
+to 46.0 deg at tt and 43.7 deg at ff_hot in phi1, and to 35.8 and 33.9 deg in phi2, and the
+closed-loop bandwidth rose to 11 to 22 kHz. The benches now carry the sampling capacitors
+through a transmission gate, frontend_loop reports the worse switch state, and the front end's
+own load went from 12 to 30 units, which gives 51.1 deg at ff_hot in phi2. Longer common-mode
+sense pairs (L = 20 um) with a 20-unit load were tried and left 16 mV of saturation margin at
+ss_cold. The heavier load slows the settling at ss_cold to 0.089 %.
+
 Notch core
 ----------
 
@@ -117,3 +127,11 @@ margin includes now clear their results before they compute them, and each has a
 stale value in place. A list entry past the end of an ngspice list expands to nothing without an
 error, so the smallest-value and largest-shift includes check the number of values against the
 count that the bench expects.
+
+The settling bench first took the error as the distance between the front-end output at the
+end of phi1 and its value before the edge. The output holds a slightly different level while
+the sampling capacitors are attached, and that level is common to both notch paths. The figure
+read 0.036 % at tt, and 0.058 % once the front-end load was raised, while the kick itself had
+decayed to a few microvolts, and at ff_hot the end sample fell on the turn-off of the first
+switch device and read 98 %. The error is now the kick's exp(-t/tau), with tau its own decay to
+1/e, up to the instant the first switch device starts to open. It reads 0.0035 % at tt.

@@ -29,14 +29,15 @@ from the schematic.
      - sat_margin_mv of frontend_loop, bandpass_loop and summer_loop at every corner; twotone at
        ss_cold.
      - Met. Saturation margin 102 mV (front end) and 164 mV (SC stages) at ss_cold, vcm 0.641 to
-       0.670 V; twotone at ss_cold 40.40 dB and 54.2 dB.
+       0.670 V; twotone at ss_cold 40.40 dB and 54.6 dB.
    * - R2
      - ngspice's default gmin of 1e-12 S shunts the pseudo-resistors and the SC branches.
      - serious
      - gmin is 1e-15 in the configuration's spice options for every bench.
      - hp_hz and the rejection at gmin 1e-15 and 1e-16, at tt.
      - Met. hp_hz 0.4963 Hz and 0.5012 Hz (1.0 %, frontend_loop). Channel rejection 53.553 dB
-       and 53.506 dB, gain 40.3988 dB and 40.3993 dB (twotone).
+       and 53.506 dB, gain 40.3988 dB and 40.3993 dB (twotone, with the earlier 12-unit front-end
+       load).
    * - R3
      - A fixed-gate pseudo-resistor spreads about 10^4 in corner frequency over the corners.
      - serious
@@ -60,7 +61,7 @@ from the schematic.
      - Gain centred near 40.3 dB by the unit ratio (Cin 215 units, Cf 2 units), Cf of two
        units, 0.3 fF estimated across Cf.
      - gain_10hz at every corner.
-     - Met. 40.40 dB (tt), 40.40 dB (ss_cold), 40.39 dB (ff_hot). The crossings are not run yet.
+     - Met. 40.40 dB (tt), 40.40 dB (ss_cold), 40.40 dB (ff_hot). The crossings are not run yet.
    * - R6
      - Small SC capacitors miss the mismatch and floating-node parasitic budgets.
      - serious
@@ -89,14 +90,16 @@ from the schematic.
      - minor
      - The front-end output settles to 0.05 % by the end of phi1 with the SC inputs attached.
      - Project row frontend_settling (settle bench, tt).
-     - Met, 0.036 % at tt (settle). The margin is thin, and ss_cold is not run.
+     - Met at tt, 0.0035 % (settle). At ss_cold it is 0.089 %, because the front-end load was
+       raised for the common-mode loop (see S2). Listed in signoff/pending.
    * - R10
      - The noise budget left out pseudo-resistor noise and wideband noise folded by sampling.
      - minor
      - The noise bench adds both terms as estimates beside the .noise total; the front end's
-       closed-loop bandwidth is set near 7 kHz by a load capacitor.
+       closed-loop bandwidth is set to 4.6 to 8.6 kHz by a load capacitor, with the notch inputs
+       attached.
      - noise at every corner.
-     - Met. 13.08 uVrms at tt, 13.30 uVrms worst (ss_cold), with 5.1 to 6.1 uVrms of fold-over
+     - Met. 12.96 uVrms at tt, 13.18 uVrms worst (ss_cold), with 4.8 to 5.8 uVrms of fold-over
        and 1.2 to 1.9 uVrms of pseudo-resistor estimate.
    * - R11
      - The CI time estimate counted one two-tone run.
@@ -105,7 +108,7 @@ from the schematic.
        aimed at short benches.
      - Wall time of the tt two-tone run; CI time of each step.
      - Recorded. The tt two-tone run takes 234 s on one core with two other runs beside it. The
-       whole test command took 3 min 35 s on a clean clone, 195 s of it in signoff run.
+       whole test command took 3 min 23 s on a clean clone, 183 s of it in signoff run.
    * - S1
      - A fixed pseudo-resistor gate lets 50 Hz pickup raise the high-pass corner, which
        small-signal AC does not show.
@@ -120,10 +123,13 @@ from the schematic.
        charge-transfer phase, so its margin can be far worse.
      - serious
      - pm_deg and cm_pm_deg are the worse of the phi1 and phi2 configurations, each with its own
-       load. A fixed load of 24 units on each band-pass output.
-     - bandpass_loop and summer_loop at every corner.
+       load. A fixed load of 24 units on each band-pass output. The same holds for the front end,
+       whose outputs carry the notch inputs in phi1 only, and whose own load is 30 units.
+     - bandpass_loop, summer_loop and frontend_loop at every corner.
      - Fixed. The band-pass common-mode margin was -22 deg in phi1 without the fixed load. It is
-       56.0 deg (phi1) and 69.6 deg (phi2) at tt, 53.9 deg worst at ff_hot (bandpass_loop).
+       56.0 deg (phi1) and 69.6 deg (phi2) at tt, 53.9 deg worst at ff_hot (bandpass_loop). The
+       front end, benched first with a 2 pF stand-in load, fell to 33.9 deg at ff_hot with the
+       notch inputs detached, and is 51.1 deg worst now (frontend_loop).
    * - S3
      - After a large electrode common-mode step the front-end inputs recover only through the
        pseudo-resistors' saturation current, for minutes.

@@ -7,8 +7,9 @@ Design
 The front end is a capacitively coupled fully differential amplifier. Each input capacitor is
 215 units and each feedback capacitor 2 units of one 7 um x 7 um cap_mim_m3_1 (0.102 pF), so
 the gain is set by the ratio 107.5 (40.63 dB). Loop-gain and high-pass losses bring the 10 Hz
-gain to 40.41 dB at tt. A load of 12 units on each output sets the closed-loop bandwidth near
-7 kHz with the 2 pF sampling capacitors of the following stages in place. Estimated wire loads
+gain to 40.41 dB at tt. A load of 30 units on each output holds the common-mode loop in phi2,
+when the notch core's input capacitors leave the outputs, and sets the closed-loop bandwidth to
+6.3 kHz at tt with them attached. Estimated wire loads
 are in the front-end netlist, among them 0.3 fF of coupling across each feedback capacitor.
 
 fe_ota is a folded cascode with a pfet_01v8_lvt input pair (100 um / 4 um, four fingers, n-well
@@ -54,34 +55,38 @@ Results
 -------
 
 Every figure below comes from the schematics (xschem leaves, netlisted by make) with the
-front-end level in spice/frontend.spice, run with
-``signoff sim signoff/rosnotch.toml BENCH --corner CORNER``.
+front-end level in spice/frontend.spice, from the signoff run of ``make check`` and, for the
+figures that it does not judge, from ``signoff sim signoff/rosnotch.toml BENCH --corner CORNER``
+on the same commit. Each bench loads the outputs with the notch core's sampling inputs
+(benches/lib/sampling_load.sp: 16 units through a transmission gate, and 30 fF of wire), held
+in phi1. frontend_loop takes its margins in both switch states and prints the worse.
 
 ================================= ========= ========= ========= =====================
 Figure                            tt        ss_cold   ff_hot    Row
 ================================= ========= ========= ========= =====================
-noise.irn_uvrms (estimate)        13.08     13.30     13.10     at most 25
+noise.irn_uvrms (estimate)        12.96     13.18     12.97     at most 25
 noise, .noise alone               11.76     12.22     11.44
-noise, fold-over estimate         5.53      5.09      6.06
+noise, fold-over estimate         5.23      4.77      5.79
 noise, pseudo-resistor estimate   1.51      1.24      1.94
 offset.shift_db                   0         0         0         at most 1
 frontend_loop.pm_deg              90.7      90.8      90.7      at least 60
-frontend_loop.cm_pm_deg           54.1      57.1      52.3      at least 45
+frontend_loop.cm_pm_deg           53.2      56.4      51.1      at least 45
 frontend_loop.hp_hz               0.496     0.368     0.722     0.05 to 2 (project)
-frontend_loop.lp_hz               7246      5377      9751
+frontend_loop.lp_hz               6270      4591      8553
+settle.settle_pct                 0.0035    0.089     0.0002    at most 0.05, tt (project)
 frontend_loop.gain_10hz_db        40.41     40.41     40.45
 frontend_loop.sat_margin_mv       126       102       135       at least 50 (project)
 startup.iref_ua                   0.252     0.198     0.332     at least 0.1
-lf_gain.lf_loss_db                -0.23     -0.16     -0.30     -0.5 to 0.5 (project)
+lf_gain.lf_loss_db                -0.23     -0.15     -0.30     -0.5 to 0.5 (project)
 cm_step.cm_recovery_s             158       390       9.9       at most 200 (project)
 ================================= ========= ========= ========= =====================
 
-cmrr.cmrr_db over 30 mismatch samples at tt (``--samples 30``) lies between 74.1 and 96.8 dB,
+cmrr.cmrr_db over 30 mismatch samples at tt lies between 74.06 and 96.76 dB,
 against the specification's 70 dB. The stretch noise row of 15 uVrms is met at every corner run.
 
-The high-pass corner at tt reads 0.4963 Hz with gmin 1e-15, as configured, and 0.5012 Hz with
-gmin 1e-16 (the frontend_loop deck of the tt run, rerun by hand with the option changed), a move
-of 1.0 %. The differential and common-mode phase margins and the 10 Hz gain move by less than
+The high-pass corner at tt read 0.4963 Hz with gmin 1e-15, as configured, and 0.5012 Hz with
+gmin 1e-16 (the frontend_loop deck of the tt run with the earlier 12-unit load, rerun by hand
+with the option changed), a move of 1.0 %. The differential and common-mode phase margins and the 10 Hz gain move by less than
 0.001 deg and 0.001 dB.
 
 Mains pickup and the high-pass corner
@@ -126,6 +131,9 @@ Open items
 
 - cm_step misses its project row at ss_cold (390 s against 200 s). An automatic input reset is
   the planned fix.
+- The settling error at ss_cold is 0.089 %, above the 0.05 % that the project row holds at tt.
+  A common-mode loop compensated inside fe_ota, rather than by the output load, would let the
+  load shrink again.
 - The clamp junctions at ff_hot conduct four times the pseudo-resistor; their effect on the
   output offset and on noise is estimated above, not simulated.
 - The offset bench applies the electrode offset as a DC level, which the input capacitors take

@@ -34,20 +34,22 @@ complete the channel. There is no trim input and no reference pin.
 Every figure below comes from the schematic: xschem leaves netlisted by `make`, the SPICE
 levels in `spice/`, junction areas and estimated wire loads. The figures are those of the
 `signoff run` that `make check` made on a clean clone of the commit that added this table
-(build/signoff/rosnotch/spec/table.md); the gmin comparison below was run by hand.
+(build/signoff/rosnotch/spec/table.md), except the settling figures at ss_cold and ff_hot,
+which come from `signoff sim` on the same commit because the row is held at tt. The gmin
+comparison below was run by hand.
 None comes from an extracted layout or from the model, since neither exists yet. The noise
 figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Gain at 10 Hz | 39 to 41 dB | 40.40 | 40.40 | 40.39 | twotone |
-| Rejection at 50 Hz | at least 30 dB (stretch 40) | 53.6 | 54.2 | 53.3 | twotone |
-| Supply current | at most 20 uA at tt | 10.1 | 7.9 | 13.5 | twotone |
-| Input-referred noise, 0.5 to 150 Hz (estimate) | at most 25 uVrms (stretch 15) | 13.1 | 13.3 | 13.1 | noise |
+| Rejection at 50 Hz | at least 30 dB (stretch 40) | 53.4 | 54.6 | 53.1 | twotone |
+| Supply current | at most 20 uA at tt | 10.1 | | | twotone |
+| Input-referred noise, 0.5 to 150 Hz (estimate) | at most 25 uVrms (stretch 15) | 13.0 | 13.2 | 13.0 | noise |
 | CMRR at 50 Hz, worst of 30 mismatch samples | at least 70 dB | 74.06 | | | cmrr |
 | Gain shift with 300 mV electrode offset | at most 1 dB | 0 | 0 | 0 | offset |
-| Front-end phase margin, differential | at least 60 deg | 90.7 | 90.8 | 90.7 | frontend_loop |
-| Front-end phase margin, common mode | at least 45 deg | 54.1 | 57.1 | 52.3 | frontend_loop |
+| Front-end phase margin, differential, worse switch state | at least 60 deg | 90.7 | 90.8 | 90.7 | frontend_loop |
+| Front-end phase margin, common mode, worse switch state | at least 45 deg | 53.2 | 56.4 | 51.1 | frontend_loop |
 | Band-pass op-amp phase margin, worse phase | at least 60 deg | 85.8 | 86.3 | 85.1 | bandpass_loop |
 | Band-pass op-amp common-mode margin, worse phase | at least 45 deg | 56.0 | 57.9 | 53.9 | bandpass_loop |
 | Summer op-amp phase margin, worse phase | at least 60 deg | 88.4 | 88.3 | 88.6 | summer_loop |
@@ -63,19 +65,20 @@ Rows of the project's own:
 | Front-end saturation margin | at least 50 mV | 126 | 102 | 135 | frontend_loop |
 | Band-pass op-amp saturation margin | at least 50 mV | 169 | 164 | 169 | bandpass_loop |
 | Summer op-amp saturation margin | at least 50 mV | 169 | 164 | 169 | summer_loop |
-| Loss of the 2 Hz gain with a 2 mV 50 Hz tone (negative: the gain rises) | within 0.5 dB | -0.23 | -0.16 | -0.30 | lf_gain |
+| Loss of the 2 Hz gain with a 2 mV 50 Hz tone (negative: the gain rises) | within 0.5 dB | -0.23 | -0.15 | -0.30 | lf_gain |
 | Input common-mode recovery after an electrode step | at most 200 s | 158 | 390 (unmet) | 9.9 | cm_step |
 | Clock non-overlap | at least 100 ns | 260 | 442 | 183 | clkgen |
 | Clock generator current | at most 0.5 uA | 0.009 | 0.008 | 0.012 | clkgen |
 | Channel at 150 Hz against 10 Hz | at least -3 dB, tt | -1.37 | | | bandedge |
-| Front-end settling at the end of phi1 | at most 0.05 %, tt | 0.036 | | | settle |
+| Front-end settling at the end of phi1 | at most 0.05 %, tt | 0.0035 | 0.089 (not held) | 0.0002 | settle |
 | Notch core rejection at 50 Hz | at least 40 dB, tt | 53.6 | | | notch |
 | Notch core gain at 10 Hz | within 0.2 dB, tt | -0.071 | | | notch |
 
 The whole-channel two-tone run takes 234 s on one core at tt (with two other runs beside it).
-With gmin lowered from the configured 1e-15 S to 1e-16 S, the tt rejection moves from 53.553 dB
+With gmin lowered from the configured 1e-15 S to 1e-16 S, the tt rejection moved from 53.553 dB
 to 53.506 dB and the gain from 40.3988 dB to 40.3993 dB (twotone), and the high-pass corner from
-0.4963 Hz to 0.5012 Hz (frontend_loop). A failed operating point stops every run, because the
+0.4963 Hz to 0.5012 Hz (frontend_loop). Those runs were made by hand before the front end's own
+load went from 12 to 30 units, which moved the tt rejection from 53.55 dB to 53.38 dB. A failed operating point stops every run, because the
 configuration switches off ngspice's transient fallback. Everything that is not met or
 not built yet is listed in `signoff/pending`, which the test command prints.
 
