@@ -44,9 +44,9 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn) v(srcp) v(srcn) i(vsupply)
-tran 2u 0.2 0 10u
-let quad_from = 0.1
-let quad_to = 0.2
+tran 2u 0.3201 0 10u
+let quad_from = 0.12
+let quad_to = 0.32
 
 let tone_out = v(outp) - v(outn)
 let tone_in = v(srcp) - v(srcn)
@@ -56,7 +56,7 @@ let gain_db = tone_gain_db
 let tone_hz = 50
 .include lib/tone_gain.sp
 let rejection_db = gain_db - tone_gain_db
-meas tran idd_avg avg i(vsupply) from=0.1 to=0.2
+meas tran idd_avg avg i(vsupply) from=0.12 to=0.32
 let idd_ua = -1e6*idd_avg
 echo "gain_db = $&gain_db"
 echo "rejection_db = $&rejection_db"

@@ -19,6 +19,17 @@ foreach {deck gain rejection} {two_tones.sp 40.0 30.458 two_tones_shifted.sp 40.
     check ${name}_rejection {[dict exists $figures rejection_db] && [near [dict get $figures rejection_db] $rejection 0.05]} $figures
 }
 
+# the same tones on a 5 mV high-pass decay; swapped, the small tone sits two bins from the
+# decay and takes about 0.1 dB of it
+foreach {deck gain rejection tolerance} {two_tones_baseline.sp 40.0 50.458 0.1 two_tones_baseline_swapped.sp -10.458 -50.458 0.15} {
+    lassign [spice_run $cases/$deck] status output
+    set figures [spice_figures $output]
+    set name tone_[file rootname $deck]
+    check ${name}_runs {$status == 0} $output
+    check ${name}_gain {[dict exists $figures gain_db] && [near [dict get $figures gain_db] $gain $tolerance]} $figures
+    check ${name}_rejection {[dict exists $figures rejection_db] && [near [dict get $figures rejection_db] $rejection $tolerance]} $figures
+}
+
 # 70 mV against 100 mV: 20 log10(0.7) = -3.098 dB
 lassign [spice_run $cases/band_edge.sp] status output
 set figures [spice_figures $output]
