@@ -20,6 +20,10 @@ namespace eval notch {
         bpload 24 sumload 0
     }
 
+    # the kit's MIM matching, sw_mm_cmim (um), over the unit's drawn side plus its dw
+    variable mismatch_um 4.7e-3
+    variable unit_side_um 4.65
+
     # rules of the unit-count search
     variable rules {
         smallest_min 4 q_min 1.55 q_max 2.5 centre_tol 1e-3 weight_tol 2e-3
@@ -233,6 +237,50 @@ proc notch::search {{summer {sx 8 sbp 8 sdamp 8 sint 4 bpload 0 sumload 0}} {cma
     return $best
 }
 
+# residual at fclk/40 over the passband, as a complex number, from capacitor values that need
+# not be whole units; each capacitor is its own instance and draws its own deviation
+proc notch::residual_of {values} {
+    variable ratio
+    variable pi
+    dict with values {}
+    set w0 [expr {2.0*$pi/$ratio}]
+    set d0 [expr {$c1*$c2 + $cloop*($c1 + $c2 + $cin + $cdamp)}]
+    set d1 [expr {-(2.0*$c1*$c2 + $cloop*($c1 + $c2))}]
+    set d2 [expr {$c1*$c2}]
+    set n0 [expr {$c1*$cin}]
+    set ratio_bx [expr {double($sbp)/$sx}]
+    set den [poly [list $d0 $d1 $d2] $w0]
+    set num [poly [list [expr {$d0 - $ratio_bx*$n0}] [expr {$d1 + $ratio_bx*$n0}] $d2] $w0]
+    cdiv $num $den
+}
+
+# one-sigma residual of the differential notch from MIM mismatch alone, as a fraction of the
+# passband: each capacitor's relative sigma is sw_mm_cmim/(side sqrt(units)), the halves draw
+# apart and the differential output averages them
+proc notch::mismatch_sigma {counts} {
+    variable mismatch_um
+    variable unit_side_um
+    set keys {c1 c2 cin cdamp cloop sx sbp sdamp}
+    require $counts $keys
+    set values {}
+    foreach key $keys {
+        dict set values $key [expr {double([dict get $counts $key])}]
+    }
+    set nominal [residual_of $values]
+    set variance 0.0
+    set step 1e-6
+    foreach key $keys {
+        set units [dict get $counts $key]
+        if {$units == 0} continue
+        set moved [dict replace $values $key [expr {[dict get $values $key]*(1.0 + $step)}]]
+        lassign [residual_of $moved] re im
+        set sensitivity [expr {hypot($re - [lindex $nominal 0], $im - [lindex $nominal 1])/$step}]
+        set sigma [expr {$mismatch_um/($unit_side_um*sqrt($units))}]
+        set variance [expr {$variance + pow($sensitivity*$sigma, 2)}]
+    }
+    expr {sqrt($variance/2.0)}
+}
+
 proc notch::report {counts} {
     set figures [figures $counts]
     dict for {key value} $counts {
@@ -241,6 +289,9 @@ proc notch::report {counts} {
     dict for {key value} $figures {
         puts [format "%-16s %.6g" $key $value]
     }
+    set sigma [mismatch_sigma $counts]
+    puts [format "%-16s %.6g" mismatch_sigma $sigma]
+    puts [format "%-16s %.6g" mismatch_db [expr {20.0*log10($sigma)}]]
     set broken [broken $figures]
     puts "rules broken: [expr {[llength $broken] ? $broken : {none}}]"
 }

@@ -69,3 +69,33 @@ check notch_text_count {[catch {notch::figures [dict replace $chosen sx eight]}]
 # a short search finds counts that meet every rule
 set found [notch::search [dict filter $chosen key sx sbp sdamp sint bpload sumload] 160]
 check notch_search_finds {$found ne {} && [notch::broken [notch::figures $found]] eq {}} $found
+
+# mismatch sigma: the complex residual matches the ideal transfer, the summer's weight ratio
+# moves it one for one at the zero, and the sigma follows the coefficient and 1/sqrt(units)
+set values {}
+foreach key {c1 c2 cin cdamp cloop sx sbp sdamp} {
+    dict set values $key [expr {double([dict get $chosen $key])}]
+}
+set direct [notch::cabs [notch::residual_of $values]]
+check notch_residual_of_matches {abs($direct - [dict get $figures residual]/[dict get $figures passband]) < 1e-9} "$direct"
+lassign [notch::residual_of $values] base_re base_im
+lassign [notch::residual_of [dict replace $values sbp [expr {[dict get $values sbp]*1.0001}]]] moved_re moved_im
+set slope [expr {hypot($moved_re - $base_re, $moved_im - $base_im)/1e-4}]
+check notch_weight_sensitivity_unity {abs($slope - 1.0) < 0.01} $slope
+
+set sigma [notch::mismatch_sigma $chosen]
+set unit_sigma [expr {$notch::mismatch_um/$notch::unit_side_um}]
+check notch_sigma_above_weight_terms {$sigma >= $unit_sigma/sqrt(8.0)*0.999 && $sigma < 3.0*$unit_sigma} "$sigma $unit_sigma"
+set scaled {}
+dict for {key value} $chosen {
+    dict set scaled $key [expr {4*$value}]
+}
+set quarter [notch::mismatch_sigma $scaled]
+check notch_sigma_falls_with_units {abs($quarter/$sigma - 0.5) < 1e-6} "$quarter $sigma"
+set saved $notch::mismatch_um
+set notch::mismatch_um [expr {2.0*$saved}]
+set doubled [notch::mismatch_sigma $chosen]
+set notch::mismatch_um $saved
+check notch_sigma_follows_coefficient {abs($doubled/$sigma - 2.0) < 1e-6} "$doubled $sigma"
+check notch_sigma_missing_count_fails {[catch {notch::mismatch_sigma [dict remove $chosen sbp]}]}
+check notch_sigma_fractional_count_fails {[catch {notch::mismatch_sigma [dict replace $chosen cin 7.5]}]}
