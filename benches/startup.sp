@@ -4,7 +4,7 @@ vdd vdd 0 dc {vdd} pwl(0 {vdd*(1 - ramp)} 10u {vdd*(1 - ramp)} 110u {vdd})
 xbias vdd 0 ib_fe ib_bp_pin ib_sum vcm vpr bias
 
 * loads: the three ibias inputs, diode-connected as in every op-amp, and the gate loads on vcm and vpr
-xdfe ib_fe ib_fe vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+xdfe ib_fe ib_fe vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 xlcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult=1 m=1
 xlpr vpr 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult=1 m=1
 

@@ -13,18 +13,18 @@ C {opin.sym} -200 -200 0 0 {name=p5 lab=outp}
 C {opin.sym} -200 -160 0 0 {name=p6 lab=outn}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=ibias}
 C {ipin.sym} -200 -80 0 0 {name=p8 lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD W=4 L=4 mult=2 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD W=4 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {reference diode, 0.5 uA sunk by the bias block} 40 -70 0 0 0.18 0.18 {}
+T {reference diode, 1.25 uA sunk by the bias block} 40 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP0 W=4 L=4 mult=8 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {tail, 2 uA} 300 -70 0 0 0.18 0.18 {}
+T {tail, 2.5 uA} 300 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP1 W=100 L=4 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=f1}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {output branch source, 1 uA} 1080 -70 0 0 0.18 0.18 {}
+T {output branch source, 1.25 uA} 1080 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MP6 W=4 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=t2}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 540 190 0 0 {name=l33 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 540 250 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 220 0 0 {name=l35 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 540 220 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {folding sink, 2 uA, long for low gm} 560 150 0 0 0.18 0.18 {}
+T {folding sink, 2.5 uA, long for low gm} 560 150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 220 0 0 {name=MN10 W=2 L=8 mult=8 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 800 190 0 0 {name=l37 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 800 250 0 0 {name=l38 sig_type=std_logic lab=vss}
