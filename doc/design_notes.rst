@@ -51,6 +51,18 @@ own load went from 12 to 30 units, which gives 51.1 deg at ff_hot in phi2. Longe
 sense pairs (L = 20 um) with a 20-unit load were tried and left 16 mV of saturation margin at
 ss_cold. The heavier load slows the settling at ss_cold to 0.089 %.
 
+The settling row then missed at ss_cold, 0.089 % against 0.05 %, because the kick that the
+sampling capacitors give both outputs is taken up mostly by the common-mode loop, which is
+slowest there. Raising only the tail to 2.5 uA, with folding sinks of nine diode copies to
+match it, gave 0.018 % at ss_cold but cut the common-mode margin at ff_hot from 51.1 deg to
+46.2 deg, since the extra sink copy both raised the loop gain and loaded the sink gates. Every
+current of the amplifier was then raised by a quarter through its reference instead (1.25 uA
+from the bias block into a reference diode of four copies), so that the mirror ratios and the
+common-mode loop's pole positions scale together. The settling reads 0.018 % at ss_cold, the
+common-mode margin 51.6 deg at ff_hot, and the supply current rose from 10.1 uA to 12.1 uA at
+tt (settle, frontend_loop and twotone, `signoff sim` at each corner, schematic). The saturation
+margin at ss_cold fell from 102 mV to 69 mV.
+
 Notch core
 ----------
 
