@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check clean
+.PHONY: all netlists check clean crossings notch-mismatch
 
 all: netlists
 
@@ -21,3 +21,16 @@ clean:
 
 check: netlists
 	tclsh tcl/check.tcl
+
+# records outside CI, each written to build/ and copied by hand into the design notes
+CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_hot,ss_passives_low,ff_passives_high
+SHORTEST := frontend_loop bandpass_loop summer_loop startup clkgen settle notch
+JOBS ?= 2
+
+crossings: netlists
+	@mkdir -p build
+	signoff sim corners/crossings.toml $(SHORTEST) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+notch-mismatch: netlists
+	@mkdir -p build
+	signoff sim signoff/rosnotch.toml notch --corner tt --samples 30 -j $(JOBS) --out build/notch_mismatch > build/notch_mismatch.log 2>&1; status=$$?; cat build/notch_mismatch.log; exit $$status
