@@ -3,8 +3,10 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := tgate
 
-.PHONY: all netlists check clean
+.PHONY: all netlists check clean layout-cells layout-drc
 
 all: netlists
 
@@ -15,6 +17,21 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+layout-cells: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# magic exits 0 even when the script stops, so the gds must be there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep '^pin ' build/layout/$*.log
+	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
+
+layout-drc: layout-cells
+	LAYOUT_CELLS="$(LAYOUT_CELLS)" $(MAGIC) layout/drc.tcl < /dev/null 2>&1 | grep -v '^Diagnostic' > build/layout/drc.log
+	@grep '^drc \|^  [^ ]' build/layout/drc.log
+	@grep -q '^drc failed 0$$' build/layout/drc.log
 
 clean:
 	rm -rf build
