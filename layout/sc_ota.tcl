@@ -50,33 +50,32 @@ proc draw_sc_ota {} {
     set well_gap 2.2
 
     # instance, model, w, l, then drain, gate, source and body as in the schematic
-    set devices {
-        xm1  pfet_01v8_lvt 8 8      ibias ibias vdd vdd
-        xm2  pfet_01v8_lvt 8 8      tail ibias vdd vdd
-        xm3  pfet_01v8_lvt 8 4      foldn inp tail tail
-        xm4  pfet_01v8_lvt 8 4      foldp inn tail tail
-        xm5  nfet_01v8 3 8          foldn cmfb vss vss
-        xm6  nfet_01v8 3 8          foldp cmfb vss vss
-        xm7  nfet_01v8 4 4          outn vbnc foldn vss
-        xm8  nfet_01v8 4 4          outp vbnc foldp vss
-        xm9  pfet_01v8_lvt 2 8      topn ibias vdd vdd
-        xm10 pfet_01v8_lvt 2 8      topp ibias vdd vdd
-        xm11 pfet_01v8_lvt 4 4      outn vbpc topn vdd
-        xm12 pfet_01v8_lvt 4 4      outp vbpc topp vdd
-        xm13 pfet_01v8_lvt 2 8      ctail1 ibias vdd vdd
-        xm14 pfet_01v8_lvt 2 8      ctail2 ibias vdd vdd
-        xm15 pfet_01v8_lvt 2 1      vss outp ctail1 ctail1
-        xm16 pfet_01v8_lvt 2 1      cmfb vcm ctail1 ctail1
-        xm17 pfet_01v8_lvt 2 1      vss outn ctail2 ctail2
-        xm18 pfet_01v8_lvt 2 1      cmfb vcm ctail2 ctail2
-        xm19 nfet_01v8 1 8          cmfb cmfb vss vss
-        xm20 pfet_01v8_lvt 2 8      vbnc ibias vdd vdd
-        xm21 nfet_01v8 0.5 20       vbnc vbnc nstack1 vss
-        xm22 nfet_01v8 0.5 20       nstack1 vbnc vss vss
-        xm23 nfet_01v8 0.5 20       vbpc vbnc nstack2 vss
-        xm24 nfet_01v8 0.5 20       nstack2 vbnc vss vss
-        xm25 pfet_01v8_lvt 0.42 12  vbpc vbpc vdd vdd
-    }
+    set devices {}
+    lappend devices xm1  pfet_01v8_lvt 8 8     ibias ibias vdd vdd       ;# reference diode
+    lappend devices xm2  pfet_01v8_lvt 8 8     tail ibias vdd vdd        ;# tail, 0.5 uA
+    lappend devices xm3  pfet_01v8_lvt 8 4     foldn inp tail tail       ;# input pair
+    lappend devices xm4  pfet_01v8_lvt 8 4     foldp inn tail tail
+    lappend devices xm5  nfet_01v8 3 8         foldn cmfb vss vss        ;# folding sinks
+    lappend devices xm6  nfet_01v8 3 8         foldp cmfb vss vss
+    lappend devices xm7  nfet_01v8 4 4         outn vbnc foldn vss       ;# n cascodes
+    lappend devices xm8  nfet_01v8 4 4         outp vbnc foldp vss
+    lappend devices xm9  pfet_01v8_lvt 2 8     topn ibias vdd vdd        ;# output sources
+    lappend devices xm10 pfet_01v8_lvt 2 8     topp ibias vdd vdd
+    lappend devices xm11 pfet_01v8_lvt 4 4     outn vbpc topn vdd        ;# p cascodes
+    lappend devices xm12 pfet_01v8_lvt 4 4     outp vbpc topp vdd
+    lappend devices xm13 pfet_01v8_lvt 2 8     ctail1 ibias vdd vdd      ;# cmfb tails
+    lappend devices xm14 pfet_01v8_lvt 2 8     ctail2 ibias vdd vdd
+    lappend devices xm15 pfet_01v8_lvt 2 1     vss outp ctail1 ctail1    ;# cmfb pairs
+    lappend devices xm16 pfet_01v8_lvt 2 1     cmfb vcm ctail1 ctail1
+    lappend devices xm17 pfet_01v8_lvt 2 1     vss outn ctail2 ctail2
+    lappend devices xm18 pfet_01v8_lvt 2 1     cmfb vcm ctail2 ctail2
+    lappend devices xm19 nfet_01v8 1 8         cmfb cmfb vss vss         ;# cmfb diode
+    lappend devices xm20 pfet_01v8_lvt 2 8     vbnc ibias vdd vdd        ;# cascode bias current
+    lappend devices xm21 nfet_01v8 0.5 20      vbnc vbnc nstack1 vss     ;# stacked long diode
+    lappend devices xm22 nfet_01v8 0.5 20      nstack1 vbnc vss vss
+    lappend devices xm23 nfet_01v8 0.5 20      vbpc vbnc nstack2 vss     ;# copy of the stack
+    lappend devices xm24 nfet_01v8 0.5 20      nstack2 vbnc vss vss
+    lappend devices xm25 pfet_01v8_lvt 0.42 12 vbpc vbpc vdd vdd         ;# weak p cascode diode
 
     # rows from the top, a dash where two n-wells of different nets meet
     set rows {
@@ -86,16 +85,17 @@ proc draw_sc_ota {} {
         {xm21 xm22 xm23 xm24}
     }
 
-    # metal3 tracks of the channel above each row, lowest first
+    # metal3 tracks of the channel above each row, lowest first, with each half of a pair
+    # between mirrored neighbours
     set channels {
-        {vdd ibias tail topn topp ctail1 ctail2 vbnc}
-        {vdd vbpc topn topp outn outp tail foldn foldp inp inn ctail1 ctail2 vss cmfb vcm}
-        {vss cmfb foldn foldp vbnc outn outp}
+        {vdd ibias ctail1 topn tail topp ctail2 vbnc}
+        {vdd vbpc topn outn vss outp topp vcm foldn ctail1 inp tail inn ctail2 foldp cmfb}
+        {outn foldn cmfb vss vbnc foldp outp}
         {vss vbnc nstack1 nstack2 vbpc}
     }
 
     # metal2 risers in the left margin, from the left edge
-    set risers {vss vdd ibias inp inn vcm outp outn tail topn topp ctail1 ctail2 vbnc vbpc foldn foldp cmfb}
+    set risers {vss vdd ibias foldn inp tail inn foldp vcm cmfb ctail1 ctail2 topn topp vbnc vbpc outp outn}
     set ports {inp inn outp outn ibias vcm}
 
     # device cells, one for each model and size
