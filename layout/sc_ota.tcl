@@ -77,11 +77,23 @@ proc draw_sc_ota {} {
     lappend devices xm24 nfet_01v8 0.5 20      nstack2 vbnc vss vss
     lappend devices xm25 pfet_01v8_lvt 0.42 12 vbpc vbpc vdd vdd         ;# weak p cascode diode
 
+    # dummies at both ends of each matched pair, every terminal on the body
+    lappend devices xd1  pfet_01v8_lvt 2 8     vdd vdd vdd vdd
+    lappend devices xd2  pfet_01v8_lvt 2 8     vdd vdd vdd vdd
+    lappend devices xd3  pfet_01v8_lvt 4 4     vdd vdd vdd vdd
+    lappend devices xd4  pfet_01v8_lvt 4 4     vdd vdd vdd vdd
+    lappend devices xd5  pfet_01v8_lvt 8 4     tail tail tail tail
+    lappend devices xd6  pfet_01v8_lvt 8 4     tail tail tail tail
+    lappend devices xd7  nfet_01v8 4 4         vss vss vss vss
+    lappend devices xd8  nfet_01v8 4 4         vss vss vss vss
+    lappend devices xd9  nfet_01v8 3 8         vss vss vss vss
+    lappend devices xd10 nfet_01v8 3 8         vss vss vss vss
+
     # rows from the top, a dash where two n-wells of different nets meet
     set rows {
-        {xm1 xm2 xm9 xm10 xm13 xm14 xm20}
-        {xm11 xm12 - xm3 xm4 - xm15 xm16 - xm17 xm18 - xm25}
-        {xm7 xm8 xm5 xm6 xm19}
+        {xm1 xm2 xd1 xm9 xm10 xd2 xm13 xm14 xm20}
+        {xd3 xm11 xm12 xd4 - xd5 xm3 xm4 xd6 - xm15 xm16 - xm17 xm18 - xm25}
+        {xd7 xm7 xm8 xd8 xd9 xm5 xm6 xd10 xm19}
         {xm21 xm22 xm23 xm24}
     }
 
