@@ -92,6 +92,8 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 ```
 make          # netlists the xschem leaves into build/netlist/
 make check    # the test command
+make layout-cells   # draws the notch core's leaf cells into build/layout/
+make layout-drc     # Magic's full rules on them
 ```
 
 `make check` runs the tests of the project's measurement code (`tests/run.tcl`), then
@@ -108,6 +110,7 @@ While designing, one bench at one corner is run with
 |---|---|
 | xschem/ | leaf cells: fe_ota, pseudo_res, sc_ota, tgate, clkgen, bias |
 | spice/ | hand-written levels: frontend, bandpass, summer, notch_core, rosnotch |
+| layout/ | Magic Tcl scripts of the drawn cells (tgate, sc_ota) and their full-rule DRC script |
 | benches/ | ngspice decks, one for each row, and their measurement includes in benches/lib/ |
 | tcl/ | the notch's ideal transfer and unit-count search, and the test command |
 | tests/ | tests of the measurement code and of the unit counts, with their decks in tests/cases/ |
