@@ -110,12 +110,13 @@ Building
 ::
 
     make layout-cells   # build/layout/tgate.gds and build/layout/sc_ota.gds, with their .mag files
-    make layout-drc     # Magic's full rules on both cells and on two abutted tgates
+    make layout-drc     # Magic's full rules on both cells and on abutted pairs of each
 
 Each cell also builds alone, for example ``make build/layout/tgate.gds``. The script's log, with
 the pin lines, is left beside the GDS. The DRC script (layout/drc.tcl) prints one line
-``drc CELL COUNT`` for each cell and exits non-zero when any count is above zero or a cell is
-missing. The abutted pairs are written as tgate_pair_plain.gds and tgate_pair_mirrored.gds.
+``drc CELL COUNT`` for each cell and for two abutted copies of it, plain and mirrored, and exits
+non-zero when any count is above zero or a cell is missing. The pairs are left in build/layout/
+as CELL_pair_plain.gds and CELL_pair_mirrored.gds.
 
 Checks
 ------
@@ -131,9 +132,9 @@ come from ``--only pex`` on the same configuration.
 Check                                  tgate                  sc_ota
 =====================================  =====================  ===================================
 Magic DRC, drc(full)                   0 errors               0 errors
-Magic DRC, two abutted copies          0 plain, 0 mirrored
+Magic DRC, two abutted copies          0 plain, 0 mirrored    0 plain, 0 mirrored
 KLayout DRC, kit deck                  no violation           no violation
-KLayout DRC, two abutted copies        no violation
+KLayout DRC, two abutted copies        no violation           no violation
 LVS (Magic extraction, netgen)         2 devices and 6 ports  25 devices and 8 ports match (35
                                        match                  drawn, 10 shorted dummies dropped)
 Wiring capacitance (pex)               3.9 fF                 522 fF

@@ -1,6 +1,7 @@
 # magic tcl: full-rule DRC of the drawn leaves, one line a cell
-# LAYOUT_CELLS names the cells and LAYOUT_DIR their folder (build/layout by default). tgate is
-# also checked as abutted pairs, plain and mirrored, whose gds is left beside it for the kit's deck
+# LAYOUT_CELLS names the cells and LAYOUT_DIR their folder (build/layout by default). Each cell
+# is also checked as two abutted copies, plain and mirrored, whose gds is left beside it for the
+# kit's deck
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[info exists env(LAYOUT_DIR)]} {
@@ -54,14 +55,12 @@ foreach cell $env(LAYOUT_CELLS) {
     set count [drc_errors $cell]
     puts "drc $cell $count"
     if {$count} {incr failed}
-    if {$cell eq "tgate"} {
-        foreach orient {plain mirrored} {
-            set pair [drc_pair $cell $orient]
-            gds write $pair.gds
-            set count [drc_errors $pair]
-            puts "drc $pair $count"
-            if {$count} {incr failed}
-        }
+    foreach orient {plain mirrored} {
+        set pair [drc_pair $cell $orient]
+        gds write $pair.gds
+        set count [drc_errors $pair]
+        puts "drc $pair $count"
+        if {$count} {incr failed}
     }
 }
 puts "drc failed $failed"
