@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := tgate sc_ota
 
-.PHONY: all netlists check clean crossings notch-mismatch layout-cells layout-drc
+.PHONY: all netlists check clean crossings notch-mismatch channel-offset layout-cells layout-drc
 
 all: netlists
 
@@ -51,3 +51,7 @@ crossings: netlists
 notch-mismatch: netlists
 	@mkdir -p build
 	signoff sim signoff/rosnotch.toml notch --corner tt --samples 30 -j $(JOBS) --out build/notch_mismatch > build/notch_mismatch.log 2>&1; status=$$?; cat build/notch_mismatch.log; exit $$status
+
+channel-offset: netlists
+	@mkdir -p build
+	signoff sim corners/records.toml channel_offset --corner tt -j $(JOBS) --out build/channel_offset > build/channel_offset.log 2>&1; status=$$?; cat build/channel_offset.log; exit $$status
