@@ -83,28 +83,28 @@ C {lab_pin.sym} 20 410 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 470 0 0 {name=l50 sig_type=std_logic lab=ca}
 C {lab_pin.sym} -20 440 0 0 {name=l51 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 440 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {common-mode sense, two pairs against vcm} 40 370 0 0 0.18 0.18 {}
+T {common-mode sense, two pairs against vcm, 1.5 um wide to leave the tail its headroom at ss with low resistors} 40 370 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 440 0 0 {name=MPC5 W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 280 410 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 470 0 0 {name=l54 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 240 440 0 0 {name=l55 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 440 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 440 0 0 {name=MPC1 W=1 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 440 0 0 {name=MPC1 W=1.5 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 540 410 0 0 {name=l57 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 540 470 0 0 {name=l58 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 500 440 0 0 {name=l59 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 540 440 0 0 {name=l60 sig_type=std_logic lab=ca}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 440 0 0 {name=MPC2 W=1 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 440 0 0 {name=MPC2 W=1.5 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 800 410 0 0 {name=l61 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 800 470 0 0 {name=l62 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 760 440 0 0 {name=l63 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 800 440 0 0 {name=l64 sig_type=std_logic lab=ca}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 440 0 0 {name=MPC3 W=1 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 440 0 0 {name=MPC3 W=1.5 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 1060 410 0 0 {name=l65 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1060 470 0 0 {name=l66 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 1020 440 0 0 {name=l67 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1060 440 0 0 {name=l68 sig_type=std_logic lab=cb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 440 0 0 {name=MPC4 W=1 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 440 0 0 {name=MPC4 W=1.5 L=10 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 1320 410 0 0 {name=l69 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1320 470 0 0 {name=l70 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1280 440 0 0 {name=l71 sig_type=std_logic lab=vcm}
