@@ -63,6 +63,16 @@ common-mode margin 51.6 deg at ff_hot, and the supply current rose from 10.1 uA 
 tt (settle, frontend_loop and twotone, `signoff sim` at each corner, schematic). The saturation
 margin at ss_cold fell from 102 mV to 69 mV.
 
+At the crossing of ss transistors with low resistors and capacitors (1.62 V, 0 C) the CMFB tail
+source MPC0 then kept only 10 mV of saturation margin (frontend_loop, corners/crossings.toml).
+The low resistors raise the bias current, and the 1 um wide sense pairs above it need a large
+source-gate voltage because of their narrow-width threshold. Sense pairs of 2 um restored
+83 mV but cut the common-mode margin at ff_hot to 45.2 deg, and 2 um by 20 um left 4 mV,
+since the width-to-length ratio sets the drop. Pairs of 1.5 um by 10 um give 54.7 mV at that
+crossing and 108.6 mV at ss_cold, with a common-mode margin of 47.8 deg at ff_hot (the worst of
+the sign-off corners and crossings run), settling of 0.017 % at ss_cold and a CMRR of 74.37 dB
+worst of 30 samples at tt (`signoff sim`, schematic).
+
 Notch core
 ----------
 
