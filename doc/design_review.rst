@@ -4,7 +4,9 @@ Design review
 Before design work the plan was checked by working concrete cases through it: headroom, range,
 stability and start-up at the worst corner with real loads, and the CPU time of the longest run.
 Only faults that a case could show were kept (R1 to R11), and a second reading of the plan added
-three more (S1 to S3). The table keeps each failing case, its severity, the fix, the test or run
+three more (S1 to S3). A reading of the plan's later steps against the first-cut schematics
+added T1 to T5, and a reading of the landed channel added S4 to S6. T4 and T5 concern the
+behavioural model and the input range, which are not built yet. The table keeps each failing case, its severity, the fix, the test or run
 that covers it, and its status on the first-cut schematics. Figures name their bench and come
 from the schematic.
 
@@ -89,9 +91,8 @@ from the schematic.
      - The charge-kick rule asked for 100 pF of front-end load, where settling is what matters.
      - minor
      - The front-end output settles to 0.05 % by the end of phi1 with the SC inputs attached.
-     - Project row frontend_settling (settle bench, tt).
-     - Met at tt, 0.0035 % (settle). At ss_cold it is 0.089 %, because the front-end load was
-       raised for the common-mode loop (see S2). Listed in signoff/pending.
+     - Project row frontend_settling (settle bench, every corner).
+     - Met. See S4.
    * - R10
      - The noise budget left out pseudo-resistor noise and wideband noise folded by sampling.
      - minor
@@ -139,3 +140,48 @@ from the schematic.
        the supply ends).
      - Still open. 158 s at tt, 9.9 s at ff_hot, 390 s at ss_cold against 200 s. An automatic
        input reset is the fix, not built yet. Listed in signoff/pending.
+   * - S4
+     - The settling row was held at tt alone, and at ss_cold the kick settled only to 0.089 %,
+       because the common-mode loop that takes it up is slowest there.
+     - serious
+     - The row is held at every corner. Every front-end current was raised by a quarter through
+       its reference (1.25 uA into four reference copies), so that mirror ratios and the
+       common-mode loop's poles scale together. Raising the tail alone cost 5 deg of
+       common-mode margin and was dropped.
+     - frontend_settling at every corner; frontend_loop cm_pm_deg at every corner and at the
+       crossings.
+     - Met. 0.0003 % (tt), 0.017 % (ss_cold), 0.00001 % (ff_hot) (settle, schematic). The supply
+       current rose from 10.1 uA to 12.1 uA at tt (twotone, schematic).
+   * - S5
+     - A rectangular quadrature window carries the decay of the 0.5 Hz high-pass into the 50 Hz
+       figure. The tt rejection read 53.55 dB over 0.12 to 0.22 s and 53.22 dB over 0.22 to
+       0.32 s.
+     - serious
+     - The quadrature integrals are Hann-weighted over windows of two or more periods, so a slow
+       baseline drops out and tones of whole periods two or more bins apart stay exact. The
+       notch and band-edge windows grew to 0.2 s.
+     - tests/test_quadrature.tcl and tests/test_tone_gain.tcl: two tones on a 5 mV decay of
+       0.32 s read within 0.1 dB (the unweighted form misses by 0.7 dB), swapped tones and a
+       one-period window are caught.
+     - Fixed. The tt channel rejection reads 52.18 dB (twotone, schematic).
+   * - S6
+     - At the crossing of ss transistors with low resistors and capacitors (1.62 V, 0 C) the
+       front end's CMFB tail kept 10 mV of saturation margin, since the bias current rises and
+       the 1 um sense pairs need a large source-gate voltage.
+     - serious
+     - Sense pairs of 1.5 um by 10 um. Wider pairs cost common-mode margin at ff_hot.
+     - frontend_saturation and frontend_cm_pm at the crossings (make crossings).
+     - Fixed. 54.7 mV at that crossing, 108.6 mV at ss_cold; common-mode margin 47.8 deg at
+       ff_hot (frontend_loop, schematic).
+   * - T3
+     - MIM mismatch against its 0.1 % budget. Read with the wrong coefficient and mf scaling, the
+       residual came to about 0.7 % rms. The models that signoff loads use 0.47 % um and scale
+       with mult, so the budget holds.
+     - serious
+     - Every MIM instance gives mult=N beside m=N. tcl/notch.tcl computes the residual's
+       one-sigma from the kit's coefficient, each capacitor drawing its own deviation and the
+       differential output averaging the halves.
+     - The computed sigma and its tests; project row notch_core_mismatch (8 fixed-seed samples,
+       every one at least 40 dB); the 30-sample run (make notch-mismatch).
+     - Met. Computed sigma 0.079 % (-62.0 dB). Eight samples at tt gave 50.0 to 62.8 dB (notch,
+       schematic).
