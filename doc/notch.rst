@@ -141,7 +141,9 @@ Results
 Every figure below is from the schematic (xschem leaves, SPICE levels). The notch bench drives the
 notch core from a bench source through 100 kOhm and 5 pF on each side, with the bias block and the
 clock generator (clocked through 1 kOhm with 20 ns edges) in place. It settles from uncharged
-capacitors for 0.1 s and integrates over 0.1 to 0.2 s.
+capacitors and integrates over 0.12 to 0.32 s with the Hann weighting of the measurement library.
+The table comes from the first-cut run with an unweighted window of 0.1 to 0.2 s, and the
+weighted window reads 53.53 dB at tt.
 
 =================================== =========== ========== ==========
 Figure (notch bench)                tt          ss_cold    ff_hot
@@ -149,7 +151,8 @@ Figure (notch bench)                tt          ss_cold    ff_hot
 notch gain at 10 Hz (dB)            -0.071      -0.072     -0.070
 notch rejection at 50 Hz (dB)       53.6        54.6       52.2
 supply current with bias, clock     5.07        3.98       6.74
-=================================== =========== ========== ===
+=================================== =========== ========== ==========
+
 The op-amp loops run from the bias block itself, with the switches held by DC phase levels and
 each stage loaded by its real next stage (the summer for the band-pass, 2 pF per output for the
 summer).
@@ -178,3 +181,21 @@ operating point and is far above the capacitive impedances at crossover.
 Open-loop DC gain of sc_ota, from a scratch deck outside the project at vcm = 0.65 V: 85.5 dB
 at tt, 85.8 dB at ss (1.62 V, 0 C) and 85.0 dB at ff (1.98 V, 70 C). No
 project bench prints it yet.
+
+Mismatch
+--------
+
+The unit-count script computes the residual's one-sigma from the kit's MIM matching coefficient
+(sw_mm_cmim, 0.47 % um), with each capacitor drawing its own deviation of 0.47 % um over its side
+times the square root of its units, the two halves drawing apart and the differential output
+averaging them (`tclsh tcl/notch.tcl`). The result is 0.079 % of the passband, -62.0 dB, against
+the 0.1 % budget. The summer's weight capacitors cx and cbp carry most of it, because at the
+zero the residual moves one for one with their ratio.
+
+A short fixed-seed run of 8 samples gates CI (project row notch_core_mismatch, every sample at
+least 40 dB), and `make notch-mismatch` runs 30. The 30-sample run on the schematic at tt gave
+50.02 to 64.53 dB, every sample above 40 dB. Its mean-square residual, 0.216 %, against the
+0.211 % of the nominal run, implies 0.048 % of mismatch residual. That lies within the spread
+that 30 samples allow on this estimate, because the cross term between the nominal residual and
+the mismatch alone moves it by about 0.07 %. The worst sample matches the nominal residual plus
+1.4 times the computed sigma.
