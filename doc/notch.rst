@@ -189,8 +189,8 @@ The unit-count script computes the residual's one-sigma from the kit's MIM match
 (sw_mm_cmim, 0.47 % um), with each capacitor drawing its own deviation of 0.47 % um over its side
 times the square root of its units, the two halves drawing apart and the differential output
 averaging them (`tclsh tcl/notch.tcl`). The result is 0.079 % of the passband, -62.0 dB, against
-the 0.1 % budget. The summer's weight capacitors cx and cbp carry most of it, because at the
-zero the residual moves one for one with their ratio.
+the 0.1 % budget. Cloop, four units with a sensitivity of 1.76, carries most of it (0.089 % a
+half), followed by cin, cx and cbp (0.036 % each), whose ratios move the residual one for one.
 
 A short fixed-seed run of 8 samples gates CI (project row notch_core_mismatch, every sample at
 least 40 dB), and `make notch-mismatch` runs 30. The 30-sample run on the schematic at tt gave
@@ -198,4 +198,4 @@ least 40 dB), and `make notch-mismatch` runs 30. The 30-sample run on the schema
 0.211 % of the nominal run, implies 0.048 % of mismatch residual. That lies within the spread
 that 30 samples allow on this estimate, because the cross term between the nominal residual and
 the mismatch alone moves it by about 0.07 %. The worst sample matches the nominal residual plus
-1.4 times the computed sigma.
+1.3 times the computed sigma.
