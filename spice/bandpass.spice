@@ -38,22 +38,6 @@ xs8n lbn outn phi2 phi2b vdd vss tgate
 * almost unloaded
 xcloadp outp vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 mult=24 m=24
 xcloadn outn vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 mult=24 m=24
-
-* estimated wire loads; the floating nodes stay near 5 fF against a 20 fF limit (0.2 % of c1 + c2)
-cwflp flp vss 5f
-cwfln fln vss 5f
-cwvgp vgp vss 10f
-cwvgn vgn vss 10f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwswp swp vss 3f
-cwswn swn vss 3f
-cwibp ibp vss 3f
-cwibn ibn vss 3f
-cwltp ltp vss 2f
-cwltn ltn vss 2f
-cwlbp lbp vss 2f
-cwlbn lbn vss 2f
 .ends
 
 .subckt bandpass vdd vss inp inn outp outn ibias vcm phi1 phi1b phi2 phi2b

@@ -31,20 +31,6 @@ xs5n bbn vcm phi1 phi1b vdd vss tgate
 xs6n bbn bpn phi2 phi2b vdd vss tgate
 xs7n bdn vcm phi1 phi1b vdd vss tgate
 xs8n bdn outn phi2 phi2b vdd vss tgate
-
-* estimated wire loads
-cwvgp vgp vss 10f
-cwvgn vgn vss 10f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwtopp topp vss 5f
-cwtopn topn vss 5f
-cwbxp bxp vss 3f
-cwbxn bxn vss 3f
-cwbbp bbp vss 3f
-cwbbn bbn vss 3f
-cwbdp bdp vss 3f
-cwbdn bdn vss 3f
 .ends
 
 .subckt summer vdd vss xp xn bpp bpn outp outn ibias vcm phi1 phi1b phi2 phi2b
