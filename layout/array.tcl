@@ -4,36 +4,36 @@
 # every capacitor is point-symmetric about the centre of the half, so all of them share
 # its centroid; the n half is the mirror image across the seam, with every net swapped
 set mim_map {
-    ..BDAA.AAABBO
-    ..BDAASAAABBO
-    ..BDAASAAABBO
-    ..BDAAQAAABBO
-    .DBDAAXAAABBO
-    .DBDAAPAAABBO
-    .DBDAAQAAABBO
-    .DBDAAXAAABBO
-    .DBDAAPAAABBO
-    IDBDAAQAAABDO
-    IDBDAAXAAABDO
-    IDBDAAPAAABDO
-    IDBDAAQAAABD.
-    .DBDAAXAAABD.
-    LDBDAAPAAABDL
-    LDBAAAPAADBDL
-    .DBAAAXAADBD.
-    .DBAAAQAADBDI
-    ODBAAAPAADBDI
-    ODBAAAXAADBDI
-    ODBAAAQAADBDI
-    OBBAAAPAADBD.
-    OBBAAAXAADBD.
-    OBBAAAQAADBD.
-    OBBAAAPAADBD.
-    OBBAAAXAADBD.
-    OBBAAAQAADB..
-    OBBAAASAADB..
-    OBBAAASAADB..
-    OBBAAA.AADB..
+    .DBAAA.AADBBO
+    .DBAAASAADBBO
+    .DBAAASAADBBO
+    .DBAAAQAADBBO
+    .DBAAAXAADBBO
+    .DBAAAPAADBBO
+    .DBAAAQAADBBO
+    .DBAAAXAADBBO
+    .DBAAAPAADBBO
+    .DBAAAQAADBDO
+    .DBAAAXAADBDO
+    .DBAAAPAADBDO
+    .DBAAAQAADBD.
+    .IBAAAXAADBI.
+    LIBAAAPAADBIL
+    LIBDAAPAAABIL
+    .IBDAAXAAABI.
+    .DBDAAQAAABD.
+    ODBDAAPAAABD.
+    ODBDAAXAAABD.
+    ODBDAAQAAABD.
+    OBBDAAPAAABD.
+    OBBDAAXAAABD.
+    OBBDAAQAAABD.
+    OBBDAAPAAABD.
+    OBBDAAXAAABD.
+    OBBDAAQAAABD.
+    OBBDAASAAABD.
+    OBBDAASAAABD.
+    OBBDAA.AAABD.
 }
 
 # top and bottom plate of each letter on the p side, and its instance in the SPICE levels
@@ -69,6 +69,7 @@ array set via_sizes {
     via1 {0.26 m1 {0.40 0.40} m2 {0.40 0.46}}
     via2 {0.28 m2 {0.40 0.46} m3 {0.46 0.46}}
     via3 {0.32 m3 {0.50 0.50} m4 {0.50 0.50}}
+    via4 {1.18 m4 {1.18 1.18} m5 {1.60 1.60}}
 }
 
 proc via {kind x y} {
@@ -163,12 +164,22 @@ proc shape_via {kind x y} {
     lappend ::mim_shapes [list $kind $x $y]
 }
 
+# the floating node and the tops of cin and cdamp are joined by met5 straps in the row gap
+# under these rows; either net would gain more from a long channel track than the whole
+# node may carry to ground
+array set mim_strap_gaps {flp 26 swp 14}
+
+proc gap_y {r} {
+    expr {([mim_y $r] + [mim_y [expr {$r + 1}]]) / 2}
+}
+
 proc draw_mim_array {root} {
     global mim_map mim_caps mim_pitch_y mim_plate mim_plate_y mim_top_left
-    global mim_bottom_track0 mim_bottom_pitch
+    global mim_bottom_track0 mim_bottom_pitch mim_strap_gaps
     mim_check_counts $root
     set rows [llength $mim_map]
     set columns [string length [lindex $mim_map 0]]
+    set middle [expr {$columns / 2}]
     set ::mim_shapes {}
     set exits {}
 
@@ -183,52 +194,60 @@ proc draw_mim_array {root} {
     proc ::mim_y {r} "expr {$ring_bottom + ($rows - \$r) * $mim_pitch_y}"
     set y_out -1.2
     set y_top [expr {[mim_y -1] + $mim_plate_y}]
-    set gap_bottom [expr {([mim_y [expr {$rows - 1}]] + [mim_y $rows]) / 2}]
-    set gap_top [expr {([mim_y 0] + [mim_y -1]) / 2}]
 
     # columns left to right, each with its channel on the left
     set ring_x $mim_plate
     set right [expr {2 * $mim_plate}]
     set placed {}
+    set previous_letters ""
     for {set c 0} {$c < $columns} {incr c} {
+        set letters [column_letters $c]
         set exiting {}
         foreach run [column_runs $c 0] {
             lassign $run net first last
-            if {$net eq "vss"} {
-                continue
-            }
-            if {$net eq "flp"} {
-                if {$last != $rows - 1 && $first != 0} {
-                    error "map: flp run in column $c reaches neither strap"
-                }
+            if {$net in {vss flp} || ($net eq "swp" && $last != $rows - 1)} {
                 continue
             }
             lappend exiting [list $net $last]
         }
-        # the floating node leaves its bottom strap by one track, beside the first whole c1 column
-        if {![info exists flp_drop] && [regexp {^A+$} [column_letters $c]]} {
-            set flp_drop $c
-            lappend exiting [list flp $rows]
-        }
+        # the floating node leaves each piece of its strap by one drop, beside the first whole
+        # c1 column on either side of the summer column and its shield
+        set side [expr {$c < $middle ? "left" : "right"}]
+        set drop [expr {$c != $middle && $c != $middle + 1 && ![info exists flp_drop($side)] && [regexp {^A+$} $letters]}]
         # the deepest exit lies nearest the column, so no stub crosses a track
         set exiting [lsort -integer -index 1 $exiting]
         set x [expr {$right + 0.5}]
-        set shields [list $x]
+        set shields {}
         set tracks {}
-        set x [expr {$x + 0.3}]
-        foreach exit $exiting {
-            set x [expr {$x + 0.3}]
-            lappend tracks [list {*}$exit [expr {$x + 0.25}]]
-            set x [expr {$x + 0.8}]
+        if {$drop} {
+            set flp_drop($side) [expr {$x + 0.59}]
+            set x [expr {$x + 1.18}]
+        } elseif {[llength $exiting]} {
             lappend shields $x
-            set x [expr {$x + 0.3}]
+            set x [expr {$x + 0.5}]
+            foreach exit $exiting {
+                lappend tracks [list {*}$exit [expr {$x + 0.55}]]
+                set x [expr {$x + 1.1}]
+                lappend shields $x
+                set x [expr {$x + 0.5}]
+            }
+        } elseif {([string match *A* $letters] && [string match *B* $previous_letters]) ||
+                  ([string match *B* $letters] && [string match *A* $previous_letters])} {
+            # c1 and c2 bottom plates face each other across a wider gap
+            set x [expr {$x + 1.7}]
         }
-        # unrelated met3 keeps 1.34 um from the MIM layer (capm.11), also from a via pad on the shield
+        # bottom plates that carry x or the summer's signals keep 4 um more from the floating
+        # node's top plates; the extraction couples them past a met3 shield
+        if {[regexp {[IXPQS]} $previous_letters] && [regexp {[AB]} $letters]} {
+            set x [expr {$x + 4.0}]
+        }
+        # unrelated met3 keeps 1.34 um from the MIM layer (capm.11)
         set center [expr {$x + 1.3 + $mim_plate}]
         set bottoms [column_bottoms $c]
         set edge [expr {max($mim_plate, $mim_bottom_track0 + $mim_bottom_pitch * ([llength $bottoms] - 1) + 0.21)}]
         set right [expr {$center + $edge}]
         lappend placed [list $c $center $edge $bottoms $tracks $shields]
+        set previous_letters $letters
     }
     set seam [expr {$right + 0.6}]
 
@@ -265,18 +284,14 @@ proc draw_mim_array {root} {
         }
     }
 
-    set flp_bottom {}
+    set strapped {flp {} swp {}}
     set flp_top {}
     set flp_full {}
     foreach column $placed {
         lassign $column c center edge bottoms tracks shields
+        set spine [expr {$center - 0.8}]
 
-        # shields, tied to the top ring
-        foreach s $shields {
-            shape m3 $s 0 [expr {$s + 0.3}] [mim_y -1]
-        }
-
-        # bottom plates on met2 tracks under the column
+        # bottom plates on met2 tracks under the column, and met3 across the row gaps of one net
         set i 0
         foreach net $bottoms {
             set tx [expr {$center + $mim_bottom_track0 + $mim_bottom_pitch * $i}]
@@ -293,58 +308,72 @@ proc draw_mim_array {root} {
             lappend exits [list $tx $net]
             incr i
         }
+        foreach run [column_runs $c 1] {
+            lassign $run net first last
+            if {$net ne "vss" && $last > $first} {
+                shape m3 [expr {$center - $mim_plate}] [mim_y $last] [expr {$center + $edge}] [mim_y $first]
+            }
+        }
 
-        # vss bottom plates join the ring in met3, or reach the nearest shield in met4
+        # vss bottom plates join the ring in met3
         foreach run [column_runs $c 1] {
             lassign $run net first last
             if {$net ne "vss"} {
                 continue
             }
-            if {$first == 0 || $last == $rows - 1} {
-                set y1 [expr {$last == $rows - 1 ? [mim_y $rows] : [mim_y $last]}]
-                set y2 [expr {$first == 0 ? [mim_y -1] : [mim_y $first]}]
-                shape m3 [expr {$center - $mim_plate}] $y1 [expr {$center + $edge}] $y2
+            if {$first != 0 && $last != $rows - 1} {
+                error "map: vss plates in column $c, rows $first to $last, reach no ring"
+            }
+            set y1 [expr {$last == $rows - 1 ? [mim_y $rows] : [mim_y $last]}]
+            set y2 [expr {$first == 0 ? [mim_y -1] : [mim_y $first]}]
+            shape m3 [expr {$center - $mim_plate}] $y1 [expr {$center + $edge}] $y2
+        }
+
+        # top plates: a met4 spine down each run, met5 straps for the two sensitive nets
+        foreach run [column_runs $c 0] {
+            lassign $run net first last
+            if {$net eq "vss"} {
                 continue
             }
-            if {[string map {. ""} [string range [column_letters $c] $first $last]] ne ""} {
-                error "map: a load in column $c has its bottom plate cut off from vss"
+            if {$last > $first} {
+                shape m4 [expr {$spine - 0.4}] [mim_y $last] [expr {$spine + 0.4}] [mim_y $first]
             }
-            set s [lindex $shields end]
-            for {set r $first} {$r <= $last} {incr r} {
-                shape m4 [expr {$s - 0.1}] [expr {[mim_y $r] - 0.25}] [expr {$center + $mim_top_left + 0.1}] [expr {[mim_y $r] + 0.25}]
-                shape_via via3 [expr {$s + 0.15}] [mim_y $r]
+            if {[info exists mim_strap_gaps($net)]} {
+                set g $mim_strap_gaps($net)
+                if {$first <= $g && $last >= $g + 1} {
+                    shape_via via4 $spine [gap_y $g]
+                    dict lappend strapped $net $spine
+                } elseif {$last == $g || $first == $g + 1} {
+                    set end [expr {$last == $g ? $g : $g + 1}]
+                    shape m4 [expr {$spine - 0.59}] [gap_y $g] [expr {$spine + 0.59}] [mim_y $end]
+                    shape_via via4 $spine [gap_y $g]
+                    dict lappend strapped $net $spine
+                } elseif {$net eq "flp" && $first == 0} {
+                    lappend flp_top $spine
+                } else {
+                    error "map: $net run in column $c, rows $first to $last, misses its strap"
+                }
+                if {$net eq "flp" && $first == 0 && $last == $rows - 1} {
+                    lappend flp_full $spine
+                }
             }
         }
 
-        # top plates: a met4 spine down each run
-        foreach run [column_runs $c 0] {
-            lassign $run net first last
-            if {$last > $first} {
-                shape m4 [expr {$center - 2.0}] [expr {[mim_y $last] - 1.0}] [expr {$center + 0.5}] [expr {[mim_y $first] + 1.0}]
-            }
-            if {$net eq "flp"} {
-                if {$last == $rows - 1} {
-                    lappend flp_bottom $center
-                }
-                if {$first == 0} {
-                    lappend flp_top $center
-                }
-                if {$first == 0 && $last == $rows - 1} {
-                    lappend flp_full $center
-                }
-            }
+        # shields, tied to the bottom ring
+        set highest [expr {[llength $tracks] ? 0 : [mim_y 0]}]
+        foreach track $tracks {
+            set highest [expr {max($highest, [mim_y [lindex $track 1]] + 1.0)}]
+        }
+        foreach s $shields {
+            shape m3 $s 0 [expr {$s + 0.5}] $highest
+            shape_via via3 [expr {$s + 0.25}] $ring_bottom
         }
 
         # one stub from the lowest unit of a run to its channel track, which leaves the array
         foreach track $tracks {
             lassign $track net last tx
-            if {$net eq "flp"} {
-                set ty $gap_bottom
-                lappend flp_bottom $tx
-            } else {
-                set ty [mim_y $last]
-                shape m4 [expr {$tx - 0.25}] [expr {$ty - 0.25}] [expr {$center + $mim_top_left + 0.1}] [expr {$ty + 0.25}]
-            }
+            set ty [mim_y $last]
+            shape m4 [expr {$tx - 0.25}] [expr {$ty - 0.25}] [expr {$center + $mim_top_left + 0.1}] [expr {$ty + 0.25}]
             shape_via via3 $tx $ty
             shape m3 [expr {$tx - 0.25}] [expr {$y_out - 0.25}] [expr {$tx + 0.25}] [expr {$ty + 0.25}]
             shape_via via2 $tx $y_out
@@ -352,35 +381,45 @@ proc draw_mim_array {root} {
         }
     }
 
-    # floating-node straps in the row gaps below and above the map
-    foreach column $placed {
-        lassign $column c center
-        if {$center in $flp_bottom} {
-            shape m4 [expr {$center - 2.0}] [expr {$gap_bottom - 0.25}] [expr {$center + 0.5}] [mim_y [expr {$rows - 1}]]
-        }
+    # floating node and swp: met5 straps in two pieces, one each side of the summer column, each
+    # with its own way out; the summer's bottom-plate tracks would otherwise pass under them
+    set split [lindex $placed $middle 1]
+    set ty [gap_y $mim_strap_gaps(flp)]
+    foreach side {left right} {
+        set x $flp_drop($side)
+        shape_via via4 $x $ty
+        shape_via via3 $x $ty
+        shape m3 [expr {$x - 0.25}] [expr {$y_out - 0.25}] [expr {$x + 0.25}] $ty
+        shape_via via2 $x $y_out
+        lappend exits [list $x flp]
+        dict lappend strapped flp $x
     }
-    shape m4 [expr {[tcl::mathfunc::min {*}$flp_bottom] - 2.0}] [expr {$gap_bottom - 0.25}] \
-        [expr {[tcl::mathfunc::max {*}$flp_bottom] + 0.5}] [expr {$gap_bottom + 0.25}]
-    set top_only {}
-    foreach x $flp_top {
-        if {$x ni $flp_full} {
-            lappend top_only $x
-        }
-    }
-    if {[llength $top_only]} {
-        set middle [expr {([tcl::mathfunc::min {*}$top_only] + [tcl::mathfunc::max {*}$top_only]) / 2}]
-        set nearest [lindex $flp_full 0]
-        foreach x $flp_full {
-            if {abs($x - $middle) < abs($nearest - $middle)} {
-                set nearest $x
+    foreach net {flp swp} {
+        set ty [gap_y $mim_strap_gaps($net)]
+        foreach side {left right} {
+            set xs [lmap x [dict get $strapped $net] {expr {($x < $split) == ($side eq "left") ? $x : [continue]}}]
+            if {[llength $xs] > 1} {
+                shape m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$ty - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$ty + 0.8}]
             }
         }
-        set span [list {*}$top_only $nearest]
-        foreach x $span {
-            shape m4 [expr {$x - 2.0}] [mim_y 0] [expr {$x + 0.5}] [expr {$gap_top + 0.25}]
+    }
+
+    # flp runs that start at the top reach the nearest whole column by a met4 strap above the map
+    set ty [gap_y -1]
+    foreach x $flp_top {
+        if {$x in $flp_full} {
+            continue
         }
-        shape m4 [expr {[tcl::mathfunc::min {*}$span] - 2.0}] [expr {$gap_top - 0.25}] \
-            [expr {[tcl::mathfunc::max {*}$span] + 0.5}] [expr {$gap_top + 0.25}]
+        set nearest [lindex $flp_full 0]
+        foreach full $flp_full {
+            if {abs($full - $x) < abs($nearest - $x)} {
+                set nearest $full
+            }
+        }
+        foreach end [list $x $nearest] {
+            shape m4 [expr {$end - 0.4}] [mim_y 0] [expr {$end + 0.4}] [expr {$ty + 0.25}]
+        }
+        shape m4 [expr {min($x, $nearest) - 0.4}] [expr {$ty - 0.25}] [expr {max($x, $nearest) + 0.4}] [expr {$ty + 0.25}]
     }
 
     # the array cell, both halves
