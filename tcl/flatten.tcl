@@ -98,6 +98,9 @@ proc flatten_into {subcircuits name prefix nets} {
                 lappend mapped $prefix$node
             }
         }
+        if {$letter eq "x" && ![dict exists $subcircuits $model] && ![string match -nocase sky130_fd_pr__* $model]} {
+            error "$name: $instance calls $model, which is neither given nor a kit device"
+        }
         if {$letter eq "x" && [dict exists $subcircuits $model]} {
             set ports [dict get $subcircuits $model ports]
             if {[llength $ports] != [llength $mapped]} {
