@@ -51,13 +51,22 @@ set mim_caps {
     . {vss  vss  {} {}}
 }
 
-# unit geometry from the kit's generator, relative to the unit origin
-set mim_pitch_y 6.1
-set mim_plate 3.18
-set mim_plate_y 2.45
-set mim_top_left -2.785
-set mim_bottom_track0 1.80
-set mim_bottom_pitch 0.58
+# unit geometry from the kit's generator, relative to the unit origin, for a bottom plate that
+# extends mim_surround beyond the MIM layer (the generator's default is 0.2 um)
+set mim_surround 0.2
+proc mim_geometry {} {
+    global mim_surround mim_pitch_y mim_plate mim_plate_y mim_top_left mim_bottom_track0 mim_bottom_pitch
+    global mim_strip_left mim_edge_gap
+    set mim_plate [expr {2.98 + $mim_surround}]
+    set mim_plate_y [expr {2.25 + $mim_surround}]
+    set mim_strip_left [expr {2.48 + $mim_surround}]
+    set mim_top_left -2.785
+    set mim_bottom_track0 1.80
+    set mim_bottom_pitch 0.58
+    # unrelated met3 keeps 1.34 um from the MIM layer (capm.11)
+    set mim_edge_gap [expr {max(0.5, 1.5 - $mim_surround)}]
+    set mim_pitch_y [expr {2 * $mim_plate_y + max(0.4, 1.4 - $mim_surround)}]
+}
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -175,7 +184,8 @@ proc gap_y {r} {
 
 proc draw_mim_array {root} {
     global mim_map mim_caps mim_pitch_y mim_plate mim_plate_y mim_top_left
-    global mim_bottom_track0 mim_bottom_pitch mim_strap_gaps
+    global mim_bottom_track0 mim_bottom_pitch mim_strap_gaps mim_surround mim_strip_left mim_edge_gap
+    mim_geometry
     mim_check_counts $root
     set rows [llength $mim_map]
     set columns [string length [lindex $mim_map 0]]
@@ -187,7 +197,7 @@ proc draw_mim_array {root} {
     cellname create mim_unit
     load mim_unit
     box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 4.5 l 4.5}]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w 4.5 l 4.5 bot_surround $mim_surround]]
 
     # row r of the map is centred at y(r); the ring rows are -1 and rows
     set ring_bottom $mim_plate_y
@@ -231,18 +241,18 @@ proc draw_mim_array {root} {
                 lappend shields $x
                 set x [expr {$x + 0.5}]
             }
-        } elseif {([string match *A* $letters] && [string match *B* $previous_letters]) ||
-                  ([string match *B* $letters] && [string match *A* $previous_letters])} {
-            # c1 and c2 bottom plates face each other across a wider gap
-            set x [expr {$x + 1.7}]
+        }
+        # c1 and c2 bottom plates face each other across a wider gap
+        if {([string match *A* $letters] && [string match *B* $previous_letters]) ||
+            ([string match *B* $letters] && [string match *A* $previous_letters])} {
+            set x [expr {$x + 5.0}]
         }
         # bottom plates that carry x or the summer's signals keep 4 um more from the floating
         # node's top plates; the extraction couples them past a met3 shield
         if {[regexp {[IXPQS]} $previous_letters] && [regexp {[AB]} $letters]} {
             set x [expr {$x + 4.0}]
         }
-        # unrelated met3 keeps 1.34 um from the MIM layer (capm.11)
-        set center [expr {$x + 1.3 + $mim_plate}]
+        set center [expr {$x + $mim_edge_gap + $mim_plate}]
         set bottoms [column_bottoms $c]
         set edge [expr {max($mim_plate, $mim_bottom_track0 + $mim_bottom_pitch * ([llength $bottoms] - 1) + 0.21)}]
         set right [expr {$center + $edge}]
@@ -277,7 +287,7 @@ proc draw_mim_array {root} {
     foreach unit $units {
         lassign $unit x y letter edge
         if {$letter eq "."} {
-            shape m4 [expr {$x + 1.2}] [expr {$y - 1.0}] [expr {$x + 2.8}] [expr {$y + 1.0}]
+            shape m4 [expr {$x + 1.2}] [expr {$y - 1.0}] [expr {$x + $mim_strip_left + 0.12}] [expr {$y + 1.0}]
         }
         if {$edge > $mim_plate} {
             shape m3 [expr {$x + $mim_plate - 0.1}] [expr {$y - $mim_plate_y}] [expr {$x + $edge}] [expr {$y + $mim_plate_y}]
@@ -291,7 +301,7 @@ proc draw_mim_array {root} {
         lassign $column c center edge bottoms tracks shields
         set spine [expr {$center - 0.8}]
 
-        # bottom plates on met2 tracks under the column, and met3 across the row gaps of one net
+        # bottom plates on met2 tracks under the column
         set i 0
         foreach net $bottoms {
             set tx [expr {$center + $mim_bottom_track0 + $mim_bottom_pitch * $i}]
@@ -308,6 +318,8 @@ proc draw_mim_array {root} {
             lappend exits [list $tx $net]
             incr i
         }
+
+        # met3 across the row gaps between plates of one net keeps the top plates' fringe off the substrate
         foreach run [column_runs $c 1] {
             lassign $run net first last
             if {$net ne "vss" && $last > $first} {
@@ -404,7 +416,7 @@ proc draw_mim_array {root} {
         }
     }
 
-    # flp runs that start at the top reach the nearest whole column by a met4 strap above the map
+    # flp runs that start at the top reach the nearest whole column by a met5 strap above the map
     set ty [gap_y -1]
     foreach x $flp_top {
         if {$x in $flp_full} {
@@ -417,9 +429,10 @@ proc draw_mim_array {root} {
             }
         }
         foreach end [list $x $nearest] {
-            shape m4 [expr {$end - 0.4}] [mim_y 0] [expr {$end + 0.4}] [expr {$ty + 0.25}]
+            shape m4 [expr {$end - 0.59}] [mim_y 0] [expr {$end + 0.59}] $ty
+            shape_via via4 $end $ty
         }
-        shape m4 [expr {min($x, $nearest) - 0.4}] [expr {$ty - 0.25}] [expr {max($x, $nearest) + 0.4}] [expr {$ty + 0.25}]
+        shape m5 [expr {min($x, $nearest) - 0.8}] [expr {$ty - 0.8}] [expr {max($x, $nearest) + 0.8}] [expr {$ty + 0.8}]
     }
 
     # the array cell, both halves

@@ -36,9 +36,10 @@ set opamp_nets {
     summer   {inp svgn inn svgp outp outp outn outn ibias ib_sum vcm vcm}
 }
 
-# channel tracks under the array, top first; sensitive nodes are kept between quiet tracks
+# channel tracks under the array, top first; sensitive nodes are kept between quiet tracks, and
+# the floating node's neighbours are the other half's tracks, which run beside it nowhere
 set channel_tracks {
-    vss flp fln swp swn ltp ltn vgp vgn vcm topp topn svgp svgn vss.mid
+    vss swp swn flp fln ltp ltn vgp vgn vcm topp topn svgp svgn vss.mid
     bpp bpn lbp lbn ibp ibn xp xn bxp bxn bbp bbn bdp bdn outp outn
 }
 set track_pitch 0.8
