@@ -68,56 +68,81 @@ proc coupling_to {found node others} {
     return $total
 }
 
-# every MIM unit gets the same plate-to-plate fringe from the extraction; the part of a
-# coupling beyond that share is what moves a ratio
-proc unit_fringe {found top bottom} {
-    set count [unit_count $found $top $bottom]
-    if {!$count} {
-        error "no MIM unit between $top and $bottom"
-    }
-    expr {[coupling $found $top $bottom] / $count}
-}
-
-# pairs of the notch core: label, node, nodes, residual in percent per fF of excess
+# pairs of the notch core: label, node, nodes, residual in percent per fF of excess, stage whose
+# capacitors the pair spans (or none)
 set notch_pairs {
-    {vgp to outp, same side}       xbandpass_vgp {bpp}    0.15
-    {vgn to outn, same side}       xbandpass_vgn {bpn}    0.15
-    {vgp to outn, cross side}      xbandpass_vgp {bpn}    0.15
-    {vgn to outp, cross side}      xbandpass_vgn {bpp}    0.15
-    {across cloop, p}              xbandpass_xnetwork_ltp {xbandpass_xnetwork_lbp} 1.0
-    {across cloop, n}              xbandpass_xnetwork_ltn {xbandpass_xnetwork_lbn} 1.0
-    {across cloop, cross p to n}   xbandpass_xnetwork_ltp {xbandpass_xnetwork_lbn} 1.0
-    {across cloop, cross n to p}   xbandpass_xnetwork_ltn {xbandpass_xnetwork_lbp} 1.0
-    {across cin, p}                xbandpass_xnetwork_swp {xbandpass_xnetwork_ibp} 0.3
-    {across cin, n}                xbandpass_xnetwork_swn {xbandpass_xnetwork_ibn} 0.3
-    {across cin, cross p to n}     xbandpass_xnetwork_swp {xbandpass_xnetwork_ibn} 0.3
-    {across cin, cross n to p}     xbandpass_xnetwork_swn {xbandpass_xnetwork_ibp} 0.3
-    {floating node to x, p}        xbandpass_xnetwork_flp {xbandpass_xnetwork_ibp xsummer_xnetwork_bxp} 0.3
-    {floating node to x, n}        xbandpass_xnetwork_fln {xbandpass_xnetwork_ibn xsummer_xnetwork_bxn} 0.3
-    {across summer cx, p}          xsummer_xnetwork_topp {xsummer_xnetwork_bxp} 0.3
-    {across summer cx, n}          xsummer_xnetwork_topn {xsummer_xnetwork_bxn} 0.3
-    {across summer cbp, p}         xsummer_xnetwork_topp {xsummer_xnetwork_bbp} 0.3
-    {across summer cbp, n}         xsummer_xnetwork_topn {xsummer_xnetwork_bbn} 0.3
-    {across summer cdamp, p}       xsummer_xnetwork_topp {xsummer_xnetwork_bdp} 0.3
-    {across summer cdamp, n}       xsummer_xnetwork_topn {xsummer_xnetwork_bdn} 0.3
-    {summer tops, cross p to n}    xsummer_xnetwork_topp {xsummer_xnetwork_bxn xsummer_xnetwork_bbn xsummer_xnetwork_bdn} 0.3
-    {summer tops, cross n to p}    xsummer_xnetwork_topn {xsummer_xnetwork_bxp xsummer_xnetwork_bbp xsummer_xnetwork_bdp} 0.3
-    {floating node to ground, p}   xbandpass_xnetwork_flp {vss vcm vdd} 0.008
-    {floating node to ground, n}   xbandpass_xnetwork_fln {vss vcm vdd} 0.008
-    {cdamp top to ground, p}       xbandpass_xnetwork_swp {vss vdd} 0.05
-    {cdamp top to ground, n}       xbandpass_xnetwork_swn {vss vdd} 0.05
+    {vgp to outp, same side}       xbandpass_vgp {bpp}    0.15 none
+    {vgn to outn, same side}       xbandpass_vgn {bpn}    0.15 none
+    {vgp to outn, cross side}      xbandpass_vgp {bpn}    0.15 none
+    {vgn to outp, cross side}      xbandpass_vgn {bpp}    0.15 none
+    {across cloop, p}              xbandpass_xnetwork_ltp {xbandpass_xnetwork_lbp} 1.0 bandpass
+    {across cloop, n}              xbandpass_xnetwork_ltn {xbandpass_xnetwork_lbn} 1.0 bandpass
+    {across cloop, cross p to n}   xbandpass_xnetwork_ltp {xbandpass_xnetwork_lbn} 1.0 none
+    {across cloop, cross n to p}   xbandpass_xnetwork_ltn {xbandpass_xnetwork_lbp} 1.0 none
+    {across cin, p}                xbandpass_xnetwork_swp {xbandpass_xnetwork_ibp} 0.3 bandpass
+    {across cin, n}                xbandpass_xnetwork_swn {xbandpass_xnetwork_ibn} 0.3 bandpass
+    {across cin, cross p to n}     xbandpass_xnetwork_swp {xbandpass_xnetwork_ibn} 0.3 none
+    {across cin, cross n to p}     xbandpass_xnetwork_swn {xbandpass_xnetwork_ibp} 0.3 none
+    {floating node to x, p}        xbandpass_xnetwork_flp {xbandpass_xnetwork_ibp xsummer_xnetwork_bxp} 0.3 none
+    {floating node to x, n}        xbandpass_xnetwork_fln {xbandpass_xnetwork_ibn xsummer_xnetwork_bxn} 0.3 none
+    {across summer cx, p}          xsummer_xnetwork_topp {xsummer_xnetwork_bxp} 0.3 summer
+    {across summer cx, n}          xsummer_xnetwork_topn {xsummer_xnetwork_bxn} 0.3 summer
+    {across summer cbp, p}         xsummer_xnetwork_topp {xsummer_xnetwork_bbp} 0.3 summer
+    {across summer cbp, n}         xsummer_xnetwork_topn {xsummer_xnetwork_bbn} 0.3 summer
+    {summer tops, cross p to n}    xsummer_xnetwork_topp {xsummer_xnetwork_bxn xsummer_xnetwork_bbn xsummer_xnetwork_bdn} 0.3 none
+    {summer tops, cross n to p}    xsummer_xnetwork_topn {xsummer_xnetwork_bxp xsummer_xnetwork_bbp xsummer_xnetwork_bdp} 0.3 none
+    {floating node to ground, p}   xbandpass_xnetwork_flp {vss vcm vdd} 0.008 none
+    {floating node to ground, n}   xbandpass_xnetwork_fln {vss vcm vdd} 0.008 none
+    {cdamp top to ground, p}       xbandpass_xnetwork_swp {vss vdd} 0.05 none
+    {cdamp top to ground, n}       xbandpass_xnetwork_swn {vss vdd} 0.05 none
 }
 
-# one row a pair: label, capacitance, MIM units across it, excess over the units' fringe, residual
+# plate pairs of each stage's capacitors, p side; the n side swaps the last letter
+set notch_stages {
+    bandpass {
+        {xbandpass_xnetwork_flp xbandpass_vgp} {xbandpass_xnetwork_flp bpp}
+        {xbandpass_xnetwork_swp xbandpass_xnetwork_ibp} {xbandpass_xnetwork_swp vcm}
+        {xbandpass_xnetwork_ltp xbandpass_xnetwork_lbp}
+    }
+    summer {
+        {xsummer_xnetwork_topp xsummer_xnetwork_bxp} {xsummer_xnetwork_topp xsummer_xnetwork_bbp}
+        {xsummer_xnetwork_topp xsummer_xnetwork_bdp}
+    }
+}
+
+proc side_n {net} {
+    expr {$net in {vcm vss vdd} ? $net : "[string range $net 0 end-1]n"}
+}
+
+# the extraction adds a plate-to-plate fringe to every MIM unit; only its spread between the
+# capacitors of one stage moves a ratio, so each stage's mean fringe a unit is taken as zero
+proc stage_fringe {found stage} {
+    set total 0.0
+    set count 0
+    foreach pair [dict get $::notch_stages $stage] {
+        foreach nets [list $pair [lmap net $pair {side_n $net}]] {
+            lassign $nets a b
+            set total [expr {$total + [coupling $found $a $b]}]
+            incr count [unit_count $found $a $b]
+        }
+    }
+    if {!$count} {
+        error "no MIM unit of the $stage stage"
+    }
+    expr {$total / $count}
+}
+
+# one row a pair: label, capacitance, MIM units across it, excess over the stage's fringe, cost,
+# residual
 proc notch_table {found} {
-    set fringe [unit_fringe $found xbandpass_xnetwork_flp xbandpass_vgp]
     set rows {}
-    foreach {label node others cost} $::notch_pairs {
+    foreach {label node others cost stage} $::notch_pairs {
         set total [coupling_to $found $node $others]
         set count 0
         foreach other $others {
             incr count [unit_count $found $node $other]
         }
+        set fringe [expr {$stage eq "none" || !$count ? 0.0 : [stage_fringe $found $stage]}]
         set excess [expr {($total - $count * $fringe) * 1e15}]
         lappend rows [list $label [expr {$total * 1e15}] $count $excess $cost [expr {$excess * $cost}]]
     }
@@ -131,8 +156,9 @@ if {[info exists argv0] && [file tail $argv0] eq "couplings.tcl"} {
     }
     if {[catch {
         set found [read_couplings [lindex $argv 0]]
-        set fringe [unit_fringe $found xbandpass_xnetwork_flp xbandpass_vgp]
-        puts [format "unit fringe %.3f fF (c1, per unit)" [expr {$fringe * 1e15}]]
+        foreach stage {bandpass summer} {
+            puts [format "%s fringe %.3f fF a unit" $stage [expr {[stage_fringe $found $stage] * 1e15}]]
+        }
         foreach row [notch_table $found] {
             lassign $row label total count excess cost residual
             puts [format "%-32s %8.2f fF %4d units %8.2f fF %6.3f %%/fF %7.3f %%" $label $total $count $excess $cost $residual]
