@@ -212,6 +212,7 @@ proc draw_mim_array {root} {
     set previous_letters ""
     for {set c 0} {$c < $columns} {incr c} {
         set letters [column_letters $c]
+        # swp leaves by its met5 straps, and only its runs that reach the bottom row exit
         set exiting {}
         foreach run [column_runs $c 0] {
             lassign $run net first last
@@ -221,7 +222,7 @@ proc draw_mim_array {root} {
             lappend exiting [list $net $last]
         }
         # the floating node leaves each piece of its strap by one drop, beside the first whole
-        # c1 column on either side of the summer column and its shield
+        # c1 column on either side of the summer column but not in the channel facing its plates
         set side [expr {$c < $middle ? "left" : "right"}]
         set drop [expr {$c != $middle && $c != $middle + 1 && ![info exists flp_drop($side)] && [regexp {^A+$} $letters]}]
         # the deepest exit lies nearest the column, so no stub crosses a track
@@ -248,7 +249,7 @@ proc draw_mim_array {root} {
             set x [expr {$x + 5.0}]
         }
         # bottom plates that carry x or the summer's signals keep 4 um more from the floating
-        # node's top plates; the extraction couples them past a met3 shield
+        # node's top plates in the next column
         if {[regexp {[IXPQS]} $previous_letters] && [regexp {[AB]} $letters]} {
             set x [expr {$x + 4.0}]
         }
