@@ -250,7 +250,9 @@ ff_hot     58.34            42.60
 The specification's limit on the extracted core alone is 30 dB. In the channel configuration,
 ``signoff sim signoff/rosnotch.toml notch --corner tt`` simulates the same extracted netlist (its
 deck holds the netlist that Magic extracted) and gives 44.32 dB of rejection and a 10 Hz gain of
--0.114 dB, against the project's limits of 40 dB and 0.2 dB.
+-0.114 dB, against the project's limits of 40 dB and 0.2 dB. With the extracted core as the front
+end's sampling load, ``signoff sim signoff/rosnotch.toml settle --corner tt`` gives a settling
+error of 0.0040 % at the end of phi1, against 0.05 %.
 
 The channel benches (two-tone and band edge) set the notch core's initial conditions through the
 channel instance by the schematic's node paths, which signoff does not map to the extracted core's
