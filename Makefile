@@ -6,11 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := tgate sc_ota
 
-.PHONY: all netlists check clean crossings notch-mismatch channel-offset layout-cells layout-drc
+.PHONY: all netlists check clean layout-cells layout-drc layout crossings notch-mismatch channel-offset
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/notch_core_flat.spice
 
 # xschem quits with status 1 and no netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch
@@ -33,10 +33,23 @@ layout-drc: layout-cells
 	@grep '^drc \|^  [^ ]' build/layout/drc.log
 	@grep -q '^drc failed 0$$' build/layout/drc.log
 
+layout: build/layout/notch_core.gds
+
+build/layout/notch_core.gds: layout/notch_core.tcl layout/array.tcl $(LAYOUT_CELLS:%=layout/%.tcl) spice/bandpass.spice spice/summer.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/notch_core.log 2>&1
+	@test -s $@ || { echo "no $@, see build/layout/notch_core.log"; exit 1; }
+
+# the notch core as LVS sees it, with no estimated wire loads
+build/netlist/notch_core_flat.spice: tcl/flatten.tcl spice/notch_core.spice spice/bandpass.spice spice/summer.spice build/netlist/tgate.spice build/netlist/sc_ota.spice
+	tclsh tcl/flatten.tcl spice/notch_core.spice notch_core build/netlist/tgate.spice build/netlist/sc_ota.spice > $@.tmp
+	@mv $@.tmp $@
+
 clean:
 	rm -rf build
 
-check: netlists
+check: netlists layout
 	tclsh tcl/check.tcl
 
 # records outside CI, each written to build/ and copied by hand into the design notes
@@ -44,14 +57,14 @@ CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_hot,ss_passives_low,ff_passives_high
 SHORTEST := frontend_loop bandpass_loop summer_loop startup clkgen settle notch
 JOBS ?= 2
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build
 	signoff sim corners/crossings.toml $(SHORTEST) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
-notch-mismatch: netlists
+notch-mismatch: netlists layout
 	@mkdir -p build
 	signoff sim signoff/rosnotch.toml notch --corner tt --samples 30 -j $(JOBS) --out build/notch_mismatch > build/notch_mismatch.log 2>&1; status=$$?; cat build/notch_mismatch.log; exit $$status
 
-channel-offset: netlists
+channel-offset: netlists layout
 	@mkdir -p build
 	signoff sim corners/records.toml channel_offset --corner tt -j $(JOBS) --out build/channel_offset > build/channel_offset.log 2>&1; status=$$?; cat build/channel_offset.log; exit $$status
