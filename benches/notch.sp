@@ -30,17 +30,17 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * every capacitor starts uncharged, with its nodes at vcm
-.ic v(xnotch.xbandpass.vgp)=0.65 v(xnotch.xbandpass.vgn)=0.65
-.ic v(xnotch.xbandpass.xnetwork.flp)=0.65 v(xnotch.xbandpass.xnetwork.fln)=0.65
-.ic v(xnotch.xbandpass.xnetwork.swp)=0.65 v(xnotch.xbandpass.xnetwork.swn)=0.65
-.ic v(xnotch.xbandpass.xnetwork.ibp)=0.65 v(xnotch.xbandpass.xnetwork.ibn)=0.65
-.ic v(xnotch.xbandpass.xnetwork.ltp)=0.65 v(xnotch.xbandpass.xnetwork.ltn)=0.65
-.ic v(xnotch.xbandpass.xnetwork.lbp)=0.65 v(xnotch.xbandpass.xnetwork.lbn)=0.65
-.ic v(xnotch.xsummer.vgp)=0.65 v(xnotch.xsummer.vgn)=0.65
-.ic v(xnotch.xsummer.xnetwork.topp)=0.65 v(xnotch.xsummer.xnetwork.topn)=0.65
-.ic v(xnotch.xsummer.xnetwork.bxp)=0.65 v(xnotch.xsummer.xnetwork.bxn)=0.65
-.ic v(xnotch.xsummer.xnetwork.bbp)=0.65 v(xnotch.xsummer.xnetwork.bbn)=0.65
-.ic v(xnotch.xsummer.xnetwork.bdp)=0.65 v(xnotch.xsummer.xnetwork.bdn)=0.65
+.ic v(xnotch.xbandpass_vgp)=0.65 v(xnotch.xbandpass_vgn)=0.65
+.ic v(xnotch.xbandpass_xnetwork_flp)=0.65 v(xnotch.xbandpass_xnetwork_fln)=0.65
+.ic v(xnotch.xbandpass_xnetwork_swp)=0.65 v(xnotch.xbandpass_xnetwork_swn)=0.65
+.ic v(xnotch.xbandpass_xnetwork_ibp)=0.65 v(xnotch.xbandpass_xnetwork_ibn)=0.65
+.ic v(xnotch.xbandpass_xnetwork_ltp)=0.65 v(xnotch.xbandpass_xnetwork_ltn)=0.65
+.ic v(xnotch.xbandpass_xnetwork_lbp)=0.65 v(xnotch.xbandpass_xnetwork_lbn)=0.65
+.ic v(xnotch.xsummer_vgp)=0.65 v(xnotch.xsummer_vgn)=0.65
+.ic v(xnotch.xsummer_xnetwork_topp)=0.65 v(xnotch.xsummer_xnetwork_topn)=0.65
+.ic v(xnotch.xsummer_xnetwork_bxp)=0.65 v(xnotch.xsummer_xnetwork_bxn)=0.65
+.ic v(xnotch.xsummer_xnetwork_bbp)=0.65 v(xnotch.xsummer_xnetwork_bbn)=0.65
+.ic v(xnotch.xsummer_xnetwork_bdp)=0.65 v(xnotch.xsummer_xnetwork_bdn)=0.65
 
 .control
 save v(outp) v(outn) v(srcp) v(srcn) i(vsupply)

@@ -95,7 +95,8 @@ proc flatten_into {subcircuits name prefix nets} {
             } elseif {$node eq "0"} {
                 lappend mapped 0
             } else {
-                lappend mapped $prefix$node
+                # inner nets take underscores, as in the extracted netlist, so one probe serves both
+                lappend mapped [string map {. _} $prefix]$node
             }
         }
         if {$letter eq "x" && ![dict exists $subcircuits $model] && ![string match -nocase sky130_fd_pr__* $model]} {

@@ -4,14 +4,14 @@
 .nodeset v(xchannel.fep)=0.65 v(xchannel.fen)=0.65
 
 * the notch's floating nodes have no dc path, so they start at vcm with every capacitor empty
-.ic v(xchannel.xnotch.xbandpass.vgp)=0.65 v(xchannel.xnotch.xbandpass.vgn)=0.65
-.ic v(xchannel.xnotch.xbandpass.xnetwork.flp)=0.65 v(xchannel.xnotch.xbandpass.xnetwork.fln)=0.65
-.ic v(xchannel.xnotch.xbandpass.xnetwork.swp)=0.65 v(xchannel.xnotch.xbandpass.xnetwork.swn)=0.65
-.ic v(xchannel.xnotch.xbandpass.xnetwork.ibp)=0.65 v(xchannel.xnotch.xbandpass.xnetwork.ibn)=0.65
-.ic v(xchannel.xnotch.xbandpass.xnetwork.ltp)=0.65 v(xchannel.xnotch.xbandpass.xnetwork.ltn)=0.65
-.ic v(xchannel.xnotch.xbandpass.xnetwork.lbp)=0.65 v(xchannel.xnotch.xbandpass.xnetwork.lbn)=0.65
-.ic v(xchannel.xnotch.xsummer.vgp)=0.65 v(xchannel.xnotch.xsummer.vgn)=0.65
-.ic v(xchannel.xnotch.xsummer.xnetwork.topp)=0.65 v(xchannel.xnotch.xsummer.xnetwork.topn)=0.65
-.ic v(xchannel.xnotch.xsummer.xnetwork.bxp)=0.65 v(xchannel.xnotch.xsummer.xnetwork.bxn)=0.65
-.ic v(xchannel.xnotch.xsummer.xnetwork.bbp)=0.65 v(xchannel.xnotch.xsummer.xnetwork.bbn)=0.65
-.ic v(xchannel.xnotch.xsummer.xnetwork.bdp)=0.65 v(xchannel.xnotch.xsummer.xnetwork.bdn)=0.65
+.ic v(xchannel.xnotch.xbandpass_vgp)=0.65 v(xchannel.xnotch.xbandpass_vgn)=0.65
+.ic v(xchannel.xnotch.xbandpass_xnetwork_flp)=0.65 v(xchannel.xnotch.xbandpass_xnetwork_fln)=0.65
+.ic v(xchannel.xnotch.xbandpass_xnetwork_swp)=0.65 v(xchannel.xnotch.xbandpass_xnetwork_swn)=0.65
+.ic v(xchannel.xnotch.xbandpass_xnetwork_ibp)=0.65 v(xchannel.xnotch.xbandpass_xnetwork_ibn)=0.65
+.ic v(xchannel.xnotch.xbandpass_xnetwork_ltp)=0.65 v(xchannel.xnotch.xbandpass_xnetwork_ltn)=0.65
+.ic v(xchannel.xnotch.xbandpass_xnetwork_lbp)=0.65 v(xchannel.xnotch.xbandpass_xnetwork_lbn)=0.65
+.ic v(xchannel.xnotch.xsummer_vgp)=0.65 v(xchannel.xnotch.xsummer_vgn)=0.65
+.ic v(xchannel.xnotch.xsummer_xnetwork_topp)=0.65 v(xchannel.xnotch.xsummer_xnetwork_topn)=0.65
+.ic v(xchannel.xnotch.xsummer_xnetwork_bxp)=0.65 v(xchannel.xnotch.xsummer_xnetwork_bxn)=0.65
+.ic v(xchannel.xnotch.xsummer_xnetwork_bbp)=0.65 v(xchannel.xnotch.xsummer_xnetwork_bbn)=0.65
+.ic v(xchannel.xnotch.xsummer_xnetwork_bdp)=0.65 v(xchannel.xnotch.xsummer_xnetwork_bdn)=0.65
