@@ -19,6 +19,10 @@ xprn gn outp vpr vcm vss pseudo_res
 
 xota vdd vss gp gn otap otan ibias vcm fe_ota
 
+* input reset: while the gates leave the detector's window, a switch shorts each feedback capacitor
+xdetect vdd vss gp gn vcm vpr rst rstb cm_detect
+xreset gp gn outn outp rst rstb vcm vss input_reset
+
 * load that sets the closed-loop bandwidth near 6 to 8 kHz at tt
 * sized for the common-mode loop in phi2, when the notch inputs leave the outputs unloaded
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=30 m=30
