@@ -28,14 +28,25 @@ C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=ma}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {keeps the output off that n-well, which a swing 0.5 V above vcm would forward-bias} 300 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MPB W=0.42 L=0.5 mult=1 model=pfet_01v8_lvt spiceprefix=X nf=1}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=b}
-C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=mb}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MNC W=0.42 L=0.5 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=ma}
+C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vcm}
-T {the same on the other gate, so the injected charge is common mode} 560 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MNB W=0.42 L=0.5 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {holds the middle node at vcm while open, so it neither floats nor drives MPA} 560 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MPB W=0.42 L=0.5 mult=1 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=b}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vcm}
+T {the same on the other gate, so the injected charge is common mode} 820 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNB W=0.42 L=0.5 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MND W=0.42 L=0.5 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vss}
