@@ -15,6 +15,10 @@ cep sp ep 47n
 ren sn en 51k noisy=0
 cen sn en 47n
 
+* common-mode current into both amplifier inputs, for their conductance to fixed levels
+ignp 0 xfe.xcore.gp dc 0 ac 0
+ignn 0 xfe.xcore.gn dc 0 ac 0
+
 * notch core inputs, held in phi1
 .include lib/sampling_load.sp
 xloadp outp vcm load load_b vdd 0 sampling_load
@@ -25,6 +29,7 @@ xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.1
 xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 
 .include lib/fe_nodeset.sp
+.nodeset v(xfe.xcore.xdetect.hi)={vdd} v(xfe.xcore.xdetect.lo)={vdd} v(xfe.xcore.rstb)={vdd} v(xfe.xcore.rst)=0
 
 .control
 ac dec 20 0.01 1000
@@ -57,11 +62,35 @@ let pr_low = 0.5
 let pr_high = 150
 .include lib/pr_noise.sp
 
-let irn_uvrms = sqrt(noise_uvrms^2 + fold_uvrms^2 + pr_uvrms^2)
-echo "estimate from .noise, 0.5 to 150 Hz, with fold-over at 2 kHz and pseudo-resistor terms"
+set noise_value = "$&noise_uvrms"
+set fold_value = "$&fold_uvrms"
+set pr_value = "$&pr_uvrms"
+set pr_g_value = "$&pr_g"
+
+* the other paths from each input to a fixed level (clamps, reset switch, detector) leave the
+* high-pass corner in place, so their conductance is the common-mode one less the pseudo-resistor's
+alter @vin[acmag]=0
+alter @ignp[acmag]=1
+alter @ignn[acmag]=1
+ac lin 1 1m 1m
+let cm_g = real(2/(v(xfe.xcore.gp) + v(xfe.xcore.gn)))
+let gate_g = cm_g - $pr_g_value
+let gate_cin = 21.9e-12
+let gate_temp = @rep[temp]
+let gate_low = 0.5
+let gate_high = 150
+.include lib/gate_noise.sp
+
+let irn_uvrms = sqrt($noise_value^2 + $fold_value^2 + $pr_value^2 + gate_uvrms^2)
+let cm_g_ps = 1e12*cm_g
+let pr_g_ps = 1e12*$pr_g_value
+echo "estimate from .noise, 0.5 to 150 Hz, with fold-over at 2 kHz, pseudo-resistor and input-path terms"
 echo "irn_uvrms = $&irn_uvrms"
-echo "noise_only_uvrms = $&noise_uvrms"
-echo "fold_estimate_uvrms = $&fold_uvrms"
-echo "pr_estimate_uvrms = $&pr_uvrms"
+echo "noise_only_uvrms = $noise_value"
+echo "fold_estimate_uvrms = $fold_value"
+echo "pr_estimate_uvrms = $pr_value"
+echo "gate_estimate_uvrms = $&gate_uvrms"
+echo "cm_g_ps = $&cm_g_ps"
+echo "pr_g_ps = $&pr_g_ps"
 .endc
 .end

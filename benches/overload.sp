@@ -1,0 +1,68 @@
+front-end 10 Hz gain recovery after a 300 mV step on one electrode, which overloads the amplifier
+.include ../spice/frontend.spice
+
+.param step=0.3
+vdd vdd 0 {vdd}
+xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
+xfe vdd 0 ep en outp outn ib_fe vcm vpr frontend
+
+* 1 mV differential at 10 Hz; the positive electrode steps at 0.5 s, at a zero of the tone
+vsp sp mp dc 0 sin(0 0.5m 10)
+vmp mp 0 dc {vdd/2} pwl(0 {vdd/2} 0.5 {vdd/2} 0.50001 {vdd/2 + step})
+vsn sn 0 dc {vdd/2} sin({vdd/2} -0.5m 10)
+rep sp ep 51k
+cep sp ep 47n
+ren sn en 51k
+cen sn en 47n
+
+* notch core inputs, held in phi1
+.include lib/sampling_load.sp
+xloadp outp vcm load load_b vdd 0 sampling_load
+xloadn outn vcm load load_b vdd 0 sampling_load
+vload load 0 {vdd}
+vload_b load_b 0 0
+xdbp ib_bp ib_bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+
+.include lib/fe_nodeset.sp
+.nodeset v(xfe.xcore.xdetect.hi)={vdd} v(xfe.xcore.xdetect.lo)={vdd} v(xfe.xcore.rstb)={vdd} v(xfe.xcore.rst)=0
+.save v(outp) v(outn) v(sp) v(sn) v(vdd) v(xfe.xcore.rstb) v(xfe.xcore.gp) v(xfe.xcore.gn)
+
+.control
+op
+let half_supply_v = v(vdd)/2
+set half_supply = "$&half_supply_v"
+
+set recoveries = ( )
+foreach value 0.3 -0.3
+  alterparam step = $value
+  reset
+  tran 0.1m 10.55 0 0.1m
+  let tone_out = v(outp) - v(outn)
+  let tone_in = v(sp) - v(sn)
+  let tone_hz = 10
+  let quad_from = 0.2
+  let quad_to = 0.5
+  .include lib/tone_gain.sp
+  let plain_db = tone_gain_db
+
+  * one period a window, for 10 s after the step
+  let recovery_from = 0.5
+  let recovery_window = 0.1
+  let recovery_count = 100
+  let recovery_reference = plain_db
+  let recovery_db = 1
+  .include lib/tone_recovery.sp
+  meas tran released_at when v(xfe.xcore.rstb)=$half_supply rise=last
+  let reset_s = released_at - 0.5
+  echo "step $value V: gain $&plain_db dB before it, reset released after $&reset_s s, gain back within 1 dB after $&recovery_s s"
+  set recoveries = ( $recoveries $&recovery_s )
+end
+
+compose shift_values values $recoveries
+let shift_count = 2
+let shift_reference = 0
+.include lib/largest_shift.sp
+echo "overload_recovery_s = $&shift_largest"
+.endc
+.end
