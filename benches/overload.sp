@@ -28,6 +28,10 @@ xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=
 .nodeset v(xfe.xcore.xdetect.hi)={vdd} v(xfe.xcore.xdetect.lo)={vdd} v(xfe.xcore.rstb)={vdd} v(xfe.xcore.rst)=0
 .save v(outp) v(outn) v(sp) v(sn) v(vdd) v(xfe.xcore.rstb) v(xfe.xcore.gp) v(xfe.xcore.gn)
 
+* while the reset is closed the amplifier is a unity-gain loop near 0.6 MHz, on which
+* trapezoidal steps of 0.1 ms ring and leave the outputs up to 0.5 V apart at the release
+.option method=gear
+
 .control
 op
 let half_supply_v = v(vdd)/2

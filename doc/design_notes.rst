@@ -51,6 +51,38 @@ own load went from 12 to 30 units, which gives 51.1 deg at ff_hot in phi2. Longe
 sense pairs (L = 20 um) with a 20-unit load were tried and left 16 mV of saturation margin at
 ss_cold. The heavier load slows the settling at ss_cold to 0.089 %.
 
+Input common-mode path
+----------------------
+
+The first reset switch was an nfet_01v8 from each amplifier input to its output. Its junction
+on the input leaked 72 fA to the substrate at ff_hot, and the standing common mode of the inputs
+moved from +0.9 mV to -16.2 mV against vcm, through the pseudo-resistors. The device at the input
+is now a pfet_01v8_lvt with its n-well on vcm, so that junction sits within a few millivolts of
+zero bias. The standing level went back to +0.88 mV.
+
+With that pfet alone between input and output, a -300 mV electrode step drove one output to
+vdd, 1.16 V above the n-well, and the forward-biased junction pulled vcm up by about 230 mV.
+Both inputs then read 250 mV below vcm, neither input moved far from the other, and the detector
+never fired. An nfet on the output side of each switch now keeps the outputs off that n-well.
+The node between the two devices then floated once the switch opened, to -0.16 V on one side and
+1.10 V on the other, which forward-biases the nfet junction and the pfet's n-well. A third nfet
+holds it at vcm while the switch is open.
+
+The first detector window was n Ut ln 2, 20 to 29 mV over the corners. The standing common mode
+of the inputs is set by the common-mode feedback's own offset, and over five mismatch seeds at
+ss_cold it ranged from -12 mV to +17 mV, against high edges of 15 to 22 mV in six seeds of the
+detector. A sample outside the window would have held the reset closed for good, shorting the
+feedback capacitors. The current ratio went from 2 to 6, which puts the edges at 56 to 74 mV.
+
+The first overload and recovery decks compared the reset line with v(vdd)/2 while the .save
+lines left v(vdd) out, so the release time failed to measure. Both decks now save it.
+
+The overload bench first ran with trapezoidal integration at its 0.1 ms step. While the reset
+is closed the amplifier is a unity-gain loop near 0.6 MHz, on which those steps ring, and a
+probe deck with no tone left the outputs 0.47 V apart 1 ms after the release. With a 1 us limit
+the same deck gave 1.7 mV, and with Gear integration at 0.1 ms 1.1 mV.
+The overload bench now uses Gear integration, as cm_step does.
+
 Notch core
 ----------
 
