@@ -4,7 +4,8 @@ Design review
 Before design work the plan was checked by working concrete cases through it: headroom, range,
 stability and start-up at the worst corner with real loads, and the CPU time of the longest run.
 Only faults that a case could show were kept (R1 to R11), and a second reading of the plan added
-three more (S1 to S3). The table keeps each failing case, its severity, the fix, the test or run
+three more (S1 to S3). A review of the plan's later steps added T1, on the input common-mode
+path. The table keeps each failing case, its severity, the fix, the test or run
 that covers it, and its status on the first-cut schematics. Figures name their bench and come
 from the schematic.
 
@@ -134,8 +135,29 @@ from the schematic.
      - After a large electrode common-mode step the front-end inputs recover only through the
        pseudo-resistors' saturation current, for minutes.
      - serious
-     - Diode clamps from each amplifier input to vcm.
-     - Project row frontend_input_recovery (cm_step bench: supply ramp, electrode steps between
-       the supply ends).
-     - Still open. 158 s at tt, 9.9 s at ff_hot, 390 s at ss_cold against 200 s. An automatic
-       input reset is the fix, not built yet. Listed in signoff/pending.
+     - Diode clamps from each amplifier input to vcm bound the excursion, and the input reset of
+       T1 brings the inputs back.
+     - Project row frontend_input_recovery, at most 10 s (cm_step bench: supply ramp, electrode
+       steps between the supply ends, 30 s transient).
+     - Met. 0.039 s (tt), 0.057 s (ss_cold), 0.027 s (ff_hot), against 158 s, 390 s and 9.9 s
+       with the clamps alone (cm_step).
+   * - T1
+     - A continuous path from the inputs to vcm of 15 times the pseudo-resistor's conductance
+       adds 5.7 to 7.3 uVrms of noise and still takes 26 s at ss_cold, and 39 times adds
+       12 uVrms. At 50 Hz no such path holds the inputs, and the noise bench took every such
+       path's conductance from the high-pass corner, which does not see it.
+     - serious
+     - cm_detect closes input_reset, a switch across each feedback capacitor, while the inputs'
+       common mode or either input alone is outside a window of n Ut ln 6 (56 to 74 mV), which
+       holds the standing level of the inputs over mismatch. The 50 Hz common mode is met by the
+       input pair's range, and the detector averages it out. The noise bench adds 4kTG of every
+       path from the inputs to a fixed level, with G from a common-mode AC run.
+     - Project rows frontend_input_recovery (cm_step), frontend_overload_recovery (overload:
+       300 mV on one electrode, gain back within 1 dB), frontend_mains_common_mode (cm_mains:
+       100 mV of 50 Hz on both electrodes, gain within 0.2 dB), frontend_reset_window and
+       frontend_reset_window_mismatch (cm_window); noise_irn with the input-path term.
+     - Met. Overload recovery 0.1 s, the first period after the step (tt, ss_cold, ff_hot). Gain shift under 50 Hz common mode
+       0.074, 0.087 and 0.026 dB. Window margin 55.1, 43.3 and 70.6 mV, and 37.9 mV worst over 30 mismatch
+       samples at tt (27.4 mV at ss_cold). Noise 13.00, 13.22 and 13.53 uVrms, with an input-path term of 0.37, 0.49
+       and 3.72 uVrms. Electrode steps of 10 to 80 mV are not covered (see the front-end
+       document).

@@ -27,6 +27,11 @@ replica is 50 units in parallel, carries 1.5 pA from an nfet sink on the vpr lin
 n-well on its own source. Two diode-connected pfet_01v8 clamps from the amplifier input to vcm
 limit input common-mode excursions.
 
+cm_detect and input_reset bring the amplifier inputs back after a large common-mode or
+differential excursion, by shorting each feedback capacitor while the inputs are outside the
+detector's window (see Input common-mode path). The detector draws 0.17 nA at tt and loads the
+inputs with MOS gates only.
+
 bias is a weak-inversion beta multiplier (K = 4, res_high_po 0.35 um x 222 um) with 0.25 uA in
 each branch and a start-up of three lvt diodes, which draws about 12 nA once the reference
 runs. The outputs ib_fe, ib_bp and ib_sum are nfet mirrors of twice the reference. vcm is a
@@ -43,6 +48,8 @@ Cell        Ports                                                  Note
 =========== ====================================================== ==========================
 fe_ota      vdd vss inp inn outp outn ibias vcm                    ibias sits near vdd - 0.6 V
 pseudo_res  a b vpr vcm vss                                        a at the amplifier input
+cm_detect   vdd vss a b vcm vpr rst rstb                           a, b at the amplifier inputs
+input_reset a b oa ob rst rstb vcm vss                             oa, ob at the opposite outputs
 bias        vdd vss ib_fe ib_bp ib_sum vcm vpr                     ib_* sink 0.5 uA at tt
 frontend    vdd vss inp inn outp outn ibias vcm vpr                hand-written SPICE
 =========== ====================================================== ==========================
@@ -55,34 +62,42 @@ Results
 -------
 
 Every figure below comes from the schematics (xschem leaves, netlisted by make) with the
-front-end level in spice/frontend.spice, from the signoff run of ``make check`` and, for the
-figures that it does not judge, from ``signoff sim signoff/rosnotch.toml BENCH --corner CORNER``
-on the same commit. Each bench loads the outputs with the notch core's sampling inputs
-(benches/lib/sampling_load.sp: 16 units through a transmission gate, and 30 fF of wire), held
-in phi1. frontend_loop takes its margins in both switch states and prints the worse.
+front-end level in spice/frontend.spice, from ``signoff sim signoff/rosnotch.toml BENCH --corner
+CORNER`` on the commit that added the input reset, except settle and startup, which come from
+the signoff run of ``make check`` on an earlier commit. Each bench loads the outputs with the
+notch core's sampling inputs (benches/lib/sampling_load.sp: 16 units through a transmission
+gate, and 30 fF of wire), held in phi1. frontend_loop takes its margins in both switch states
+and prints the worse.
 
 ================================= ========= ========= ========= =====================
 Figure                            tt        ss_cold   ff_hot    Row
 ================================= ========= ========= ========= =====================
-noise.irn_uvrms (estimate)        12.96     13.18     12.97     at most 25
-noise, .noise alone               11.76     12.22     11.44
-noise, fold-over estimate         5.23      4.77      5.79
+noise.irn_uvrms (estimate)        13.00     13.22     13.53     at most 25
+noise, .noise alone               11.80     12.26     11.48
+noise, fold-over estimate         5.24      4.77      5.80
 noise, pseudo-resistor estimate   1.51      1.24      1.94
+noise, input-path estimate        0.37      0.49      3.72
 offset.shift_db                   0         0         0         at most 1
 frontend_loop.pm_deg              90.7      90.8      90.7      at least 60
-frontend_loop.cm_pm_deg           53.2      56.4      51.1      at least 45
+frontend_loop.cm_pm_deg           53.2      56.4      51.2      at least 45
 frontend_loop.hp_hz               0.496     0.368     0.722     0.05 to 2 (project)
-frontend_loop.lp_hz               6270      4591      8553
+frontend_loop.lp_hz               6250      4577      8523
 settle.settle_pct                 0.0035    0.089     0.0002    at most 0.05, tt (project)
 frontend_loop.gain_10hz_db        40.41     40.41     40.45
 frontend_loop.sat_margin_mv       126       102       135       at least 50 (project)
 startup.iref_ua                   0.252     0.198     0.332     at least 0.1
 lf_gain.lf_loss_db                -0.23     -0.15     -0.30     -0.5 to 0.5 (project)
-cm_step.cm_recovery_s             158       390       9.9       at most 200 (project)
+cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10 (project)
+overload.overload_recovery_s      0.1       0.1       0.1       at most 10 (project)
+cm_mains.cm_shift_db              0.074     0.087     0.026     at most 0.2 (project)
+cm_window.window_margin_mv        55.1      43.3      70.6      at least 20 (project)
 ================================= ========= ========= ========= =====================
 
-cmrr.cmrr_db over 30 mismatch samples at tt lies between 74.06 and 96.76 dB,
-against the specification's 70 dB. The stretch noise row of 15 uVrms is met at every corner run.
+cmrr.cmrr_db over 30 mismatch samples lies between 74.14 and 96.44 dB at tt, against the
+specification's 70 dB, and the same run gives 70.70 to 98.93 dB at ss_cold and 76.79 to
+111.22 dB at ff_hot. The worst ss_cold sample (seed 28) reads 70.72 dB without the reset, in the
+same deck run by hand on the front-end level of the commit before it. The stretch noise row of
+15 uVrms is met at every corner run.
 
 The high-pass corner at tt read 0.4963 Hz with gmin 1e-15, as configured, and 0.5012 Hz with
 gmin 1e-16 (the frontend_loop deck of the tt run with the earlier 12-unit load, rerun by hand
@@ -103,34 +118,140 @@ following the output, as built, the 2 Hz gain rises by 0.23 dB instead, because 
 saturates at its replica current and conducts slightly less on large swings. The project row
 holds the change within 0.5 dB either way.
 
-Input common-mode recovery
---------------------------
+Input common-mode path
+----------------------
 
-The common-mode feedback holds the outputs, so the amplifier inputs return to vcm only through
-the pseudo-resistors, with a time constant of R(Cin + Cf + Cp). A large electrode step moves
-both inputs together, and the pseudo-resistor then passes no more than its saturation current
-of about 33 fA. The bench cm_step starts the front end from a supply ramp with every node at
-zero, and steps both electrodes from vdd to 0 and from 0 to vdd through the electrode model. It
-prints the time after which the mean of the two inputs stays within 10 mV of its settled level.
-Without clamps the inputs fell 1.67 V below vcm and had not recovered after 1000 s at tt. With
-the two pfet_01v8 clamps in each pseudo_res the excursion stays within about 0.5 V, the pair
-keeps its bias, and the inputs settle within 158 s at tt and 9.9 s at ff_hot. At ss_cold they
-take 390 s, which misses the project row of 200 s. The settled level lies 6 mV above vcm at tt
-and 13 mV at ss_cold, from the residual output common-mode error and the replica currents.
+The input capacitors pass the electrode common mode to the amplifier inputs at about 99 %. The
+common-mode feedback holds the outputs, so the inputs return only through the pseudo-resistors,
+which carry no more than their saturation current of about 33 fA once a step has moved them far.
+Two diode-connected pfet_01v8 clamps in each pseudo_res bound the excursion to about 0.5 V, and
+cm_detect with input_reset bring the inputs back. While the inputs are outside the detector's
+window, rst is high, and input_reset shorts each feedback capacitor through a series switch, so
+that each input goes to the level of the output it feeds back from. Those levels are the
+standing level of the inputs, because the pseudo-resistors tie each input to the same output at
+DC, so the inputs land where they would settle, whatever the offset of the common-mode feedback.
+With the switches closed the amplifier is a unity-gain follower and its outputs stay in range.
+The detector releases the switches 14 to 61 ms after an electrode step between the supply ends
+(cm_step at the three corners).
 
-The clamps connect the input to vcm, not across Cf. Because the input is a virtual ground, a
-conductance to vcm leaves the high-pass corner in place. Their junctions conduct 4.1e-14 S at
-tt and 3.3e-12 S at ff_hot, about four times the pseudo-resistor conductance at ff_hot. That
-raises the amplifier's DC offset at the output by the same factor plus one at ff_hot, and adds
-shot noise that .noise does not model. A faster and quieter recovery needs an automatic reset
-of the inputs to vcm, started by a common-mode detector and held for a fixed time, which this
-first cut does not have.
+Each switch is a pfet_01v8_lvt at the amplifier input in series with an nfet_01v8 at the
+output, both 0.42 um / 0.5 um. The pfet's n-well is on vcm, so its junction on the input sits
+within a few millivolts of zero bias and leaks nothing that moves the standing level. The nfet
+keeps the outputs off that n-well, and a third nfet holds the node between the two at vcm while
+the switch is open. Both inputs carry the same devices, so the charge that the switches leave as
+they open is common mode. A probe deck of the 300 mV overload with no tone, run by hand at tt
+with a 1 us step limit, gave 8 uV between the inputs 1 us after the release and 1.7 mV between
+the outputs 1 ms later, while the pseudo-resistors settle.
+
+cm_detect has a high side and a low side. On the high side an nfet pair, whose tail is 20
+sinks of the vpr line (30 pA at tt, 21 pA at ss_cold, 45 pA at ff_hot), sets two devices with
+their gates on the inputs against two devices on vcm. Node hi falls once the input side carries
+six times the vcm side. The low side is the same with a pfet pair and node lo. A NAND of hi and
+lo followed by three inverters gives rst and rstb. In weak inversion both inputs together trip
+the detector at n Ut ln 6 from vcm. Because the currents of the two input devices add
+exponentially, one input alone trips it at n Ut ln 11, so a differential overload (a 300 mV step
+on one electrode) also resets the front end. Every device in cm_detect is standard-threshold,
+since an lvt unit leaks more than the whole tail at ff_hot. The detector draws 0.17 nA at tt (114 pA at
+ss_cold and 270 pA at ff_hot, from its operating point on the bias block, run by hand).
+
+hi and lo each carry 1 pF, which sets the response. A step of the inputs far outside the window
+discharges the node with the whole tail current, about 30 V/s at tt. A 50 Hz common mode of either sign moves the node only while it is outside the window, and the
+six-fold current pulls the node back in the other half period, so a common mode that sits near
+vcm on average never trips it, whatever its amplitude. With 100 mV of 50 Hz on both electrodes,
+hi never falls below 1.54 V at ss_cold, against a gate threshold near vdd/2 (cm_mains).
+
+Window
+~~~~~~
+
+The window must hold the standing level of the inputs, which the offset of the common-mode
+feedback sets. That level is +6.1 mV at tt, +13.0 mV at ss_cold and +0.9 mV at ff_hot against vcm.
+Over mismatch seeds it spreads by about 8 mV rms at tt and 10 mV rms at ss_cold (operating
+points of the front end run by hand, 12 and 5 seeds). A sample outside the window would hold the
+reset closed and short the feedback capacitors for good, so the window is n Ut ln 6 rather than a
+few millivolts. cm_window ramps copies of the detector on the same bias lines up and down and
+prints the edges, with the front end's own standing level and the distance to the nearer edge.
+
+======================== ========= ========= =========
+cm_window figure (mV)    tt        ss_cold   ff_hot
+======================== ========= ========= =========
+window_high_mv           61.2      56.3      71.5
+window_low_mv            -64.6     -60.4     -73.6
+single_high_mv           82.6      75.8      95.9
+single_low_mv            -87.7     -82.4     -98.9
+standing_mv              6.1       13.0      0.9
+window_margin_mv         55.1      43.3      70.6
+======================== ========= ========= =========
+
+The mismatch row draws 30 samples at each corner that is run, with the front end and the
+detector copies drawn apart (``signoff sim signoff/rosnotch.toml cm_window --corner CORNER``).
+The distance is 37.9 to 62.9 mV at tt, 27.4 to 54.9 mV at ss_cold and 59.5 to 75.2 mV at ff_hot.
+At ss_cold the standing level spans -12.5 to +29.2 mV and the high edge 45.9 to 60.4 mV.
+
+Recovery
+~~~~~~~~
+
+cm_step starts the front end from a supply ramp with every node at zero and steps both
+electrodes from vdd to 0 and from 0 to vdd through the electrode model. It prints the time after
+which the mean of the two inputs stays within 10 mV of the standing level of the operating point.
+overload steps one electrode by +300 mV and by -300 mV under a 1 mV tone at 10 Hz and takes the
+tone gain over each period. Its figure is the end of the last period whose gain is more than
+1 dB from the gain before the step, so 0.1 s means that only the period of the step itself was
+out. cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
+chest sees of the body's mains pickup, and compares the 10 Hz gain with the plain one.
+
+================================= ========= ========= ========= ============
+Figure                            tt        ss_cold   ff_hot    Row
+================================= ========= ========= ========= ============
+cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10
+cm_step, inputs after a fall, V   -0.510    -0.587    -0.386
+cm_step, inputs after a rise, V   +0.463    +0.472    +0.375
+overload.overload_recovery_s      0.1       0.1       0.1       at most 10
+overload, reset released after s  0.043     0.061     0.029
+cm_mains.cm_shift_db              0.074     0.087     0.026     at most 0.2
+cm_mains.high_side_min_v          1.69      1.54      1.86
+================================= ========= ========= ========= ============
+
+The 10 Hz gain under a common mode falls steeply above 100 mV. With the amplitude parameter of
+cm_mains changed by hand, the loss at ss_cold was 0.087 dB at 100 mV, 0.34 dB at 150 mV and
+1.09 dB at 200 mV, and 0.82 dB at tt for 200 mV (runs with the first detector window, which never
+tripped in them). The reset plays no part there, since a path to vcm can't hold the inputs at
+50 Hz.
+
+Noise
+~~~~~
+
+BSIM4 gives the clamps and the open switches almost no noise at zero vds, and the high-pass
+corner does not see a path from the inputs to a fixed level. The noise bench therefore injects a
+common-mode current into both inputs in an AC run at 1 mHz, takes the real part of their
+admittance, subtracts the pseudo-resistor's conductance (from the high-pass corner) and adds the
+rest as 4kTG on each input (benches/lib/gate_noise.sp).
+
+=================================== ========= ========= =========
+noise figure                        tt        ss_cold   ff_hot
+=================================== ========= ========= =========
+cm_g_ps, each input                 0.689     0.559     4.413
+pr_g_ps, each input                 0.651     0.482     0.943
+gate_estimate_uvrms                 0.37      0.49      3.72
+=================================== ========= ========= =========
+
+At ff_hot nearly all of the 3.47 pS comes from the clamps. With the front-end level of the commit
+before the reset, the same AC run by hand gave 4.108 pS at ff_hot, so the open switches and the
+detector add 0.305 pS there, and less than 0.004 pS at tt and ss_cold.
+
+Limits of the reset
+~~~~~~~~~~~~~~~~~~~
+
+A step on one electrode that saturates the amplifier (above about 10 mV) but stays below the
+single-input edge (about 80 mV) does not trip the detector, and the inputs return through the
+pseudo-resistors. With the overload deck's step set by hand, the 10 Hz gain was back within 1 dB
+after 2.5 s for 20 mV and 9 s for 50 mV at tt. A slow common-mode drift inside the window is left
+to the pseudo-resistors too, which is harmless to the signal.
 
 Open items
 ----------
 
-- cm_step misses its project row at ss_cold (390 s against 200 s). An automatic input reset is
-  the planned fix.
+- Electrode steps between about 10 mV and 80 mV on one electrode saturate the front end without
+  tripping the reset, and take up to 9 s at tt to recover (50 mV). No row holds that case.
 - The settling error at ss_cold is 0.089 %, above the 0.05 % that the project row holds at tt.
   A common-mode loop compensated inside fe_ota, rather than by the output load, would let the
   load shrink again.
