@@ -134,6 +134,21 @@ With the switches closed the amplifier is a unity-gain follower and its outputs 
 The detector releases the switches 14 to 61 ms after an electrode step between the supply ends
 (cm_step at the three corners).
 
+One half of the path, with the other input (gn) wired the same way to outp::
+
+                 Cin (215 units)         Cf (2 units)
+    inp ----------||--------+---------------||------------+------ outn
+                            |  gp                         |
+                            +--------- pseudo_res --------+
+                            |                             |
+                            +-- MPA ---- ma ---- MNA -----+
+                            |   rstb     |       rst
+                            |           MNC rstb
+                            |            |
+                            |           vcm
+                            |
+                            +-- gates of MN1 (high side) and MP6 (low side) of cm_detect
+
 Each switch is a pfet_01v8_lvt at the amplifier input in series with an nfet_01v8 at the
 output, both 0.42 um / 0.5 um. The pfet's n-well is on vcm, so its junction on the input sits
 within a few millivolts of zero bias and leaks nothing that moves the standing level. The nfet
