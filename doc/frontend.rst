@@ -63,8 +63,7 @@ Results
 
 Every figure below comes from the schematics (xschem leaves, netlisted by make) with the
 front-end level in spice/frontend.spice, from ``signoff sim signoff/rosnotch.toml BENCH --corner
-CORNER`` on the commit that added the input reset, except settle and startup, which come from
-the signoff run of ``make check`` on an earlier commit. Each bench loads the outputs with the
+CORNER`` on the commit that added the input reset. Each bench loads the outputs with the
 notch core's sampling inputs (benches/lib/sampling_load.sp: 16 units through a transmission
 gate, and 30 fF of wire), held in phi1. frontend_loop takes its margins in both switch states
 and prints the worse.
@@ -82,7 +81,7 @@ frontend_loop.pm_deg              90.7      90.8      90.7      at least 60
 frontend_loop.cm_pm_deg           53.2      56.4      51.2      at least 45
 frontend_loop.hp_hz               0.496     0.368     0.722     0.05 to 2 (project)
 frontend_loop.lp_hz               6250      4577      8523
-settle.settle_pct                 0.0035    0.089     0.0002    at most 0.05, tt (project)
+settle.settle_pct                 0.0038    0.091     0.0002    at most 0.05, tt (project)
 frontend_loop.gain_10hz_db        40.41     40.41     40.45
 frontend_loop.sat_margin_mv       126       102       135       at least 50 (project)
 startup.iref_ua                   0.252     0.198     0.332     at least 0.1
@@ -267,11 +266,12 @@ Open items
 
 - Electrode steps between about 10 mV and 80 mV on one electrode saturate the front end without
   tripping the reset, and take up to 9 s at tt to recover (50 mV). No row holds that case.
-- The settling error at ss_cold is 0.089 %, above the 0.05 % that the project row holds at tt.
+- The settling error at ss_cold is 0.091 % (0.089 % before the input reset), above the 0.05 % that the project row holds at tt.
   A common-mode loop compensated inside fe_ota, rather than by the output load, would let the
   load shrink again.
-- The clamp junctions at ff_hot conduct four times the pseudo-resistor; their effect on the
-  output offset and on noise is estimated above, not simulated.
+- The clamp junctions at ff_hot conduct 3.2 pS, 3.4 times the pseudo-resistor. Their noise is
+  counted as the input-path term of the noise estimate (3.72 uVrms at ff_hot), and their effect
+  on the output offset is not benched.
 - The offset bench applies the electrode offset as a DC level, which the input capacitors take
   in the operating point, so shift_db reads exactly zero. A step of the offset during the run
   is not benched.
