@@ -266,9 +266,9 @@ Open items
 
 - Electrode steps between about 10 mV and 80 mV on one electrode saturate the front end without
   tripping the reset, and take up to 9 s at tt to recover (50 mV). No row holds that case.
-- The settling error at ss_cold is 0.091 % (0.089 % before the input reset), above the 0.05 % that the project row holds at tt.
-  A common-mode loop compensated inside fe_ota, rather than by the output load, would let the
-  load shrink again.
+- The settling error at ss_cold is 0.091 % (0.089 % before the input reset), above the 0.05 %
+  that the project row holds at tt. A common-mode loop compensated inside fe_ota, rather than by
+  the output load, would let the load shrink again.
 - The clamp junctions at ff_hot conduct 3.2 pS, 3.4 times the pseudo-resistor. Their noise is
   counted as the input-path term of the noise estimate (3.72 uVrms at ff_hot), and their effect
   on the output offset is not benched.
