@@ -52,8 +52,8 @@ foreach value 0.3 -0.3
 
   * one period a window, for 10 s after the step
   let recovery_from = 0.5
-  let recovery_window = 0.1
-  let recovery_count = 100
+  let recovery_window = 0.2
+  let recovery_count = 50
   let recovery_reference = plain_db
   let recovery_db = 1
   .include lib/tone_recovery.sp

@@ -1,6 +1,6 @@
 * time from recovery_from until the tone_hz gain from vector tone_in to vector tone_out stays
 * within recovery_db of recovery_reference, as recovery_s: the end of the last window outside
-* the band, or 0; the recovery_count windows of recovery_window each hold whole periods
+* the band, or 0; the recovery_count windows of recovery_window each hold two or more whole periods
 unlet recovery_s
 let recovery_last = 0
 let recovery_done = 0

@@ -7,8 +7,8 @@ let tone_out = v(out)
 let tone_in = v(in)
 let tone_hz = 10
 let recovery_from = 0
-let recovery_window = 0.1
-let recovery_count = 8
+let recovery_window = 0.2
+let recovery_count = 4
 let recovery_reference = 40
 let recovery_db = 1
 .include ../../../benches/lib/tone_recovery.sp

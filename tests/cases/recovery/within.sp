@@ -1,14 +1,14 @@
-1.1 times the gain from 0.2 to 0.3 s, inside the band
+1.1 times the gain from 0.2 to 0.4 s, inside the band
 vin in 0 sin(0 1m 10)
-bout out 0 v = 0.1*sin(2*pi*10*time)*(time > 0.2 && time < 0.3 ? 1.1 : 1)
+bout out 0 v = 0.1*sin(2*pi*10*time)*(time > 0.2 && time < 0.4 ? 1.1 : 1)
 .control
 tran 50u 0.8 0 50u
 let tone_out = v(out)
 let tone_in = v(in)
 let tone_hz = 10
 let recovery_from = 0
-let recovery_window = 0.1
-let recovery_count = 8
+let recovery_window = 0.2
+let recovery_count = 4
 let recovery_reference = 40
 let recovery_db = 1
 .include ../../../benches/lib/tone_recovery.sp
