@@ -171,9 +171,12 @@ extraction.
 and Magic's full rules, zero errors), lvs (a match) and pex. The extracted netlist holds 896 MIM
 units, 134 transistors and 5526 fF of wiring capacitance (notch_core.wiring_fF), of which 2315 fF
 is the plate-to-plate fringe that the extraction adds to the units. The cell's area is
-91102 um2 (notch_core.area_um2). The configuration's one row is listed in Results. The run ends
-with the row open, because the notch bench also runs the bias block and the clock generator,
-which are not drawn, so signoff counts the row as met on the schematic.
+91102 um2 (notch_core.area_um2). The configuration's one row is listed in Results. Its bench,
+``benches/notch_core.sp``, drives the core alone at its ports: 0.5 uA sinks on ib_bp and ib_sum,
+vcm from 0.65 V through 10 kOhm onto 2 pF of MIM, and the four phases from pulse sources 250 ns
+apart (the clock generator's non-overlap at tt) through 1 kOhm with 20 ns edges. The channel's
+notch bench runs the same extracted core from the bias block and the clock generator, which are
+not drawn.
 
 Couplings
 ---------
@@ -254,7 +257,7 @@ deck holds the netlist that Magic extracted) and gives 44.32 dB of rejection and
 end's sampling load, ``signoff sim signoff/rosnotch.toml settle --corner tt`` gives a settling
 error of 0.0040 % at the end of phi1, against 0.05 %.
 
-The channel benches (two-tone and band edge) set the notch core's initial conditions through the
-channel instance by the schematic's node paths, which signoff does not map to the extracted core's
-flat names, so their operating point fails with the extracted core. Their rows stay open until
-those initial conditions name the extracted nodes (``xchannel.xnotch.xbandpass_xnetwork_flp``).
+The flattened netlist names the inner nets with underscores, as the extraction does
+(``xbandpass_xnetwork_flp``), so the channel benches set the initial conditions of the drawn core
+through the channel instance with one set of names, whether the core is extracted or, with
+``--schematic``, the flat netlist.
