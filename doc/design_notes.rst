@@ -189,3 +189,35 @@ read 0.036 % at tt, and 0.058 % once the front-end load was raised, while the ki
 decayed to a few microvolts, and at ff_hot the end sample fell on the turn-off of the first
 switch device and read 98 %. The error is now the kick's exp(-t/tau), with tau its own decay to
 1/e, up to the instant the first switch device starts to open. It reads 0.0035 % at tt.
+
+Crossings of the ranges
+-----------------------
+
+The shortest bench of each block was run once, outside CI, at the crossings that the sign-off
+corners leave out (`make crossings JOBS=3`, configuration corners/crossings.toml, which judges
+every channel row there). The notch core is the extracted one, and every other block is its
+schematic, with the input reset of the front end in place but before the small-overload
+detector. Every row held. The only failure met on the way, the CMFB tail of the front end at
+ss with low passives, is described above and now holds at 54.7 mV.
+
+====================================== ============ =========== ======== =============== ===============
+Figure                                 ss, 0 C,     ff, 70 C,   ss,      ss, 0 C, 1.62 V ff, 70 C, 1.98 V
+                                       1.98 V       1.62 V      70 C,    res and cap low res and cap high
+                                                                1.62 V
+====================================== ============ =========== ======== =============== ===============
+frontend_loop pm_deg                   90.6         90.7        90.6     90.6            90.7
+frontend_loop cm_pm_deg                52.0         48.0        53.2     49.7            53.6
+frontend_loop sat_margin_mv            142.5        144.1       165.5    54.7            131.4
+frontend_loop hp_hz                    0.347        0.721       0.546    0.678           0.547
+settle settle_pct                      0.0044       0.00003     0.012    0.00014         0.0041
+bandpass_loop pm_deg                   86.1         85.0        85.9     84.8            86.2
+bandpass_loop cm_pm_deg                57.0         53.2        56.4     49.4            60.8
+bandpass_loop sat_margin_mv            170.4        163.3       192.7    177.1           162.1
+summer_loop pm_deg                     88.2         88.5        88.2     88.4            88.3
+summer_loop cm_pm_deg                  67.8         70.5        67.2     67.5            70.8
+startup iref_ua                        0.218        0.311       0.240    0.265           0.251
+clkgen nonoverlap_ns                   249          273         459      358             225
+clkgen clk_idd_ua                      0.011        0.009       0.009    0.007           0.015
+notch rejection_db (extracted core)    45.8         43.1        45.5     42.6            44.8
+notch gain_db (extracted core)         -0.110       -0.120      -0.110   -0.119          -0.110
+====================================== ============ =========== ======== =============== ===============
