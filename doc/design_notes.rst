@@ -200,11 +200,11 @@ schematic, with the input reset of the front end in place but before the small-o
 detector. Every row held. The only failure met on the way, the CMFB tail of the front end at
 ss with low passives, is described above and now holds at 54.7 mV.
 
-====================================== ============ =========== ======== =============== ===============
+====================================== ============ =========== ======== =============== =================
 Figure                                 ss, 0 C,     ff, 70 C,   ss,      ss, 0 C, 1.62 V ff, 70 C, 1.98 V
                                        1.98 V       1.62 V      70 C,    res and cap low res and cap high
                                                                 1.62 V
-====================================== ============ =========== ======== =============== ===============
+====================================== ============ =========== ======== =============== =================
 frontend_loop pm_deg                   90.6         90.7        90.6     90.6            90.7
 frontend_loop cm_pm_deg                52.0         48.0        53.2     49.7            53.6
 frontend_loop sat_margin_mv            142.5        144.1       165.5    54.7            131.4
@@ -220,4 +220,4 @@ clkgen nonoverlap_ns                   249          273         459      358    
 clkgen clk_idd_ua                      0.011        0.009       0.009    0.007           0.015
 notch rejection_db (extracted core)    45.8         43.1        45.5     42.6            44.8
 notch gain_db (extracted core)         -0.110       -0.120      -0.110   -0.119          -0.110
-====================================== ============ =========== ======== =============== ===============
+====================================== ============ =========== ======== =============== =================
