@@ -27,7 +27,7 @@ Capacitor Units        phi1                                  phi2
 C1        150          fixed from X (top plate) to V         fixed
 C2        78           fixed from X (top plate) to Vo        fixed
 Cin       8            bottom plate to x, top plate to vcm   bottom plate to vcm, top plate to X
-Cdamp     64           from the top plate of Cin to vcm, so it is reset with it in phi1 and joins X in phi2
+Cdamp     64           top plate with Cin's, bottom on vcm   joins X with Cin
 Cloop     4            both plates to vcm                    bottom plate to Vo, top plate to V
 ========= ============ ===================================== =====================================
 
