@@ -199,3 +199,11 @@ least 40 dB), and `make notch-mismatch` runs 30. The 30-sample run on the schema
 that 30 samples allow on this estimate, because the cross term between the nominal residual and
 the mismatch alone moves it by about 0.07 %. The worst sample matches the nominal residual plus
 1.3 times the computed sigma.
+
+On the extracted core, where every unit is its own instance and draws its own deviation, the
+same make target gave 42.23 to 48.41 dB over 30 samples at tt, every sample above 40 dB, about
+a nominal 44.32 dB (0.608 %). The mean-square residual, 0.616 %, implies 0.097 % of mismatch
+residual against the computed 0.079 %, and the worst sample lies 2.1 computed sigmas above the
+nominal residual. The first 8 samples, which are the ones CI runs, lie between 43.19 and
+45.98 dB. The extracted core's nominal residual is three times the schematic's, mostly from the
+capacitance of the cdamp top plates (swp) to ground, which the layout document lists.
