@@ -84,22 +84,29 @@ not built yet is listed in `signoff/pending`, which the test command prints.
 
 ## Building and testing
 
-The project needs the SKY130 kit under `PDK_ROOT` (`sky130A`), xschem, ngspice, tclsh, make
-and `signoff`, the sign-off command of this machine. `signoff` judges every figure against the
-specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 kit under `PDK_ROOT` (`sky130A`), xschem, ngspice, Magic, netgen,
+KLayout, tclsh, make and `signoff`, the sign-off command of this machine. `signoff` judges every
+figure against the specification's limits, and for the drawn notch core it also runs DRC, LVS and
+the extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`.
 
 ```
-make          # netlists the xschem leaves into build/netlist/
-make check    # the test command
-make layout-cells   # draws the notch core's leaf cells into build/layout/
-make layout-drc     # Magic's full rules on them
+make                 # netlists the xschem leaves and the flat notch core into build/netlist/
+make layout          # draws the notch core into build/layout/
+make check           # the test command
+make layout-drc      # Magic's full rules on the leaf cells, alone and abutted
+make crossings       # the blocks' shortest benches at the crossings of the ranges
+make notch-mismatch  # 30 fixed-seed mismatch samples of the notch core at tt
+make channel-offset  # the whole channel under a 300 mV electrode offset at tt
 ```
 
-`make check` runs the tests of the project's measurement code (`tests/run.tcl`), then
-`signoff run` whole on every configuration in `signoff/`, prints `signoff/pending`, and ends
+`make check` runs the tests of the project's own code (`tests/run.tcl`), then `signoff run`
+whole on every configuration in `signoff/`, side by side, prints `signoff/pending`, and ends
 with a line `N passed, N failed`. `.ci/run` installs what the run needs and calls the same
-target on a clean clone.
+target on a clean clone. The last three targets are records that CI does not run. Each writes
+its log to `build/`, and its figures are copied into the design notes by hand. Their
+configurations, `corners/crossings.toml` and `corners/records.toml`, include the channel's and
+add the crossing corners or the long bench.
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/rosnotch.toml BENCH --corner tt`.
@@ -108,11 +115,12 @@ While designing, one bench at one corner is run with
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: fe_ota, pseudo_res, sc_ota, tgate, clkgen, bias |
+| xschem/ | leaf cells: fe_ota, pseudo_res, cm_detect, input_reset, sc_ota, tgate, clkgen, bias |
 | spice/ | hand-written levels: frontend, bandpass, summer, notch_core, rosnotch |
-| layout/ | Magic Tcl scripts of the drawn cells (tgate, sc_ota) and their full-rule DRC script |
+| layout/ | Magic Tcl scripts of the drawn notch core (array, notch_core) and its leaf cells (tgate, sc_ota), and the leaf cells' full-rule DRC script |
 | benches/ | ngspice decks, one for each row, and their measurement includes in benches/lib/ |
-| tcl/ | the notch's ideal transfer and unit-count search, and the test command |
-| tests/ | tests of the measurement code and of the unit counts, with their decks in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the pending list |
-| doc/ | block descriptions, design notes and the design review table |
+| corners/ | configurations of the records outside CI: the crossings and the whole-channel offset run |
+| tcl/ | the notch's ideal transfer, unit-count search and mismatch sigma, the netlist flattener, the coupling table, and the test command |
+| tests/ | tests of the project's own code, with their decks in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (the channel, and the drawn notch core), the locked limits they include, and the pending list |
+| doc/ | block descriptions, layout, design notes and the design review table |
