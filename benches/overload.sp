@@ -1,15 +1,16 @@
-front-end 10 Hz gain recovery after a 300 mV step on one electrode, which overloads the amplifier
+front-end 10 Hz gain recovery after a step on one electrode that overloads the amplifier, 20 mV to 300 mV
 .include ../spice/frontend.spice
 
-.param step=0.3
+.param step=0.3 tone=0.5m mains=0
 vdd vdd 0 {vdd}
 xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
 xfe vdd 0 ep en outp outn ib_fe vcm vpr frontend
 
 * 1 mV differential at 10 Hz; the positive electrode steps at 0.5 s, at a zero of the tone
-vsp sp mp dc 0 sin(0 0.5m 10)
-vmp mp 0 dc {vdd/2} pwl(0 {vdd/2} 0.5 {vdd/2} 0.50001 {vdd/2 + step})
-vsn sn 0 dc {vdd/2} sin({vdd/2} -0.5m 10)
+vbody body 0 dc {vdd/2} sin({vdd/2} {mains} 50)
+vsp sp mp dc 0 sin(0 {tone} 10)
+vmp mp body dc 0 pwl(0 0 0.5 0 0.50001 {step})
+vsn sn body dc 0 sin(0 {-tone} 10)
 rep sp ep 51k
 cep sp ep 47n
 ren sn en 51k
@@ -26,6 +27,7 @@ xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=
 
 .include lib/fe_nodeset.sp
 .nodeset v(xfe.xcore.xdetect.hi)={vdd} v(xfe.xcore.xdetect.lo)={vdd} v(xfe.xcore.rstb)={vdd} v(xfe.xcore.rst)=0
+.nodeset v(xfe.xcore.xswing.sw)={vdd}
 .save v(outp) v(outn) v(sp) v(sn) v(vdd) v(xfe.xcore.rstb) v(xfe.xcore.gp) v(xfe.xcore.gn)
 
 * while the reset is closed the amplifier is a unity-gain loop near 0.6 MHz, on which
@@ -37,8 +39,23 @@ op
 let half_supply_v = v(vdd)/2
 set half_supply = "$&half_supply_v"
 
+* a normal signal must leave the reset open: 5 mV peak, 0.5 V peak at the outputs, under
+* 100 mV of 50 Hz common mode
+alterparam step = 0
+alterparam tone = 2.5m
+alterparam mains = 0.1
+reset
+tran 0.1m 0.6 0 0.1m
+let reset_quiet = 0
+meas tran normal_reset_min_v min v(xfe.xcore.rstb)
+let reset_quiet = normal_reset_min_v > half_supply_v
+echo "normal signal: reset line at least $&normal_reset_min_v V"
+alterparam tone = 0.5m
+alterparam mains = 0
+
 set recoveries = ( )
-foreach value 0.3 -0.3
+* the small steps stay inside the single-input window of cm_detect
+foreach value 0.3 -0.3 0.05 -0.05 0.02 -0.02
   alterparam step = $value
   reset
   tran 0.1m 10.55 0 0.1m
@@ -50,13 +67,14 @@ foreach value 0.3 -0.3
   .include lib/tone_gain.sp
   let plain_db = tone_gain_db
 
-  * one period a window, for 10 s after the step
+  * two periods a window, for 10 s after the step
   let recovery_from = 0.5
   let recovery_window = 0.2
   let recovery_count = 50
   let recovery_reference = plain_db
   let recovery_db = 1
   .include lib/tone_recovery.sp
+  unlet released_at
   meas tran released_at when v(xfe.xcore.rstb)=$half_supply rise=last
   let reset_s = released_at - 0.5
   echo "step $value V: gain $&plain_db dB before it, reset released after $&reset_s s, gain back within 1 dB after $&recovery_s s"
@@ -64,9 +82,13 @@ foreach value 0.3 -0.3
 end
 
 compose shift_values values $recoveries
-let shift_count = 2
+let shift_count = 6
 let shift_reference = 0
 .include lib/largest_shift.sp
+if reset_quiet = 0
+  echo "Error: the reset closed on a normal signal"
+  unlet shift_largest
+end
 echo "overload_recovery_s = $&shift_largest"
 .endc
 .end

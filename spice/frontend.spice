@@ -20,8 +20,12 @@ xprn gn outp vpr vcm vss pseudo_res
 xota vdd vss gp gn otap otan ibias vcm fe_ota
 
 * input reset: while the gates leave the detector's window, a switch shorts each feedback capacitor
-xdetect vdd vss gp gn vcm vpr rst rstb cm_detect
+xdetect vdd vss gp gn vcm vpr cm_rst cm_rstb cm_detect
 xreset gp gn outn outp rst rstb vcm vss input_reset
+
+* outputs standing near opposite rails close the reset too, since an electrode step of a few
+* tens of mV saturates the amplifier without moving the gates out of the detector's window
+xswing vdd vss outp outn vpr cm_rstb rst rstb swing_detect
 
 * load that sets the closed-loop bandwidth near 6 to 8 kHz at tt
 * sized for the common-mode loop in phi2, when the notch inputs leave the outputs unloaded
