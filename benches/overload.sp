@@ -27,7 +27,7 @@ xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=
 
 .include lib/fe_nodeset.sp
 .nodeset v(xfe.xcore.xdetect.hi)={vdd} v(xfe.xcore.xdetect.lo)={vdd} v(xfe.xcore.rstb)={vdd} v(xfe.xcore.rst)=0
-.nodeset v(xfe.xcore.xswing.sw)={vdd}
+.nodeset v(xfe.xcore.xswing.sw)=0
 .save v(outp) v(outn) v(sp) v(sn) v(vdd) v(xfe.xcore.rstb) v(xfe.xcore.gp) v(xfe.xcore.gn)
 
 * while the reset is closed the amplifier is a unity-gain loop near 0.6 MHz, on which
@@ -48,7 +48,8 @@ reset
 tran 0.1m 0.6 0 0.1m
 let reset_quiet = 0
 meas tran normal_reset_min_v min v(xfe.xcore.rstb)
-let reset_quiet = normal_reset_min_v > half_supply_v
+let reset_quiet = normal_reset_min_v gt $half_supply
+set quiet = "$&reset_quiet"
 echo "normal signal: reset line at least $&normal_reset_min_v V"
 alterparam tone = 0.5m
 alterparam mains = 0
@@ -74,10 +75,14 @@ foreach value 0.3 -0.3 0.05 -0.05 0.02 -0.02
   let recovery_reference = plain_db
   let recovery_db = 1
   .include lib/tone_recovery.sp
-  unlet released_at
-  meas tran released_at when v(xfe.xcore.rstb)=$half_supply rise=last
-  let reset_s = released_at - 0.5
-  echo "step $value V: gain $&plain_db dB before it, reset released after $&reset_s s, gain back within 1 dB after $&recovery_s s"
+  meas tran reset_low_v min v(xfe.xcore.rstb) from=0.5
+  if reset_low_v lt $half_supply
+    meas tran released_at when v(xfe.xcore.rstb)=$half_supply rise=last
+    let reset_s = released_at - 0.5
+    echo "step $value V: gain $&plain_db dB before it, reset released after $&reset_s s, gain back within 1 dB after $&recovery_s s"
+  else
+    echo "step $value V: gain $&plain_db dB before it, reset never closed, gain back within 1 dB after $&recovery_s s"
+  end
   set recoveries = ( $recoveries $&recovery_s )
 end
 
@@ -85,7 +90,7 @@ compose shift_values values $recoveries
 let shift_count = 6
 let shift_reference = 0
 .include lib/largest_shift.sp
-if reset_quiet = 0
+if $quiet = 0
   echo "Error: the reset closed on a normal signal"
   unlet shift_largest
 end

@@ -105,6 +105,24 @@ probe deck with no tone left the outputs 0.47 V apart 1 ms after the release. Wi
 the same deck gave 1.7 mV, and with Gear integration at 0.1 ms 1.1 mV.
 The overload bench now uses Gear integration, as cm_step does.
 
+Electrode steps of 10 to 80 mV on one electrode saturated the front end but left the inputs
+inside the single-input window of cm_detect, and the gain came back only through the
+pseudo-resistors, 9 s after 50 mV at tt. A second detector, swing_detect, asserts the reset
+while the outputs stand far apart. In its first form node sw fell only as far as the inverter
+threshold. The reset then closed, the outputs collapsed to vcm within microseconds, the stacks
+stopped, and sw was left at the threshold, so the reset opened again 0.62 to 0.81 ms after each
+step (overload at tt). The gain recovered, but a node resting at a gate threshold can chatter
+with noise. A 0.5 pF capacitor from the squared output ok back to sw now kicks it a third of vdd
+past the threshold at each edge, and the reset stayed closed 27 to 30 ms at tt.
+
+In that form the stacks pulled sw down from a pfet pull-up. After a 20 mV step at ss_cold the
+outputs stood only 1.1 V apart (1.52 V and 0.42 V), the stack's own source sat near 1 V, and sw
+stopped at 0.87 V, above the inverter threshold, so the reset never closed and the gain took 5 s
+and 7 s to come back through the pseudo-resistors (overload at ss_cold). The stacks now draw
+their current from a pfet diode whose copy pulls sw up against the vpr sinks, so sw swings from
+rail to rail whatever the output levels, and the same step closes the reset 75 ms after it
+(scratch run of the overload deck at ss_cold).
+
 Notch core
 ----------
 

@@ -29,8 +29,10 @@ limit input common-mode excursions.
 
 cm_detect and input_reset bring the amplifier inputs back after a large common-mode or
 differential excursion, by shorting each feedback capacitor while the inputs are outside the
-detector's window (see Input common-mode path). The detector draws 0.17 nA at tt and loads the
-inputs with MOS gates only.
+detector's window (see Input common-mode path). swing_detect closes the same switches while the
+outputs stand near opposite rails, which catches the small electrode steps that saturate the
+amplifier inside that window. The detectors draw 0.17 nA and 31 pA at tt and load the inputs
+and outputs with MOS gates only.
 
 bias is a weak-inversion beta multiplier (K = 4, res_high_po 0.35 um x 222 um) with 0.25 uA in
 each branch and a start-up of three lvt diodes, which draws about 12 nA once the reference
@@ -43,16 +45,17 @@ Every pseudo-resistor sink is 1/56 of that diode. The bias block draws 0.71 uA a
 Ports
 -----
 
-=========== ====================================================== ==========================
-Cell        Ports                                                  Note
-=========== ====================================================== ==========================
-fe_ota      vdd vss inp inn outp outn ibias vcm                    ibias sits near vdd - 0.6 V
-pseudo_res  a b vpr vcm vss                                        a at the amplifier input
-cm_detect   vdd vss a b vcm vpr rst rstb                           a, b at the amplifier inputs
-input_reset a b oa ob rst rstb vcm vss                             oa, ob at the opposite outputs
-bias        vdd vss ib_fe ib_bp ib_sum vcm vpr                     ib_* sink 0.5 uA at tt
-frontend    vdd vss inp inn outp outn ibias vcm vpr                hand-written SPICE
-=========== ====================================================== ==========================
+============ ====================================================== ==========================
+Cell         Ports                                                  Note
+============ ====================================================== ==========================
+fe_ota       vdd vss inp inn outp outn ibias vcm                    ibias sits near vdd - 0.6 V
+pseudo_res   a b vpr vcm vss                                        a at the amplifier input
+cm_detect    vdd vss a b vcm vpr rst rstb                           a, b at the amplifier inputs
+input_reset  a b oa ob rst rstb vcm vss                             oa, ob at the opposite outputs
+swing_detect vdd vss a b vpr cm_rstb rst rstb                       a, b at the amplifier outputs
+bias         vdd vss ib_fe ib_bp ib_sum vcm vpr                     ib_* sink 0.5 uA at tt
+frontend     vdd vss inp inn outp outn ibias vcm vpr                hand-written SPICE
+============ ====================================================== ==========================
 
 pseudo_res has two ports beyond a, b and vpr. The replica of the input-side half hangs from
 vcm, because the amplifier input can carry no DC current. vss returns the replica sinks, whose
@@ -174,6 +177,43 @@ six-fold current pulls the node back in the other half period, so a common mode 
 vcm on average never trips it, whatever its amplitude. With 100 mV of 50 Hz on both electrodes,
 hi never falls below 1.54 V at ss_cold, against a gate threshold near vdd/2 (cm_mains).
 
+Output swing
+~~~~~~~~~~~~
+
+An electrode step of 10 to 80 mV on one electrode drives the outputs to the rails, since 10 mV
+at the inputs is already 1 V between the outputs, but once the outputs stop the inputs stay
+inside the single-input window of cm_detect. Without a further path the inputs came back only
+through the pseudo-resistors, and the 10 Hz gain took 2.5 s after 20 mV and 9 s after 50 mV at
+tt. swing_detect watches the outputs and asserts the reset while they stand far apart.
+
+Two series stacks sense the outputs, one for each sign. Each is an nfet with its gate on one
+output and a diode-connected nfet returning to the other output, both 0.42 um / 15 um, so the
+stack conducts as the exponential of about half the output difference. A pfet mirror copies the
+stack current onto node sw, which carries 1 pF and is held at vss by 20 sinks on the vpr line
+(31 pA at tt, 21 pA at ss_cold and 46 pA at ff_hot). Two inverters square sw, and a NAND of the
+first inverter's output (ok) with the rstb of cm_detect, followed by an inverter, gives the rst
+and rstb of input_reset. The stacks must drive sw from the mirror's output, because a stack
+pulling sw down itself could not take it below the level of its own source at ss_cold, where
+the outputs of a saturated front end stand only 1.1 V apart.
+
+The stack current equals the sinks at about 0.8 V between the outputs at tt, 1.0 V at ss_cold
+and 0.7 V at ff_hot (DC runs of the stacks on the bias block, by hand). After a 20 mV step the
+outputs stand 1.1 V apart at ss_cold and 1.4 V at tt, where the stacks carry several times the
+sinks, and 50 mV or more drives them further. A normal signal reaches 0.5 V, where a stack
+carries 0.04 pA at ss_cold and 4 pA at ff_hot. With 5 mV peak at the inputs and 100 mV of 50 Hz
+common mode, sw rose by at most 4 mV at ff_hot (the overload deck's first run, by hand).
+
+A 0.5 pF capacitor from the second inverter's output (over) to sw gives the node hysteresis in
+time. As soon as the reset closes, the outputs collapse to vcm and the stacks stop, which would
+leave sw at the inverter threshold. The rising over kicks sw about a third of vdd past that
+threshold instead, and the sinks must discharge it before the reset opens, which takes 15 to
+45 ms over the corners. The falling over then kicks sw the other way, so the release is one
+clean edge. The inputs settle within microseconds once the switches close.
+
+swing_detect adds MOS gates on the outputs and nothing on the inputs. The stacks return their
+current to the outputs, which are driven, and at rest they carry a few femtoamperes, so the
+detector adds no noise at the inputs.
+
 Window
 ~~~~~~
 
@@ -207,10 +247,12 @@ Recovery
 cm_step starts the front end from a supply ramp with every node at zero and steps both
 electrodes from vdd to 0 and from 0 to vdd through the electrode model. It prints the time after
 which the mean of the two inputs stays within 10 mV of the standing level of the operating point.
-overload steps one electrode by +300 mV and by -300 mV under a 1 mV tone at 10 Hz and takes the
-tone gain over each period. Its figure is the end of the last period whose gain is more than
-1 dB from the gain before the step, so 0.1 s means that only the period of the step itself was
-out. cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
+overload first runs a normal signal for 0.6 s, 5 mV peak at 10 Hz (0.5 V peak between the
+outputs) under 100 mV peak of 50 Hz on both electrodes, and voids its figure if the reset line
+falls below vdd/2. It then steps one electrode by +300, -300, +50, -50, +20 and -20 mV under a
+1 mV tone at 10 Hz and takes the tone gain over Hann-weighted windows of two periods. Its figure
+is the end of the last window whose gain is more than 1 dB from the gain before the step, so 0 s
+means that no window was out. cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
 chest sees of the body's mains pickup, and compares the 10 Hz gain with the plain one.
 
 ================================= ========= ========= ========= ============
@@ -255,17 +297,14 @@ detector add 0.305 pS there, and less than 0.004 pS at tt and ss_cold.
 Limits of the reset
 ~~~~~~~~~~~~~~~~~~~
 
-A step on one electrode that saturates the amplifier (above about 10 mV) but stays below the
-single-input edge (about 80 mV) does not trip the detector, and the inputs return through the
-pseudo-resistors. With the overload deck's step set by hand, the 10 Hz gain was back within 1 dB
-after 2.5 s for 20 mV and 9 s for 50 mV at tt. A slow common-mode drift inside the window is left
-to the pseudo-resistors too, which is harmless to the signal.
+A step on one electrode that moves the outputs less than about 0.8 V apart (below about 8 mV)
+trips neither detector, and it needs no reset since the amplifier stays linear. A slow
+common-mode drift inside the window is left to the pseudo-resistors too, which is harmless to
+the signal.
 
 Open items
 ----------
 
-- Electrode steps between about 10 mV and 80 mV on one electrode saturate the front end without
-  tripping the reset, and take up to 9 s at tt to recover (50 mV). No row holds that case.
 - The settling error at ss_cold is 0.091 % (0.089 % before the input reset), above the 0.05 %
   that the project row holds at tt. A common-mode loop compensated inside fe_ota, rather than by
   the output load, would let the load shrink again.
