@@ -200,6 +200,12 @@ stale value in place. A list entry past the end of an ngspice list expands to no
 error, so the smallest-value and largest-shift includes check the number of values against the
 count that the bench expects.
 
+The overload bench first compared two vectors with > in a let line. ngspice took it as output
+redirection, wrote a file named after the second vector and left the first value in the flag,
+so a reset that closed on a normal signal would have passed. The comparison uses gt and lt,
+and a flag that must survive later transients is kept in a shell variable, since a vector
+made by let belongs to the plot of its own analysis.
+
 The settling bench first took the error as the distance between the front-end output at the
 end of phi1 and its value before the edge. The output holds a slightly different level while
 the sampling capacitors are attached, and that level is common to both notch paths. The figure

@@ -206,8 +206,9 @@ common mode, sw rose by at most 4 mV at ff_hot (the overload deck's first run, b
 A 0.5 pF capacitor from the second inverter's output (over) to sw gives the node hysteresis in
 time. As soon as the reset closes, the outputs collapse to vcm and the stacks stop, which would
 leave sw at the inverter threshold. The rising over kicks sw about a third of vdd past that
-threshold instead, and the sinks must discharge it before the reset opens, which takes 15 to
-45 ms over the corners. The falling over then kicks sw the other way, so the release is one
+threshold instead, and the sinks must discharge it before the reset opens. The reset opened
+16 to 21 ms after the step at ff_hot and 35 to 130 ms at ss_cold, where sw rises slowly after
+a 20 mV step (overload). The falling over then kicks sw the other way, so the release is one
 clean edge. The inputs settle within microseconds once the switches close.
 
 swing_detect adds MOS gates on the outputs and nothing on the inputs. The stacks return their
@@ -252,7 +253,7 @@ outputs) under 100 mV peak of 50 Hz on both electrodes, and voids its figure if 
 falls below vdd/2. It then steps one electrode by +300, -300, +50, -50, +20 and -20 mV under a
 1 mV tone at 10 Hz and takes the tone gain over Hann-weighted windows of two periods. Its figure
 is the end of the last window whose gain is more than 1 dB from the gain before the step, so 0 s
-means that no window was out. cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
+means that no window was out. The deck takes about 4.7 minutes of one core at each corner. cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
 chest sees of the body's mains pickup, and compares the 10 Hz gain with the plain one.
 
 ================================= ========= ========= ========= ============
