@@ -145,22 +145,29 @@ from the schematic.
      - A continuous path from the inputs to vcm of 15 times the pseudo-resistor's conductance
        adds 5.7 to 7.3 uVrms of noise and still takes 26 s at ss_cold, and 39 times adds
        12 uVrms. At 50 Hz no such path holds the inputs, and the noise bench took every such
-       path's conductance from the high-pass corner, which does not see it.
+       path's conductance from the high-pass corner, which does not see it. An electrode step
+       of 10 to 80 mV on one electrode saturates the amplifier but leaves the inputs inside the
+       detector's window, and the gain came back through the pseudo-resistors alone (9 s after
+       50 mV at tt).
      - serious
      - cm_detect closes input_reset, a switch across each feedback capacitor, while the inputs'
        common mode or either input alone is outside a window of n Ut ln 6 (56 to 74 mV), which
-       holds the standing level of the inputs over mismatch. The 50 Hz common mode is met by the
-       input pair's range, and the detector averages it out. The noise bench adds 4kTG of every
-       path from the inputs to a fixed level, with G from a common-mode AC run.
+       holds the standing level of the inputs over mismatch. swing_detect closes the same
+       switch while the outputs stand about 0.7 to 1.0 V or more apart, and a capacitor from its
+       squared output back to its node holds the reset for tens of milliseconds. The 50 Hz
+       common mode is met by the input pair's range, and the detector averages it out. The
+       noise bench adds 4kTG of every path from the inputs to a fixed level, with G from a
+       common-mode AC run.
      - Project rows frontend_input_recovery (cm_step), frontend_overload_recovery (overload:
-       300 mV on one electrode, gain back within 1 dB), frontend_mains_common_mode (cm_mains:
+       steps of 20, 50 and 300 mV of either sign on one electrode, gain back within 1 dB, after
+       a normal signal that must leave the reset open), frontend_mains_common_mode (cm_mains:
        100 mV of 50 Hz on both electrodes, gain within 0.2 dB), frontend_reset_window and
        frontend_reset_window_mismatch (cm_window); noise_irn with the input-path term.
-     - Met. Overload recovery 0.1 s, the first period after the step (tt, ss_cold, ff_hot). Gain shift under 50 Hz common mode
-       0.074, 0.087 and 0.026 dB. Window margin 55.1, 43.3 and 70.6 mV, and 37.9 mV worst over 30 mismatch
-       samples at tt (27.4 mV at ss_cold). Noise 13.00, 13.22 and 13.53 uVrms, with an input-path term of 0.37, 0.49
-       and 3.72 uVrms. Electrode steps of 10 to 80 mV are not covered (see the front-end
-       document).
+     - Met. Overload recovery 0, 0.2 and 0 s (tt, ss_cold, ff_hot), with the reset closed for
+       0.021 to 0.032 s at tt and at most 0.127 s at ss_cold. Gain shift
+       under 50 Hz common mode 0.019, 0.018 and 0.006 dB. Window margin 56.2, 45.6 and 70.8 mV,
+       and 37.7 mV worst over 30 mismatch samples at tt (28.1 mV at ss_cold). Noise 12.66, 12.82 and 13.27
+       uVrms, with an input-path term of 0.36, 0.49 and 3.72 uVrms (schematic, signoff sim).
    * - S4
      - The settling row was held at tt alone, and at ss_cold the kick settled only to 0.089 %,
        because the common-mode loop that takes it up is slowest there.

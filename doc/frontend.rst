@@ -66,33 +66,34 @@ Results
 
 Every figure below comes from the schematics (xschem leaves, netlisted by make) with the
 front-end level in spice/frontend.spice, from ``signoff sim signoff/rosnotch.toml BENCH --corner
-CORNER`` on the commit that added the input reset. Each bench loads the outputs with the
-notch core's sampling inputs (benches/lib/sampling_load.sp: 16 units through a transmission
-gate, and 30 fF of wire), held in phi1. frontend_loop takes its margins in both switch states
+CORNER`` on the commit that added the output swing detector, except startup.iref_ua, which
+runs the bias block alone and comes from the commit that added the input reset. Each bench
+loads the outputs with the notch core's sampling inputs (benches/lib/sampling_load.sp: 16
+units through a transmission gate, and 30 fF of wire), held in phi1. frontend_loop takes its margins in both switch states
 and prints the worse.
 
 ================================= ========= ========= ========= =====================
 Figure                            tt        ss_cold   ff_hot    Row
 ================================= ========= ========= ========= =====================
-noise.irn_uvrms (estimate)        13.00     13.22     13.53     at most 25
-noise, .noise alone               11.80     12.26     11.48
-noise, fold-over estimate         5.24      4.77      5.80
-noise, pseudo-resistor estimate   1.51      1.24      1.94
-noise, input-path estimate        0.37      0.49      3.72
-offset.shift_db                   0         0         0         at most 1
-frontend_loop.pm_deg              90.7      90.8      90.7      at least 60
-frontend_loop.cm_pm_deg           53.2      56.4      51.2      at least 45
-frontend_loop.hp_hz               0.496     0.368     0.722     0.05 to 2 (project)
-frontend_loop.lp_hz               6250      4577      8523
-settle.settle_pct                 0.0038    0.091     0.0002    at most 0.05, tt (project)
-frontend_loop.gain_10hz_db        40.41     40.41     40.45
-frontend_loop.sat_margin_mv       126       102       135       at least 50 (project)
+noise.irn_uvrms (estimate)        12.66     12.82     13.27     at most 25
+noise, .noise alone               11.40     11.79     11.16
+noise, fold-over estimate         5.30      4.87      5.83
+noise, pseudo-resistor estimate   1.50      1.22      1.94
+noise, input-path estimate        0.36      0.49      3.72
+offset.shift_db                   0.0001    0         0.0001    at most 1
+frontend_loop.pm_deg              90.6      90.7      90.6      at least 60
+frontend_loop.cm_pm_deg           50.1      53.3      47.9      at least 45
+frontend_loop.hp_hz               0.490     0.356     0.723     0.05 to 2 (project)
+frontend_loop.lp_hz               7570      5588      10219
+settle.settle_pct                 0.00053   0.027     2.4e-05   at most 0.05 (project)
+frontend_loop.gain_10hz_db        40.42     40.43     40.46
+frontend_loop.sat_margin_mv       139       109       151       at least 50 (project)
 startup.iref_ua                   0.252     0.198     0.332     at least 0.1
-lf_gain.lf_loss_db                -0.23     -0.15     -0.30     -0.5 to 0.5 (project)
-cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10 (project)
-overload.overload_recovery_s      0.1       0.1       0.1       at most 10 (project)
-cm_mains.cm_shift_db              0.074     0.087     0.026     at most 0.2 (project)
-cm_window.window_margin_mv        55.1      43.3      70.6      at least 20 (project)
+lf_gain.lf_loss_db                -0.22     -0.11     -0.35     -0.5 to 0.5 (project)
+cm_step.cm_recovery_s             0.039     nan       0.027     at most 10 (project)
+overload.overload_recovery_s      0         0.2       0         at most 10 (project)
+cm_mains.cm_shift_db              0.019     0.018     0.006     at most 0.2 (project)
+cm_window.window_margin_mv        56.2      45.6      70.8      at least 20 (project)
 ================================= ========= ========= ========= =====================
 
 cmrr.cmrr_db over 30 mismatch samples lies between 74.14 and 96.44 dB at tt, against the
@@ -207,7 +208,7 @@ A 0.5 pF capacitor from the second inverter's output (over) to sw gives the node
 time. As soon as the reset closes, the outputs collapse to vcm and the stacks stop, which would
 leave sw at the inverter threshold. The rising over kicks sw about a third of vdd past that
 threshold instead, and the sinks must discharge it before the reset opens. The reset opened
-16 to 21 ms after the step at ff_hot and 35 to 130 ms at ss_cold, where sw rises slowly after
+21 to 32 ms after the step at tt, 16 to 21 ms at ff_hot and 35 to 130 ms at ss_cold, where sw rises slowly after
 a 20 mV step (overload). The falling over then kicks sw the other way, so the release is one
 clean edge. The inputs settle within microseconds once the switches close.
 
@@ -253,19 +254,21 @@ outputs) under 100 mV peak of 50 Hz on both electrodes, and voids its figure if 
 falls below vdd/2. It then steps one electrode by +300, -300, +50, -50, +20 and -20 mV under a
 1 mV tone at 10 Hz and takes the tone gain over Hann-weighted windows of two periods. Its figure
 is the end of the last window whose gain is more than 1 dB from the gain before the step, so 0 s
-means that no window was out. The deck takes about 4.7 minutes of one core at each corner. cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
+means that no window was out. The deck takes 4.6 to 4.7 minutes of one core at each corner (279 s at tt). cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
 chest sees of the body's mains pickup, and compares the 10 Hz gain with the plain one.
 
 ================================= ========= ========= ========= ============
 Figure                            tt        ss_cold   ff_hot    Row
 ================================= ========= ========= ========= ============
-cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10
-cm_step, inputs after a fall, V   -0.510    -0.587    -0.386
-cm_step, inputs after a rise, V   +0.463    +0.472    +0.375
-overload.overload_recovery_s      0.1       0.1       0.1       at most 10
-overload, reset released after s  0.043     0.061     0.029
-cm_mains.cm_shift_db              0.074     0.087     0.026     at most 0.2
-cm_mains.high_side_min_v          1.69      1.54      1.86
+cm_step.cm_recovery_s             0.039     nan       0.027     at most 10
+cm_step, inputs after a fall, V   -0.510    +nan      -0.387
+cm_step, inputs after a rise, V   +0.464    +nan      +0.376
+overload.overload_recovery_s      0         0.2       0         at most 10
+overload, shortest reset, s       0.021     0.035     0.016
+overload, longest reset, s        0.032     0.127     0.021
+overload, normal signal, rstb V   1.80      1.62      1.98
+cm_mains.cm_shift_db              0.019     0.018     0.006     at most 0.2
+cm_mains.high_side_min_v          1.70      1.54      1.86
 ================================= ========= ========= ========= ============
 
 The 10 Hz gain under a common mode falls steeply above 100 mV. With the amplitude parameter of
@@ -286,9 +289,9 @@ rest as 4kTG on each input (benches/lib/gate_noise.sp).
 =================================== ========= ========= =========
 noise figure                        tt        ss_cold   ff_hot
 =================================== ========= ========= =========
-cm_g_ps, each input                 0.689     0.559     4.413
-pr_g_ps, each input                 0.651     0.482     0.943
-gate_estimate_uvrms                 0.37      0.49      3.72
+cm_g_ps, each input                 0.679     0.541     4.412
+pr_g_ps, each input                 0.642     0.466     0.944
+gate_estimate_uvrms                 0.36      0.49      3.72
 =================================== ========= ========= =========
 
 At ff_hot nearly all of the 3.47 pS comes from the clamps. With the front-end level of the commit
