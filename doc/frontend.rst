@@ -90,7 +90,7 @@ frontend_loop.gain_10hz_db        40.42     40.43     40.46
 frontend_loop.sat_margin_mv       139       109       151       at least 50 (project)
 startup.iref_ua                   0.252     0.198     0.332     at least 0.1
 lf_gain.lf_loss_db                -0.22     -0.11     -0.35     -0.5 to 0.5 (project)
-cm_step.cm_recovery_s             0.039     nan       0.027     at most 10 (project)
+cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10 (project)
 overload.overload_recovery_s      0         0.2       0         at most 10 (project)
 cm_mains.cm_shift_db              0.019     0.018     0.006     at most 0.2 (project)
 cm_window.window_margin_mv        56.2      45.6      70.8      at least 20 (project)
@@ -134,7 +134,7 @@ that each input goes to the level of the output it feeds back from. Those levels
 standing level of the inputs, because the pseudo-resistors tie each input to the same output at
 DC, so the inputs land where they would settle, whatever the offset of the common-mode feedback.
 With the switches closed the amplifier is a unity-gain follower and its outputs stay in range.
-The detector releases the switches 14 to 61 ms after an electrode step between the supply ends
+The detector releases the switches 24 to 71 ms after an electrode step between the supply ends
 (cm_step at the three corners).
 
 One half of the path, with the other input (gn) wired the same way to outp::
@@ -260,9 +260,9 @@ chest sees of the body's mains pickup, and compares the 10 Hz gain with the plai
 ================================= ========= ========= ========= ============
 Figure                            tt        ss_cold   ff_hot    Row
 ================================= ========= ========= ========= ============
-cm_step.cm_recovery_s             0.039     nan       0.027     at most 10
-cm_step, inputs after a fall, V   -0.510    +nan      -0.387
-cm_step, inputs after a rise, V   +0.464    +nan      +0.376
+cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10
+cm_step, inputs after a fall, V   -0.510    -0.587    -0.387
+cm_step, inputs after a rise, V   +0.464    +0.473    +0.376
 overload.overload_recovery_s      0         0.2       0         at most 10
 overload, shortest reset, s       0.021     0.035     0.016
 overload, longest reset, s        0.032     0.127     0.021
