@@ -29,8 +29,10 @@ limit input common-mode excursions.
 
 cm_detect and input_reset bring the amplifier inputs back after a large common-mode or
 differential excursion, by shorting each feedback capacitor while the inputs are outside the
-detector's window (see Input common-mode path). The detector draws 0.17 nA at tt and loads the
-inputs with MOS gates only.
+detector's window (see Input common-mode path). swing_detect closes the same switches while the
+outputs stand near opposite rails, which catches the small electrode steps that saturate the
+amplifier inside that window. The detectors draw 0.17 nA and 31 pA at tt and load the inputs
+and outputs with MOS gates only.
 
 bias is a weak-inversion beta multiplier (K = 4, res_high_po 0.35 um x 222 um) with 0.25 uA in
 each branch and a start-up of three lvt diodes, which draws about 12 nA once the reference
@@ -43,16 +45,17 @@ Every pseudo-resistor sink is 1/56 of that diode. The bias block draws 0.71 uA a
 Ports
 -----
 
-=========== ====================================================== ==========================
-Cell        Ports                                                  Note
-=========== ====================================================== ==========================
-fe_ota      vdd vss inp inn outp outn ibias vcm                    ibias sits near vdd - 0.6 V
-pseudo_res  a b vpr vcm vss                                        a at the amplifier input
-cm_detect   vdd vss a b vcm vpr rst rstb                           a, b at the amplifier inputs
-input_reset a b oa ob rst rstb vcm vss                             oa, ob at the opposite outputs
-bias        vdd vss ib_fe ib_bp ib_sum vcm vpr                     ib_* sink 0.5 uA at tt
-frontend    vdd vss inp inn outp outn ibias vcm vpr                hand-written SPICE
-=========== ====================================================== ==========================
+============ ====================================================== ==========================
+Cell         Ports                                                  Note
+============ ====================================================== ==========================
+fe_ota       vdd vss inp inn outp outn ibias vcm                    ibias sits near vdd - 0.6 V
+pseudo_res   a b vpr vcm vss                                        a at the amplifier input
+cm_detect    vdd vss a b vcm vpr rst rstb                           a, b at the amplifier inputs
+input_reset  a b oa ob rst rstb vcm vss                             oa, ob at the opposite outputs
+swing_detect vdd vss a b vpr cm_rstb rst rstb                       a, b at the amplifier outputs
+bias         vdd vss ib_fe ib_bp ib_sum vcm vpr                     ib_* sink 0.5 uA at tt
+frontend     vdd vss inp inn outp outn ibias vcm vpr                hand-written SPICE
+============ ====================================================== ==========================
 
 pseudo_res has two ports beyond a, b and vpr. The replica of the input-side half hangs from
 vcm, because the amplifier input can carry no DC current. vss returns the replica sinks, whose
@@ -63,33 +66,34 @@ Results
 
 Every figure below comes from the schematics (xschem leaves, netlisted by make) with the
 front-end level in spice/frontend.spice, from ``signoff sim signoff/rosnotch.toml BENCH --corner
-CORNER`` on the commit that added the input reset. Each bench loads the outputs with the
-notch core's sampling inputs (benches/lib/sampling_load.sp: 16 units through a transmission
-gate, and 30 fF of wire), held in phi1. frontend_loop takes its margins in both switch states
+CORNER`` on the commit that added the output swing detector, except startup.iref_ua, which
+runs the bias block alone and comes from the commit that added the input reset. Each bench
+loads the outputs with the notch core's sampling inputs (benches/lib/sampling_load.sp: 16
+units through a transmission gate, and 30 fF of wire), held in phi1. frontend_loop takes its margins in both switch states
 and prints the worse.
 
 ================================= ========= ========= ========= =====================
 Figure                            tt        ss_cold   ff_hot    Row
 ================================= ========= ========= ========= =====================
-noise.irn_uvrms (estimate)        13.00     13.22     13.53     at most 25
-noise, .noise alone               11.80     12.26     11.48
-noise, fold-over estimate         5.24      4.77      5.80
-noise, pseudo-resistor estimate   1.51      1.24      1.94
-noise, input-path estimate        0.37      0.49      3.72
-offset.shift_db                   0         0         0         at most 1
-frontend_loop.pm_deg              90.7      90.8      90.7      at least 60
-frontend_loop.cm_pm_deg           53.2      56.4      51.2      at least 45
-frontend_loop.hp_hz               0.496     0.368     0.722     0.05 to 2 (project)
-frontend_loop.lp_hz               6250      4577      8523
-settle.settle_pct                 0.0038    0.091     0.0002    at most 0.05, tt (project)
-frontend_loop.gain_10hz_db        40.41     40.41     40.45
-frontend_loop.sat_margin_mv       126       102       135       at least 50 (project)
+noise.irn_uvrms (estimate)        12.66     12.82     13.27     at most 25
+noise, .noise alone               11.40     11.79     11.16
+noise, fold-over estimate         5.30      4.87      5.83
+noise, pseudo-resistor estimate   1.50      1.22      1.94
+noise, input-path estimate        0.36      0.49      3.72
+offset.shift_db                   0.0001    0         0.0001    at most 1
+frontend_loop.pm_deg              90.6      90.7      90.6      at least 60
+frontend_loop.cm_pm_deg           50.1      53.3      47.9      at least 45
+frontend_loop.hp_hz               0.490     0.356     0.723     0.05 to 2 (project)
+frontend_loop.lp_hz               7570      5588      10219
+settle.settle_pct                 0.00053   0.027     2.4e-05   at most 0.05 (project)
+frontend_loop.gain_10hz_db        40.42     40.43     40.46
+frontend_loop.sat_margin_mv       139       109       151       at least 50 (project)
 startup.iref_ua                   0.252     0.198     0.332     at least 0.1
-lf_gain.lf_loss_db                -0.23     -0.15     -0.30     -0.5 to 0.5 (project)
+lf_gain.lf_loss_db                -0.22     -0.11     -0.35     -0.5 to 0.5 (project)
 cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10 (project)
-overload.overload_recovery_s      0.1       0.1       0.1       at most 10 (project)
-cm_mains.cm_shift_db              0.074     0.087     0.026     at most 0.2 (project)
-cm_window.window_margin_mv        55.1      43.3      70.6      at least 20 (project)
+overload.overload_recovery_s      0         0.2       0         at most 10 (project)
+cm_mains.cm_shift_db              0.019     0.018     0.006     at most 0.2 (project)
+cm_window.window_margin_mv        56.2      45.6      70.8      at least 20 (project)
 ================================= ========= ========= ========= =====================
 
 cmrr.cmrr_db over 30 mismatch samples lies between 74.14 and 96.44 dB at tt, against the
@@ -130,7 +134,7 @@ that each input goes to the level of the output it feeds back from. Those levels
 standing level of the inputs, because the pseudo-resistors tie each input to the same output at
 DC, so the inputs land where they would settle, whatever the offset of the common-mode feedback.
 With the switches closed the amplifier is a unity-gain follower and its outputs stay in range.
-The detector releases the switches 14 to 61 ms after an electrode step between the supply ends
+The detector releases the switches 24 to 71 ms after an electrode step between the supply ends
 (cm_step at the three corners).
 
 One half of the path, with the other input (gn) wired the same way to outp::
@@ -174,6 +178,44 @@ six-fold current pulls the node back in the other half period, so a common mode 
 vcm on average never trips it, whatever its amplitude. With 100 mV of 50 Hz on both electrodes,
 hi never falls below 1.54 V at ss_cold, against a gate threshold near vdd/2 (cm_mains).
 
+Output swing
+~~~~~~~~~~~~
+
+An electrode step of 10 to 80 mV on one electrode drives the outputs to the rails, since 10 mV
+at the inputs is already 1 V between the outputs, but once the outputs stop the inputs stay
+inside the single-input window of cm_detect. Without a further path the inputs came back only
+through the pseudo-resistors, and the 10 Hz gain took 2.5 s after 20 mV and 9 s after 50 mV at
+tt. swing_detect watches the outputs and asserts the reset while they stand far apart.
+
+Two series stacks sense the outputs, one for each sign. Each is an nfet with its gate on one
+output and a diode-connected nfet returning to the other output, both 0.42 um / 15 um, so the
+stack conducts as the exponential of about half the output difference. A pfet mirror copies the
+stack current onto node sw, which carries 1 pF and is held at vss by 20 sinks on the vpr line
+(31 pA at tt, 21 pA at ss_cold and 46 pA at ff_hot). Two inverters square sw, and a NAND of the
+first inverter's output (ok) with the rstb of cm_detect, followed by an inverter, gives the rst
+and rstb of input_reset. The stacks must drive sw from the mirror's output, because a stack
+pulling sw down itself could not take it below the level of its own source at ss_cold, where
+the outputs of a saturated front end stand only 1.1 V apart.
+
+The stack current equals the sinks at about 0.8 V between the outputs at tt, 1.0 V at ss_cold
+and 0.7 V at ff_hot (DC runs of the stacks on the bias block, by hand). After a 20 mV step the
+outputs stand 1.1 V apart at ss_cold and 1.4 V at tt, where the stacks carry several times the
+sinks, and 50 mV or more drives them further. A normal signal reaches 0.5 V, where a stack
+carries 0.04 pA at ss_cold and 4 pA at ff_hot. With 5 mV peak at the inputs and 100 mV of 50 Hz
+common mode, sw rose by at most 4 mV at ff_hot (the overload deck's first run, by hand).
+
+A 0.5 pF capacitor from the second inverter's output (over) to sw gives the node hysteresis in
+time. As soon as the reset closes, the outputs collapse to vcm and the stacks stop, which would
+leave sw at the inverter threshold. The rising over kicks sw about a third of vdd past that
+threshold instead, and the sinks must discharge it before the reset opens. The reset opened
+21 to 32 ms after the step at tt, 16 to 21 ms at ff_hot and 35 to 130 ms at ss_cold, where sw rises slowly after
+a 20 mV step (overload). The falling over then kicks sw the other way, so the release is one
+clean edge. The inputs settle within microseconds once the switches close.
+
+swing_detect adds MOS gates on the outputs and nothing on the inputs. The stacks return their
+current to the outputs, which are driven, and at rest they carry a few femtoamperes, so the
+detector adds no noise at the inputs.
+
 Window
 ~~~~~~
 
@@ -207,22 +249,26 @@ Recovery
 cm_step starts the front end from a supply ramp with every node at zero and steps both
 electrodes from vdd to 0 and from 0 to vdd through the electrode model. It prints the time after
 which the mean of the two inputs stays within 10 mV of the standing level of the operating point.
-overload steps one electrode by +300 mV and by -300 mV under a 1 mV tone at 10 Hz and takes the
-tone gain over each period. Its figure is the end of the last period whose gain is more than
-1 dB from the gain before the step, so 0.1 s means that only the period of the step itself was
-out. cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
+overload first runs a normal signal for 0.6 s, 5 mV peak at 10 Hz (0.5 V peak between the
+outputs) under 100 mV peak of 50 Hz on both electrodes, and voids its figure if the reset line
+falls below vdd/2. It then steps one electrode by +300, -300, +50, -50, +20 and -20 mV under a
+1 mV tone at 10 Hz and takes the tone gain over Hann-weighted windows of two periods. Its figure
+is the end of the last window whose gain is more than 1 dB from the gain before the step, so 0 s
+means that no window was out. The deck takes 4.6 to 4.7 minutes of one core at each corner (279 s at tt). cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
 chest sees of the body's mains pickup, and compares the 10 Hz gain with the plain one.
 
 ================================= ========= ========= ========= ============
 Figure                            tt        ss_cold   ff_hot    Row
 ================================= ========= ========= ========= ============
 cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10
-cm_step, inputs after a fall, V   -0.510    -0.587    -0.386
-cm_step, inputs after a rise, V   +0.463    +0.472    +0.375
-overload.overload_recovery_s      0.1       0.1       0.1       at most 10
-overload, reset released after s  0.043     0.061     0.029
-cm_mains.cm_shift_db              0.074     0.087     0.026     at most 0.2
-cm_mains.high_side_min_v          1.69      1.54      1.86
+cm_step, inputs after a fall, V   -0.510    -0.587    -0.387
+cm_step, inputs after a rise, V   +0.464    +0.473    +0.376
+overload.overload_recovery_s      0         0.2       0         at most 10
+overload, shortest reset, s       0.021     0.035     0.016
+overload, longest reset, s        0.032     0.127     0.021
+overload, normal signal, rstb V   1.80      1.62      1.98
+cm_mains.cm_shift_db              0.019     0.018     0.006     at most 0.2
+cm_mains.high_side_min_v          1.70      1.54      1.86
 ================================= ========= ========= ========= ============
 
 The 10 Hz gain under a common mode falls steeply above 100 mV. With the amplitude parameter of
@@ -243,9 +289,9 @@ rest as 4kTG on each input (benches/lib/gate_noise.sp).
 =================================== ========= ========= =========
 noise figure                        tt        ss_cold   ff_hot
 =================================== ========= ========= =========
-cm_g_ps, each input                 0.689     0.559     4.413
-pr_g_ps, each input                 0.651     0.482     0.943
-gate_estimate_uvrms                 0.37      0.49      3.72
+cm_g_ps, each input                 0.679     0.541     4.412
+pr_g_ps, each input                 0.642     0.466     0.944
+gate_estimate_uvrms                 0.36      0.49      3.72
 =================================== ========= ========= =========
 
 At ff_hot nearly all of the 3.47 pS comes from the clamps. With the front-end level of the commit
@@ -255,17 +301,14 @@ detector add 0.305 pS there, and less than 0.004 pS at tt and ss_cold.
 Limits of the reset
 ~~~~~~~~~~~~~~~~~~~
 
-A step on one electrode that saturates the amplifier (above about 10 mV) but stays below the
-single-input edge (about 80 mV) does not trip the detector, and the inputs return through the
-pseudo-resistors. With the overload deck's step set by hand, the 10 Hz gain was back within 1 dB
-after 2.5 s for 20 mV and 9 s for 50 mV at tt. A slow common-mode drift inside the window is left
-to the pseudo-resistors too, which is harmless to the signal.
+A step on one electrode that moves the outputs less than about 0.8 V apart (below about 8 mV)
+trips neither detector, and it needs no reset since the amplifier stays linear. A slow
+common-mode drift inside the window is left to the pseudo-resistors too, which is harmless to
+the signal.
 
 Open items
 ----------
 
-- Electrode steps between about 10 mV and 80 mV on one electrode saturate the front end without
-  tripping the reset, and take up to 9 s at tt to recover (50 mV). No row holds that case.
 - The settling error at ss_cold is 0.091 % (0.089 % before the input reset), above the 0.05 %
   that the project row holds at tt. A common-mode loop compensated inside fe_ota, rather than by
   the output load, would let the load shrink again.
