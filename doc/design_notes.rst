@@ -245,3 +245,10 @@ clkgen clk_idd_ua                      0.011        0.009       0.009    0.007  
 notch rejection_db (extracted core)    45.8         43.1        45.5     42.6            44.8
 notch gain_db (extracted core)         -0.110       -0.120      -0.110   -0.119          -0.110
 ====================================== ============ =========== ======== =============== =================
+
+Whole-channel offset run
+------------------------
+
+`make channel-offset` (corners/records.toml, tt, extracted notch core, front end with the input
+reset but before the output swing detector) gave a 10 Hz gain shift of 0.0021 dB under a 300 mV
+electrode offset of either sign, against the specification's 1 dB.
