@@ -31,56 +31,58 @@ complete the channel. There is no trim input and no reference pin.
 
 ## Results
 
-Every figure below comes from the schematic: xschem leaves netlisted by `make`, the SPICE
-levels in `spice/`, junction areas and estimated wire loads. The figures are those of the
-`signoff run` that `make check` made on a clean clone of the commit that added this table
-(build/signoff/rosnotch/spec/table.md), except the settling figures at ss_cold and ff_hot,
-which come from `signoff sim` on the same commit because the row is held at tt. The gmin
-comparison below was run by hand.
-None comes from an extracted layout or from the model, since neither exists yet. The noise
-figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+The figures below are those of the `.ci/run` on a clean clone of the commit before this table,
+with an empty HOME (build/signoff/rosnotch/spec/values.csv; 149 passed, 0 failed, 19 min 36 s).
+Rows are named as in `signoff/rosnotch.toml`, in that row's unit. Every channel bench simulates
+the notch core as extracted from its layout, and every other block as its schematic (xschem
+leaves, SPICE levels, junction areas and estimated wire loads), so signoff reports them as met
+on the schematic. The op-amp loop and saturation rows run on the schematic op-amp alone. The
+noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. No
+figure comes from the behavioural model, which is not built yet, so model_agreement is open.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Gain at 10 Hz | 39 to 41 dB | 40.40 | 40.40 | 40.39 | twotone |
-| Rejection at 50 Hz | at least 30 dB (stretch 40) | 53.4 | 54.6 | 53.1 | twotone |
-| Supply current | at most 20 uA at tt | 10.1 | | | twotone |
-| Input-referred noise, 0.5 to 150 Hz (estimate) | at most 25 uVrms (stretch 15) | 13.0 | 13.2 | 13.0 | noise |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 70 dB | 74.06 | | | cmrr |
-| Gain shift with 300 mV electrode offset | at most 1 dB | 0 | 0 | 0 | offset |
-| Front-end phase margin, differential, worse switch state | at least 60 deg | 90.7 | 90.8 | 90.7 | frontend_loop |
-| Front-end phase margin, common mode, worse switch state | at least 45 deg | 53.2 | 56.4 | 51.1 | frontend_loop |
-| Band-pass op-amp phase margin, worse phase | at least 60 deg | 85.8 | 86.3 | 85.1 | bandpass_loop |
-| Band-pass op-amp common-mode margin, worse phase | at least 45 deg | 56.0 | 57.9 | 53.9 | bandpass_loop |
-| Summer op-amp phase margin, worse phase | at least 60 deg | 88.4 | 88.3 | 88.6 | summer_loop |
-| Summer op-amp common-mode margin, worse phase | at least 45 deg | 69.4 | 68.3 | 70.5 | summer_loop |
-| Bias current 1 ms after release | at least 0.1 uA | 0.252 | 0.198 | 0.332 | startup |
-| Model against transistors, rejection | within 3 dB at tt | not built | | | model |
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain_10hz | 40.38 | 40.38 | 40.38 |
+| rejection_50hz | 44.09 | 44.69 | 43.11 |
+| gain_10hz_tt | 40.38 |  |  |
+| rejection_50hz_tt | 44.09 |  |  |
+| supply_current | 12.1 |  |  |
+| noise_irn | 12.66 | 12.82 | 13.27 |
+| cmrr_50hz | 74.45 to 96.32 (30 samples) |  |  |
+| offset_gain | 0.0001 | 0 | 0.0001 |
+| frontend_pm | 90.65 | 90.71 | 90.62 |
+| frontend_cm_pm | 50.09 | 53.27 | 47.93 |
+| bandpass_pm | 85.62 | 86.17 | 84.92 |
+| bandpass_cm_pm | 55.22 | 57.29 | 52.97 |
+| summer_pm | 88.35 | 88.24 | 88.48 |
+| summer_cm_pm | 69.13 | 67.99 | 70.27 |
+| bias_startup | 0.2517 | 0.1986 | 0.3318 |
+| rejection_50hz_stretch | 44.09 | 44.69 | 43.11 |
+| noise_irn_stretch | 12.66 | 12.82 | 13.27 |
+| notch_core_rejection | 44.32 |  |  |
+| notch_core_mismatch | 43.19 to 45.98 (8 samples) |  |  |
+| notch_core_gain | -0.1139 |  |  |
+| bandpass_saturation | 169.1 | 164 | 169.3 |
+| summer_saturation | 169.1 | 164 | 169.3 |
+| clock_nonoverlap | 260 | 442 | 183 |
+| clock_current | 0.009198 | 0.008079 | 0.01209 |
+| band_edge_150hz | -1.333 |  |  |
+| frontend_settling | 0.000526 | 0.02725 | 2.446e-05 |
+| frontend_highpass | 0.4899 | 0.356 | 0.7232 |
+| frontend_saturation | 139.4 | 108.6 | 150.6 |
+| frontend_mains_lf_loss | -0.217 | -0.1112 | -0.353 |
+| frontend_input_recovery | 0.03948 | 0.05712 | 0.02682 |
+| frontend_reset_window | 56.21 | 45.59 | 70.76 |
+| frontend_reset_window_mismatch | 37.71 to 62.76 (30 samples) |  |  |
+| frontend_overload_recovery | 0 | 0.2 | 0 |
+| frontend_mains_common_mode | 0.0187 | 0.018 | 0.0056 |
 
-Rows of the project's own:
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Front-end high-pass corner | 0.05 to 2 Hz | 0.496 | 0.368 | 0.722 | frontend_loop |
-| Front-end saturation margin | at least 50 mV | 126 | 102 | 135 | frontend_loop |
-| Band-pass op-amp saturation margin | at least 50 mV | 169 | 164 | 169 | bandpass_loop |
-| Summer op-amp saturation margin | at least 50 mV | 169 | 164 | 169 | summer_loop |
-| Loss of the 2 Hz gain with a 2 mV 50 Hz tone (negative: the gain rises) | within 0.5 dB | -0.23 | -0.15 | -0.30 | lf_gain |
-| Input common-mode recovery after an electrode step | at most 200 s | 158 | 390 (unmet) | 9.9 | cm_step |
-| Clock non-overlap | at least 100 ns | 260 | 442 | 183 | clkgen |
-| Clock generator current | at most 0.5 uA | 0.009 | 0.008 | 0.012 | clkgen |
-| Channel at 150 Hz against 10 Hz | at least -3 dB, tt | -1.37 | | | bandedge |
-| Front-end settling at the end of phi1 | at most 0.05 %, tt | 0.0035 | 0.089 (not held) | 0.0002 | settle |
-| Notch core rejection at 50 Hz | at least 40 dB, tt | 53.6 | | | notch |
-| Notch core gain at 10 Hz | within 0.2 dB, tt | -0.071 | | | notch |
-
-The whole-channel two-tone run takes 234 s on one core at tt (with two other runs beside it).
-With gmin lowered from the configured 1e-15 S to 1e-16 S, the tt rejection moved from 53.553 dB
-to 53.506 dB and the gain from 40.3988 dB to 40.3993 dB (twotone), and the high-pass corner from
-0.4963 Hz to 0.5012 Hz (frontend_loop). Those runs were made by hand before the front end's own
-load went from 12 to 30 units, which moved the tt rejection from 53.55 dB to 53.38 dB. A failed operating point stops every run, because the
-configuration switches off ngspice's transient fallback. Everything that is not met or
-not built yet is listed in `signoff/pending`, which the test command prints.
+The drawn notch core's own configuration (`signoff run signoff/notch_core.toml`, same run) ends
+in SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout slip caught, and the
+extracted core alone at 46.2 to 46.3 dB of 50 Hz rejection at the three corners against 30 dB.
+Records outside CI (crossings, the 30-sample mismatch runs and the whole-channel offset run) are
+in the design notes and the notch document. Everything that is not met or not built yet is
+listed in `signoff/pending`, which the test command prints.
 
 ## Building and testing
 
