@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := tgate sc_ota
 
-.PHONY: all netlists check clean layout-cells layout-drc layout crossings notch-mismatch channel-offset
+.PHONY: all netlists check clean layout-cells layout-drc layout crossings notch-mismatch channel-offset plots plot-tools model-plots
 
 all: netlists
 
@@ -68,3 +68,46 @@ notch-mismatch: netlists layout
 channel-offset: netlists layout
 	@mkdir -p build
 	signoff sim corners/records.toml channel_offset --corner tt -j $(JOBS) --out build/channel_offset > build/channel_offset.log 2>&1; status=$$?; cat build/channel_offset.log; exit $$status
+
+# datasheet plots, written to doc/plots/ and committed; the two-tone run takes about 5 minutes
+NOISE_RUN := signoff sim plots/plots.toml noise_density --corner tt,ss_cold,ff_hot
+TWOTONE_RUN := signoff sim plots/plots.toml twotone_wave --corner tt
+NOISE_DATA := build/plots/noise/spec/noise_density
+TWOTONE_DATA := build/plots/twotone/spec/twotone_wave/tt/twotone_wave.dat
+PLOT_INPUTS := $(NETLISTS) build/netlist/notch_core_flat.spice build/layout/notch_core.gds $(CONFIGS) plots/plots.toml \
+	$(wildcard spice/*.spice benches/lib/*.sp)
+PLOTS := doc/plots/notch_core_layout.png doc/plots/noise_density.png doc/plots/twotone.png
+
+plots: $(PLOTS)
+
+plot-tools:
+	@command -v gnuplot > /dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
+
+# each run leaves a stamp, because signoff sim writes its data files into a folder that it empties first
+build/plots/noise.done: plots/noise_density.sp $(PLOT_INPUTS)
+	@mkdir -p build/plots
+	@rm -f $@
+	$(NOISE_RUN) -j $(JOBS) --out build/plots/noise > build/plots/noise.log 2>&1 || { cat build/plots/noise.log; exit 1; }
+	@touch $@
+
+build/plots/twotone.done: plots/twotone_wave.sp $(PLOT_INPUTS)
+	@mkdir -p build/plots
+	@rm -f $@
+	$(TWOTONE_RUN) --out build/plots/twotone > build/plots/twotone.log 2>&1 || { cat build/plots/twotone.log; exit 1; }
+	@touch $@
+
+doc/plots/notch_core_layout.png: build/layout/notch_core.gds plots/plot.tcl plots/layout.py | plot-tools
+	tclsh plots/plot.tcl layout $< $@
+
+doc/plots/noise_density.png: build/plots/noise.done plots/plot.tcl | plot-tools
+	tclsh plots/plot.tcl noise $@ "$(NOISE_RUN)" \
+		tt=$(NOISE_DATA)/tt/noise_density.dat ss_cold=$(NOISE_DATA)/ss_cold/noise_density.dat ff_hot=$(NOISE_DATA)/ff_hot/noise_density.dat
+
+doc/plots/twotone.png: build/plots/twotone.done plots/plot.tcl | plot-tools
+	tclsh plots/plot.tcl twotone $(TWOTONE_DATA) $@ "$(TWOTONE_RUN)"
+
+# the model's response plots, from files of the response format that the model's run writes
+model-plots: | plot-tools
+	@test -n "$(RESPONSE)" -a -n "$(NOTCH)" || { echo "usage: make model-plots RESPONSE=FILE NOTCH=FILE"; exit 1; }
+	tclsh plots/plot.tcl response $(RESPONSE) doc/plots/response.png
+	tclsh plots/plot.tcl notch $(NOTCH) doc/plots/notch_detail.png
