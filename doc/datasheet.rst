@@ -1,0 +1,164 @@
+rosnotch datasheet
+==================
+
+Description
+-----------
+
+rosnotch is one analog channel for a single-lead ECG on SKY130 with 1.8 V devices. It amplifies
+the difference of two electrodes by 40 dB over a 0.5 to 150 Hz band and removes 50 Hz mains with
+a switched-capacitor notch centred at one fortieth of its clock. Input capacitors block the
+electrode offset ahead of any gain, and pseudo-resistors in the feedback set a 0.5 Hz high-pass.
+The notch zeros are placed by capacitor ratios and the clock alone, so the notch frequency
+follows the clock and does not drift with process or temperature. The channel has no trim input
+and no reference pin, and its common-mode level vcm is generated inside.
+
+Block diagram
+-------------
+
+::
+
+          +-------------+  fep/fen  +------------+  bpp/bpn  +-----------+
+   inp -->| frontend    |---------->| bandpass   |---------->|  summer   |--> outp
+   inn -->| fe_ota,     |     |     | sc_ota     |           |  sc_ota   |--> outn
+          | Cin, Cf, PR |     +---------------------------->|           |
+          +-------------+                                    +-----------+
+                ^                 ^   phi1, phi2 and complements  ^
+                | ib_fe, vcm, vpr | ib_bp, ib_sum                 |
+          +-------------+   +-----------+
+          | bias        |   | clkgen    |<-- clk (2 kHz)
+          +-------------+   +-----------+
+
+The front end is a capacitively coupled, fully differential folded-cascode amplifier with an lvt
+PMOS input pair, pseudo-resistor feedback and continuous-time common-mode feedback. A
+common-mode detector on its inputs and a swing detector on its outputs close a reset across the
+feedback capacitors after an electrode is lifted, stepped or overloaded, and open it once the
+inputs are back in their window.
+
+The notch core contains a multiple-feedback band-pass centred at fclk/40 and a summing stage
+that subtracts the band-pass output from the front-end output, each with its own folded-cascode
+op-amp. Both stages sample the front-end output on the same phi1 edge, so the notch zeros sit on
+the unit circle. The output is updated once a clock period and held in between.
+
+A constant-gm beta-multiplier bias with start-up supplies the reference currents, vcm and the
+pseudo-resistor gate line vpr. A cross-coupled clock generator makes the non-overlapping phases
+phi1 and phi2 and their complements from clk.
+
+Pins
+----
+
+The pins are those of ``.subckt rosnotch`` in spice/rosnotch.spice.
+
+========== ========= ====================================================================
+Pin        Direction Description
+========== ========= ====================================================================
+vdd        supply    1.62 to 1.98 V
+vss        supply    ground
+inp, inn   input     electrodes, AC coupled on chip, any DC level within the supply
+clk        input     2 kHz for the 50 Hz notch, 50 % duty, CMOS levels
+outp, outn output    notch output, differential about vcm, held between clock updates
+========== ========= ====================================================================
+
+Operating conditions
+--------------------
+
+==================== ===========================================================================
+Condition            Value
+==================== ===========================================================================
+supply               1.62 to 1.98 V
+temperature          0 to 70 C
+clock                2 kHz, 50 % duty, driven through 1 kOhm with 20 ns edges
+electrodes           51 kOhm in parallel with 47 nF in series with each input
+electrode signal     differential about a common mode anywhere within the supply
+output load          2 pF on each of outp and outn
+==================== ===========================================================================
+
+Every figure is taken at three sign-off corners, which hold the ends of these ranges.
+
+======== ========= ======== =========== =====================
+Corner   Process   vdd (V)  Temperature Resistors, capacitors
+======== ========= ======== =========== =====================
+tt       tt        1.80     27 C        typical
+ss_cold  ss        1.62     0 C         high
+ff_hot   ff        1.98     70 C        low
+======== ========= ======== =========== =====================
+
+Characteristics
+---------------
+
+This table is filled from the final CI run (``.ci/run`` on a clean clone). Until then it lists
+the rows and their limits and holds no figures. Each row is named as in the sign-off
+configuration and given in that row's unit. Source says whether the figure comes from the
+schematic, from the extracted notch core with the other blocks as schematic, or from the
+behavioural model, and Run names the command and commit that produced it. A row with samples is
+given as the range over its fixed-seed mismatch run.
+
+=========================== ================ ======== ======== ======== ========== ========================
+Row                         Limit            tt       ss_cold  ff_hot   Source     Run
+=========================== ================ ======== ======== ======== ========== ========================
+gain_10hz (dB)              39 to 41
+rejection_50hz (dB)         at least 30
+supply_current (uA)         at most 20, tt
+noise_irn (uVrms)           at most 25
+cmrr_50hz (dB)              at least 70
+offset_gain (dB)            at most 1
+model_agreement (dB)        at most 3, tt
+band_edge_150hz (dB)        at least -3, tt
+frontend_highpass (Hz)      0.05 to 2
+clock_current (uA)          at most 0.5
+rejection_50hz_stretch (dB) at least 40
+noise_irn_stretch (uVrms)   at most 15
+=========================== ================ ======== ======== ======== ========== ========================
+
+The noise rows are estimates from ``.noise``, because ngspice has no periodic noise analysis.
+They add the fold-over of wideband noise sampled at 2 kHz and the 4kTG noise of the
+pseudo-resistors and the other paths from each amplifier input to a fixed level, which the
+transistor models leave out. The two stretch rows are printed and gate nothing.
+
+Typical performance
+-------------------
+
+Every plot below is generated by ``make plots`` and committed with its generator.
+
+.. figure:: plots/twotone.png
+   :width: 800px
+
+   Two-tone transient of the whole channel, 10 Hz and 50 Hz at 1 mV each, at tt
+   (``signoff sim plots/plots.toml twotone_wave --corner tt``). The notch core is its extracted
+   layout and the other blocks are schematic. The electrode voltage is drawn 100 times larger
+   than it is. The rows take gain and rejection over 0.12 to 0.32 s, after the notch has settled.
+
+.. figure:: plots/noise_density.png
+   :width: 800px
+
+   Input-referred noise density of the front end with its bias, an estimate from ``.noise``
+   (``signoff sim plots/plots.toml noise_density --corner tt,ss_cold,ff_hot``, schematic). The
+   solid curves add the 4kTG noise of the paths from each amplifier input to a fixed level, with
+   G from a common-mode AC run at the same corner. The dashed curve is the transistors alone at
+   tt. The fold-over term of the noise rows is not in the curves. Dotted lines mark the 0.5 to
+   150 Hz band.
+
+The channel's magnitude response from 0.1 Hz to 1 kHz and the notch from 45 to 55 Hz are drawn
+from the behavioural model by ``make model-plots``. The model is not built yet, so neither plot
+is in this revision.
+
+Layout
+------
+
+Only the notch core is drawn. The front end, bias and clock generator are simulated as
+schematics with estimated wire loads.
+
+.. figure:: plots/notch_core_layout.png
+   :width: 800px
+
+   The notch core as drawn in Magic by ``make layout``, 309 um wide and 295 um high, with
+   contacts and vias hidden. The MIM array of both stages, with its ring of dummy units, fills
+   the top. Below it lie the routing channel, the row of 32 transmission gates with the four
+   phase lines, and the two op-amps, the summer's left of the seam and the band-pass's right of
+   it. The n halves of the array and the switch row mirror the p halves about the seam.
+
+Verification
+------------
+
+Every row is judged by ``signoff`` at the three corners, on transistors except
+model_agreement, which compares the behavioural model with them. The channel holds no synthesised logic, and the clock generator is a
+transistor leaf cell, so there is no logic testbench, Icarus reset test or OpenROAD flow.

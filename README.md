@@ -97,6 +97,7 @@ make                 # netlists the xschem leaves and the flat notch core into b
 make layout          # draws the notch core into build/layout/
 make check           # the test command
 make layout-drc      # Magic's full rules on the leaf cells, alone and abutted
+make plots           # the datasheet's plots into doc/plots/, about 6 minutes
 make crossings       # the blocks' shortest benches at the crossings of the ranges
 make notch-mismatch  # 30 fixed-seed mismatch samples of the notch core at tt
 make channel-offset  # the whole channel under a 300 mV electrode offset at tt
@@ -109,6 +110,11 @@ target on a clean clone. The last three targets are records that CI does not run
 its log to `build/`, and its figures are copied into the design notes by hand. Their
 configurations, `corners/crossings.toml` and `corners/records.toml`, include the channel's and
 add the crossing corners or the long bench.
+
+`make plots` runs the plot decks of `plots/plots.toml`, which includes the channel's
+configuration, through `signoff sim` and redraws the committed pictures in `doc/plots/` with
+gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. CI does not run it,
+but the tests draw the model's response plots from a known curve.
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/rosnotch.toml BENCH --corner tt`.
@@ -125,4 +131,5 @@ While designing, one bench at one corner is run with
 | tcl/ | the notch's ideal transfer, unit-count search and mismatch sigma, the netlist flattener, the coupling table, and the test command |
 | tests/ | tests of the project's own code, with their decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the channel, and the drawn notch core), the locked limits they include, and the pending list |
-| doc/ | block descriptions, layout, design notes and the design review table |
+| plots/ | the datasheet's plot decks and their configuration, and the gnuplot and KLayout scripts that draw the plots |
+| doc/ | datasheet, block descriptions, layout, design notes and the design review table, with the generated plots in doc/plots/ |
