@@ -44,7 +44,8 @@ set cm_g_value = "$&cm_g"
 let path_temp = @rep[temp]
 set temp_value = "$&path_temp"
 
-* BSIM4 leaves out the 4kTG noise of the input paths, so it is added beside the .noise density
+* BSIM4 leaves out the 4kTG noise of the input paths, so it is added beside the .noise density,
+* referred to the input through the input capacitor (215 units of 0.102 pF)
 setplot noise1
 let path_v2 = 2*4*1.380649e-23*($temp_value + 273.15)*$cm_g_value/(2*pi*real(frequency)*21.9e-12)^2
 let noise_only = inoise_spectrum
