@@ -78,8 +78,11 @@ from the schematic.
      - serious
      - The model takes its notch coefficients, op-amp gain and front-end response from block
        simulations at the same corner.
-     - model_agreement at tt.
-     - Not built. Pending.
+     - model_agreement at tt; the fault summer_bandpass_pair_as_damping, which the model
+       follows through the extracted netlist.
+     - Met. The model reads 43.74 dB against 44.09 dB on transistors at tt, error_db 0.35 dB
+       (model bench, extracted notch core). From the unit counts and op-amp gain alone it would
+       read 62.4 dB, because the drawn core's wiring capacitance sets the depth.
    * - R8
      - A summer pole at 150 Hz pulls the channel's band edge below 150 Hz.
      - serious
@@ -213,3 +216,30 @@ from the schematic.
        every one at least 40 dB); the 30-sample run (make notch-mismatch).
      - Met. Computed sigma 0.079 % (-62.0 dB). Eight samples at tt gave 50.0 to 62.8 dB (notch,
        schematic).
+   * - T2
+     - The array's couplings cost more than its capacitance to ground. A vgp-to-outp coupling
+       costs about 0.15 % of residual per fF and one across cloop about 1 % per fF, while the
+       floating node to ground costs 0.008 % per fF, and Magic's rules put the MIM layers out of
+       the plane order, so top-plate couplings may go unextracted.
+     - serious
+     - Dummy units and vss- or vcm-bottomed units between C1 and the output metal, no foreign
+       met4 over top plates, couplings matched across the halves, and each sensitive pair read
+       from the extraction against its cost (tcl/couplings.tcl, layout document).
+     - The locked row of the notch core on the extracted layout at every corner, and the
+       coupling table of the layout document.
+     - Met. The extracted core alone gives 46.18, 46.34 and 46.21 dB at tt, ss_cold and
+       ff_hot (signoff run signoff/notch_core.toml). The capacitance of the cdamp top plates to
+       ground, not a coupling, costs most of the depth against the schematic.
+   * - T4
+     - A model whose capacitances are fitted from a transistor run of the notch already holds
+       the op-amp's error, and adding the op-amp gain on top counts it twice.
+     - serious
+     - The model takes every capacitor from the simulated netlist (MIM units valued at the
+       corner, wiring capacitance lumped onto its nodes), the op-amp gain from its own AC run and
+       the front end from an AC run. Nothing is fitted, and charge injection is left out.
+     - model_agreement at tt; tests/test_model.tcl checks the model against the ideal transfer
+       of the unit counts (66.17 dB against 66.16 dB, and 18.08 dB against 18.07 dB with cbp one
+       unit short).
+     - Met. error_db 0.35 dB at tt (model bench, extracted notch core). The op-amp's finite gain
+       moves the model's rejection by 0.7 dB only (44.44 dB with a gain of 1e9, scratch run of
+       the model), so the wiring capacitance carries the residual.
