@@ -87,7 +87,7 @@ listed in `signoff/pending`, which the test command prints.
 ## Building and testing
 
 The project needs the SKY130 kit under `PDK_ROOT` (`sky130A`), xschem, ngspice, Magic, netgen,
-KLayout, tclsh, make and `signoff`, the sign-off command of this machine. `signoff` judges every
+KLayout, Verilator 5, gnuplot, tclsh, make and `signoff`, the sign-off command of this machine. `signoff` judges every
 figure against the specification's limits, and for the drawn notch core it also runs DRC, LVS and
 the extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
@@ -115,6 +115,10 @@ add the crossing corners or the long bench.
 configuration, through `signoff sim` and redraws the committed pictures in `doc/plots/` with
 gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. CI does not run it,
 but the tests draw the model's response plots from a known curve.
+
+The behavioural model (`model/`, real-number SystemVerilog) is built and run in Verilator by the
+model bench, `tclsh tcl/model.tcl` under `signoff`, which takes its parameters from block
+simulations at the same corner. The model document describes it.
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/rosnotch.toml BENCH --corner tt`.
