@@ -123,5 +123,27 @@ echo "cm_ugf_phi1_hz = $cm_ugf_phase1"
 echo "cm_ugf_phi2_hz = $cm_ugf_phase2"
 echo "loop_gain_phi2_db = $gain_phase2"
 echo "sat_margin_mv = $sat_margin_mv"
+
+* margins with the op-amp output held at either sign of the largest swing in the channel, both phases
+set swing_levels = ( -200 200 )
+set swing_source = vtp
+set swing_output = "v(bpp) - v(bpn)"
+set swing_span = 0.02
+foreach phase 1 2
+  if $phase = 2
+    alter vphi1 dc = 0
+    alter vphi1b dc = $supply
+    alter vphi2 dc = $supply
+    alter vphi2b dc = 0
+  end
+  .include lib/sat_swing.sp
+  set swing_phase$phase = "$&sat_swing_margin_mv"
+end
+* compose would read a list of negative margins as one difference
+let sat_swing_margin_mv = $swing_phase1
+if $swing_phase2 < sat_swing_margin_mv
+  let sat_swing_margin_mv = $swing_phase2
+end
+echo "sat_swing_margin_mv = $&sat_swing_margin_mv"
 .endc
 .end
