@@ -71,8 +71,9 @@ bandpass_loop.sat_swing_margin_mv 139.9     163.8     73.8      at least 50 (pro
 summer_loop.sat_swing_margin_mv   -153.0    -113.8    -208.5    at least 50 (project), unmet
 ================================= ========= ========= ========= ============================
 
-The gain shift is met at every corner. The margins are not. In the front end the output nfet
-cascode on the outp side (xmn12) sets the margin at tt and ff_hot, and the tail source of a
-common-mode sense pair (xmpc5) at ss_cold. In the summing op-amp the output nfet cascode xm8
-leaves saturation at the negative swing. Both stages still hold the gain through their loop
-gain, so these rows stand open in the pending list until the output stages get more headroom.
+The gain shift is met at every corner, and so is the band-pass margin. The front-end and summer
+margins are not. In the front end the output nfet cascode on the outp side (xmn12) sets the
+margin at tt and ff_hot, and the tail source of a common-mode sense pair (xmpc5) at ss_cold. In
+the summing op-amp the output nfet cascode xm8 leaves saturation at the negative swing. Both
+stages still hold the gain through their loop gain, so these rows stand open in the pending list
+until the output stages get more headroom.
