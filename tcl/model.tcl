@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # the model bench: block simulations at the corner, the channel model built from them, its
-# two-tone and band-edge runs, and at tt the transistor two-tone that it is compared with
+# two-tone and band-edge runs, and at tt the transistor two-tone that it is compared with; with the
+# argument params it stops once model.params is written, for the records that run the model later
 
 source [file join [file dirname [info script]] model_bench.tcl]
 
@@ -17,7 +18,10 @@ proc step {name deck_text folder} {
     model::spice $deck
 }
 
-proc main {} {
+proc main {mode} {
+    if {$mode ni {all params}} {
+        error "unknown mode $mode, expected params or none"
+    }
     set folder [env_path SIGNOFF_DIR]
     set header [env_path SIGNOFF_HEADER]
     set netlist [env_path SIGNOFF_NETLIST]
@@ -74,6 +78,13 @@ proc main {} {
         puts [format "  MIM %s um                 %.3f fF   (mim_unit.sp)" [join $size x] [expr {$value * 1e15}]]
     }
     puts "  [dict size $lumped] lumped capacitors from the notch core netlist, in [file tail $params]"
+    if {$mode eq "params"} {
+        puts "opamp_gain = $opamp_gain"
+        dict for {name value} $frontend {
+            puts "$name = $value"
+        }
+        return
+    }
 
     # the model, two-tone as the twotone bench and 150 Hz as the bandedge bench
     set binary [model::build $folder]
@@ -105,7 +116,7 @@ proc main {} {
     }
 }
 
-if {[catch main message]} {
+if {[catch {main [expr {[llength $argv] ? [lindex $argv 0] : "all"}]} message]} {
     puts stderr "model bench: $message"
     exit 1
 }
