@@ -123,8 +123,8 @@ proc model::mim_deck {sizes header} {
 }
 
 # the model's output record as a stepped source, its input as the bench's tones, and the
-# transistor bench's quadrature over the same window
-proc model::quadrature_deck {record tones window} {
+# transistor bench's quadrature over the same window; step is the transient's step
+proc model::quadrature_deck {record tones window {step 10u}} {
     set lines [list "model output, measured as the transistor bench measures the channel"]
     set points {}
     set last 0.0
@@ -156,7 +156,7 @@ proc model::quadrature_deck {record tones window} {
     lappend lines "rin in 0 1k"
     lassign $window from to
     set stop [expr {$to + 1e-4}]
-    lappend lines ".control" "tran 10u $stop 0 10u" "let tone_out = v(out)" "let tone_in = v(in)" \
+    lappend lines ".control" "tran $step $stop 0 $step" "let tone_out = v(out)" "let tone_in = v(in)" \
         "let quad_from = $from" "let quad_to = $to"
     foreach {hz mv} $tones {
         lappend lines "let tone_hz = $hz" {*}[model::inline $model::root/benches/lib/tone_gain.sp] \
