@@ -50,3 +50,10 @@ foreach kind {response notch} {
     check plots_${kind}_png {!$status && [file exists $png] && [plot::png_size $png] eq {800 500}} $message
 }
 check plots_response_garbled_png_fails {[catch {plot::response $cases/text.dat $output/garbled.png}] && ![file exists $output/garbled.png]}
+
+# ecg record picture
+set png $output/ecg.png
+file delete $png
+set status [catch {plot::ecg $cases/ecg.dat $png "test case"} message]
+check plots_ecg_png {!$status && [file exists $png] && [plot::png_size $png] eq {800 600}} $message
+check plots_ecg_swapped_fails {[catch {plot::ecg $cases/ecg_swapped.dat $output/ecg_swapped.png "test case"}] && ![file exists $output/ecg_swapped.png]}
