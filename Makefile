@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := tgate sc_ota
 
-.PHONY: all netlists check clean layout-cells layout-drc layout crossings notch-mismatch channel-offset plots plot-tools model-plots
+.PHONY: all netlists check clean layout-cells layout-drc layout crossings notch-mismatch channel-offset plots plot-tools model-plots \
+	notch-sweep band-edge ecg-record
 
 all: netlists
 
@@ -76,7 +77,8 @@ NOISE_DATA := build/plots/noise/spec/noise_density
 TWOTONE_DATA := build/plots/twotone/spec/twotone_wave/tt/twotone_wave.dat
 PLOT_INPUTS := $(NETLISTS) build/netlist/notch_core_flat.spice build/layout/notch_core.gds $(CONFIGS) plots/plots.toml \
 	$(wildcard spice/*.spice benches/lib/*.sp)
-PLOTS := doc/plots/notch_core_layout.png doc/plots/noise_density.png doc/plots/twotone.png
+PLOTS := doc/plots/notch_core_layout.png doc/plots/noise_density.png doc/plots/twotone.png doc/plots/response.png \
+	doc/plots/notch_detail.png
 
 plots: $(PLOTS)
 
@@ -111,3 +113,38 @@ model-plots: | plot-tools
 	@test -n "$(RESPONSE)" -a -n "$(NOTCH)" || { echo "usage: make model-plots RESPONSE=FILE NOTCH=FILE"; exit 1; }
 	tclsh plots/plot.tcl response $(RESPONSE) doc/plots/response.png
 	tclsh plots/plot.tcl notch $(NOTCH) doc/plots/notch_detail.png
+
+# the model's records, each writing its tables into doc/model_records.rst; every one reads the
+# parameters of one model_params run a corner, so run one record target at a time because a
+# parameter run empties the folder that another target may be reading
+MODEL_INPUTS := $(PLOT_INPUTS) corners/records.toml $(wildcard model/*.sv benches/model/*.sp) \
+	tcl/model.tcl tcl/model_bench.tcl tcl/model_params.tcl
+
+build/records/params.done: $(MODEL_INPUTS)
+	@mkdir -p build/records
+	@rm -f $@
+	JOBS=$(JOBS) tclsh tcl/records.tcl params
+	@touch $@
+
+notch-sweep: build/records/params.done
+	tclsh tcl/records.tcl notch-sweep
+
+band-edge: build/records/params.done
+	tclsh tcl/records.tcl band-edge
+
+tests/cases/ecg/pqrst.txt: tcl/ecg.tcl
+	tclsh tcl/ecg.tcl $@
+
+ecg-record: build/records/params.done tests/cases/ecg/pqrst.txt plots/plot.tcl | plot-tools
+	tclsh tcl/records.tcl ecg-record
+
+build/records/response.done: build/records/params.done tcl/records.tcl
+	@rm -f $@
+	tclsh tcl/records.tcl response
+	@touch $@
+
+doc/plots/response.png: build/records/response.done plots/plot.tcl | plot-tools
+	tclsh plots/plot.tcl response build/records/response/response.dat $@
+
+doc/plots/notch_detail.png: build/records/response.done plots/plot.tcl | plot-tools
+	tclsh plots/plot.tcl notch build/records/response/notch.dat $@

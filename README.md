@@ -101,6 +101,9 @@ make plots           # the datasheet's plots into doc/plots/, about 6 minutes
 make crossings       # the blocks' shortest benches at the crossings of the ranges
 make notch-mismatch  # 30 fixed-seed mismatch samples of the notch core at tt
 make channel-offset  # the whole channel under a 300 mV electrode offset at tt
+make notch-sweep     # model rejection over 49 to 51 Hz and, at 2.4 kHz, 59 to 61 Hz
+make band-edge       # model response at 150 Hz and passband ripple
+make ecg-record      # a synthetic ECG with 50 Hz through the model
 ```
 
 `make check` runs the tests of the project's own code (`tests/run.tcl`), then `signoff run`
@@ -115,6 +118,10 @@ add the crossing corners or the long bench.
 configuration, through `signoff sim` and redraws the committed pictures in `doc/plots/` with
 gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. CI does not run it,
 but the tests draw the model's response plots from a known curve.
+
+The model records (`make notch-sweep`, `band-edge`, `ecg-record`, and the response plots of
+`make plots`) run the behavioural model with the parameters of the `model_params` bench of
+`corners/records.toml` at each corner, and write their tables into `doc/model_records.rst`.
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/rosnotch.toml BENCH --corner tt`.
