@@ -233,7 +233,8 @@ proc records::tone_gain {folder params hz fclk} {
 
 # document
 
-# replaces the lines between ".. begin NAME" and ".. end NAME" in the records document
+# replaces the lines between ".. begin NAME" and ".. end NAME" in the records document, with a
+# blank line at either end so that the comments do not run into the text
 proc records::write_section {name text} {
     variable doc
     set lines [split [model::read_text $doc] \n]
@@ -242,7 +243,7 @@ proc records::write_section {name text} {
     if {$begin < 0 || $end < $begin} {
         error "$doc has no section $name"
     }
-    set lines [lreplace $lines [expr {$begin + 1}] [expr {$end - 1}] {*}[split [string trimright $text \n] \n]]
+    set lines [lreplace $lines [expr {$begin + 1}] [expr {$end - 1}] "" {*}[split [string trim $text \n] \n] ""]
     model::write_text $doc [join $lines \n]
 }
 
@@ -514,7 +515,7 @@ proc records::ecg_target {} {
     set seconds [expr {[clock seconds] - $start}]
     set text [generated ecg-record $seconds "The three model runs, their quadratures and the delay search" tt]\n\n
     append text [table {Figure Value} [list \
-        [list "Record" "[file tail $clean_path], [format %g $ecg::beats_per_minute] beats a minute, [format %.3f [expr {1e3 * [dict get $kept peak_v]}]] mV R peak, $seconds_run s"] \
+        [list "Record" "[file tail $clean_path], [format %g $ecg::beats_per_minute] beats a minute, [format %.3f [expr {1e3 * [dict get $kept peak_v]}]] mV R peak, [format %g $seconds_run] s"] \
         [list "Interference at the input" "[format %g $mains_mv] mV peak at $mains_hz Hz"] \
         [list "10 Hz gain" "[format %.2f $gain_db] dB"] \
         [list "Quadrature window" "[format "%g to %g" {*}$window] s"] \
@@ -556,7 +557,7 @@ proc records::response_target {} {
         puts "$hz Hz: [dict get $gains $hz] dB"
     }
 
-    set run "make plots (tcl/records.tcl response), behavioural model at tt, parameters of model_params in corners/records.toml"
+    set run "make plots (tcl/records.tcl response), behavioural model at tt, model_params of corners/records.toml"
     foreach {name frequencies} [list response [lsort -real -unique [concat $broad $detail]] notch $detail] {
         set lines [list "# run: $run"]
         foreach hz [lsort -real $frequencies] {

@@ -98,5 +98,7 @@ check records_residual_garbled_fails {[catch {records::tone_figure $work/garbled
 set records::doc $work/doc.rst
 model::write_text $records::doc "Title\n=====\n\n.. begin one\nold\n.. end one\n\nkept\n"
 records::write_section one "new line\n\nsecond"
-check records_section_replaced {[model::read_text $records::doc] eq "Title\n=====\n\n.. begin one\nnew line\n\nsecond\n.. end one\n\nkept\n"} [model::read_text $records::doc]
+check records_section_replaced {[model::read_text $records::doc] eq "Title\n=====\n\n.. begin one\n\nnew line\n\nsecond\n\n.. end one\n\nkept\n"} [model::read_text $records::doc]
+records::write_section one "again"
+check records_section_rewritten {[model::read_text $records::doc] eq "Title\n=====\n\n.. begin one\n\nagain\n\n.. end one\n\nkept\n"} [model::read_text $records::doc]
 check records_section_missing_fails {[catch {records::write_section two "text"}]}

@@ -97,7 +97,7 @@ make                 # netlists the xschem leaves and the flat notch core into b
 make layout          # draws the notch core into build/layout/
 make check           # the test command
 make layout-drc      # Magic's full rules on the leaf cells, alone and abutted
-make plots           # the datasheet's plots into doc/plots/, about 6 minutes
+make plots           # the datasheet's plots into doc/plots/, about 17 minutes
 make crossings       # the blocks' shortest benches at the crossings of the ranges
 make notch-mismatch  # 30 fixed-seed mismatch samples of the notch core at tt
 make channel-offset  # the whole channel under a 300 mV electrode offset at tt
