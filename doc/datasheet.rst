@@ -85,29 +85,14 @@ ff_hot   ff        1.98     70 C        low
 Characteristics
 ---------------
 
-This table is filled from the final CI run (``.ci/run`` on a clean clone). Until then it lists
-the rows and their limits and holds no figures. Each row is named as in the sign-off
-configuration and given in that row's unit. Source says whether the figure comes from the
-schematic, from the extracted notch core with the other blocks as schematic, or from the
-behavioural model, and Run names the command and commit that produced it. A row with samples is
-given as the range over its fixed-seed mismatch run.
+The table lists every row of the sign-off configuration with its limit and its figure at each
+corner, in that row's unit, from the run named above it. Source says whether the figure
+comes from the schematic, from a circuit that holds the extracted notch core (the other blocks
+as schematics), or from the behavioural model. A row with samples is given as the range over its
+fixed-seed mismatch run, and a row held at one corner has a figure at tt alone. Rows that are not
+met are listed under Open items.
 
-=========================== ================ ======== ======== ======== ========== ========================
-Row                         Limit            tt       ss_cold  ff_hot   Source     Run
-=========================== ================ ======== ======== ======== ========== ========================
-gain_10hz (dB)              39 to 41
-rejection_50hz (dB)         at least 30
-supply_current (uA)         at most 20, tt
-noise_irn (uVrms)           at most 25
-cmrr_50hz (dB)              at least 70
-offset_gain (dB)            at most 1
-model_agreement (dB)        at most 3, tt
-band_edge_150hz (dB)        at least -3, tt
-frontend_highpass (Hz)      0.05 to 2
-clock_current (uA)          at most 0.5
-rejection_50hz_stretch (dB) at least 40
-noise_irn_stretch (uVrms)   at most 15
-=========================== ================ ======== ======== ======== ========== ========================
+.. include:: results.rst
 
 The noise rows are estimates from ``.noise``, because ngspice has no periodic noise analysis.
 They add the fold-over of wideband noise sampled at 2 kHz and the 4kTG noise of the
