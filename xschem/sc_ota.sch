@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1380 -800 0 0 {name=l15 lab=inn}
 C {devices/lab_pin.sym} 1420 -800 0 1 {name=l16 lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -800 0 0 {name=M5
 L=8
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1820 -800 0 1 {name=l20 lab=vss}
 T {folding sinks, 3x the cmfb diode} 1860 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -800 0 0 {name=M6
 L=8
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -347,7 +347,7 @@ C {devices/lab_pin.sym} 2180 -200 0 0 {name=l71 lab=vcm}
 C {devices/lab_pin.sym} 2220 -200 0 1 {name=l72 lab=ctail2}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M19
 L=8
-W=1
+W=2.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 580 100 0 0 {name=l79 lab=ibias}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l80 lab=vdd}
 T {cascode bias current} 660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M21
-L=20
+L=10
 W=0.5
 nf=1
 mult=1
@@ -403,7 +403,7 @@ C {devices/lab_pin.sym} 1020 130 0 1 {name=l83 lab=nstack1}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l84 lab=vss}
 T {stacked long diode puts the folding nodes near 0.3 V} 1060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M22
-L=20
+L=10
 W=0.5
 nf=1
 mult=1
@@ -422,7 +422,7 @@ C {devices/lab_pin.sym} 1420 130 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l88 lab=vss}
 T {W 0.5, because the 0.42 x 20 bin fails at ss} 1460 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=M23
-L=20
+L=10
 W=0.5
 nf=1
 mult=1
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 1820 130 0 1 {name=l91 lab=nstack2}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l92 lab=vss}
 T {copy of the stack sinks the p cascode bias} 1860 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=M24
-L=20
+L=10
 W=0.5
 nf=1
 mult=1
