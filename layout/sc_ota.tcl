@@ -55,8 +55,8 @@ proc draw_sc_ota {} {
     lappend devices xm2  pfet_01v8_lvt 8 8     tail ibias vdd vdd        ;# tail, 0.5 uA
     lappend devices xm3  pfet_01v8_lvt 8 4     foldn inp tail tail       ;# input pair
     lappend devices xm4  pfet_01v8_lvt 8 4     foldp inn tail tail
-    lappend devices xm5  nfet_01v8 3 8         foldn cmfb vss vss        ;# folding sinks
-    lappend devices xm6  nfet_01v8 3 8         foldp cmfb vss vss
+    lappend devices xm5  nfet_01v8 6 8         foldn cmfb vss vss        ;# folding sinks, wide for a low vdsat
+    lappend devices xm6  nfet_01v8 6 8         foldp cmfb vss vss
     lappend devices xm7  nfet_01v8 4 4         outn vbnc foldn vss       ;# n cascodes
     lappend devices xm8  nfet_01v8 4 4         outp vbnc foldp vss
     lappend devices xm9  pfet_01v8_lvt 2 8     topn ibias vdd vdd        ;# output sources
@@ -69,12 +69,12 @@ proc draw_sc_ota {} {
     lappend devices xm16 pfet_01v8_lvt 2 1     cmfb vcm ctail1 ctail1
     lappend devices xm17 pfet_01v8_lvt 2 1     vss outn ctail2 ctail2
     lappend devices xm18 pfet_01v8_lvt 2 1     cmfb vcm ctail2 ctail2
-    lappend devices xm19 nfet_01v8 1 8         cmfb cmfb vss vss         ;# cmfb diode
+    lappend devices xm19 nfet_01v8 2.6 8       cmfb cmfb vss vss         ;# cmfb diode, ratioed so the outputs rest at vcm
     lappend devices xm20 pfet_01v8_lvt 2 8     vbnc ibias vdd vdd        ;# cascode bias current
-    lappend devices xm21 nfet_01v8 0.5 20      vbnc vbnc nstack1 vss     ;# stacked long diode
-    lappend devices xm22 nfet_01v8 0.5 20      nstack1 vbnc vss vss
-    lappend devices xm23 nfet_01v8 0.5 20      vbpc vbnc nstack2 vss     ;# copy of the stack
-    lappend devices xm24 nfet_01v8 0.5 20      nstack2 vbnc vss vss
+    lappend devices xm21 nfet_01v8 0.5 10      vbnc vbnc nstack1 vss     ;# stacked diode, folding nodes near 0.2 V
+    lappend devices xm22 nfet_01v8 0.5 10      nstack1 vbnc vss vss
+    lappend devices xm23 nfet_01v8 0.5 10      vbpc vbnc nstack2 vss     ;# copy of the stack
+    lappend devices xm24 nfet_01v8 0.5 10      nstack2 vbnc vss vss
     lappend devices xm25 pfet_01v8_lvt 0.42 12 vbpc vbpc vdd vdd         ;# weak p cascode diode
 
     # dummies at both ends of each matched pair, every terminal on the body
@@ -86,8 +86,8 @@ proc draw_sc_ota {} {
     lappend devices xd6  pfet_01v8_lvt 8 4     tail tail tail tail
     lappend devices xd7  nfet_01v8 4 4         vss vss vss vss
     lappend devices xd8  nfet_01v8 4 4         vss vss vss vss
-    lappend devices xd9  nfet_01v8 3 8         vss vss vss vss
-    lappend devices xd10 nfet_01v8 3 8         vss vss vss vss
+    lappend devices xd9  nfet_01v8 6 8         vss vss vss vss
+    lappend devices xd10 nfet_01v8 6 8         vss vss vss vss
 
     # rows from the top, a dash where two n-wells of different nets meet
     set rows {

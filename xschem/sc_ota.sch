@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 1820 -830 0 1 {name=l17 lab=foldn}
 C {devices/lab_pin.sym} 1780 -800 0 0 {name=l18 lab=cmfb}
 C {devices/lab_pin.sym} 1820 -770 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1820 -800 0 1 {name=l20 lab=vss}
-T {folding sinks, 3x the cmfb diode} 1860 -850 0 0 0.2 0.2 {}
+T {folding sinks, wide for a low vdsat} 1860 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -800 0 0 {name=M6
 L=8
 W=6
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 220 70 0 1 {name=l73 lab=cmfb}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l74 lab=cmfb}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l76 lab=vss}
-T {cmfb diode} 260 50 0 0 0.2 0.2 {}
+T {cmfb diode, 2.6 wide so that the outputs rest at vcm} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 100 0 0 {name=M20
 L=8
 W=2
@@ -401,7 +401,7 @@ C {devices/lab_pin.sym} 1020 70 0 1 {name=l81 lab=vbnc}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l82 lab=vbnc}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l83 lab=nstack1}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l84 lab=vss}
-T {stacked long diode puts the folding nodes near 0.3 V} 1060 50 0 0 0.2 0.2 {}
+T {stacked diode puts the folding nodes near 0.2 V, which leaves the output 550 mV of swing} 1060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M22
 L=10
 W=0.5
@@ -420,7 +420,7 @@ C {devices/lab_pin.sym} 1420 70 0 1 {name=l85 lab=nstack1}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l86 lab=vbnc}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l88 lab=vss}
-T {W 0.5, because the 0.42 x 20 bin fails at ss} 1460 50 0 0 0.2 0.2 {}
+T {W 0.5, clear of the 0.42 bin that fails at ss} 1460 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=M23
 L=10
 W=0.5
