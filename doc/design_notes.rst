@@ -172,6 +172,56 @@ remove it, but needs an early phase from the clock generator. This is not yet tr
 clock generator in place of the four PULSE sources the notch bench gives 52.2 dB at ff_hot, and
 the whole channel 53.3 dB (twotone).
 
+Summing op-amp output swing
+---------------------------
+
+The summing op-amp must hold 550 mV of differential output, the channel's output at the largest
+input, with every saturated device of sc_ota at least 50 mV clear of vdsat (row
+summer_swing_saturation). The first op-amp read -153.0 mV at tt, -113.8 mV at ss_cold and -208.5
+mV at ff_hot (`signoff sim signoff/rosnotch.toml summer_loop --corner tt,ss_cold,ff_hot`,
+schematic), with the n cascode of the low output in its linear region. The folding nodes sat at
+0.30 V, which leaves no room below an output of 0.375 V, but the output went lower still. At -550
+mV and tt the outputs stood at 0.157 V and 0.707 V, so their common mode had fallen by 0.21 V. The
+common-mode sense pairs work in weak inversion and are fully steered beyond about 100 mV, so at
+full swing the common-mode loop has almost no gain left. The mirror from the cmfb diode to the
+folding sinks then decides the common mode on its own. The sinks must carry 2.6 times the current
+that the diode gets with both pairs balanced, while the 3/8 sinks copied the 1/8 diode at 3.66
+times, which already left the outputs 22 mV below vcm (0.641 V at tt) at rest. At full swing the
+common mode moved until one pair came back into its linear range.
+
+Four changes were tried. The first was run on a scratch copy of the summer_loop deck in phi1 only,
+and the others with the command above.
+
+=== ========================================================== ========= ========= =========
+No. Change                                                     tt (mV)   ss_cold   ff_hot
+                                                                         (mV)      (mV)
+=== ========================================================== ========= ========= =========
+1   sense pairs 0.42/20 instead of 2/1, for a wider range      -91.5     -83.4     -164.7
+2   cascode-bias stack 0.5/10 instead of 0.5/20                -78.1     -57.9     -107.2
+3   cmfb diode 2.6/8 and sinks 6/8, stack as first drawn       6.7       -3.4      8.4
+4   changes 2 and 3 together                                   128.8     84.4      100.5
+=== ========================================================== ========= ========= =========
+
+The long sense pairs lowered the loop's common-mode gain, so the mirror error moved the outputs to
+0.533 V at rest at tt, 108 mV below vcm, and their larger source-gate voltage took the CMFB tails
+out of saturation at ss_cold even at rest. They were dropped. The shorter stack put the folding
+nodes near 0.21 V at tt, but the common mode still fell under the swing and left the cascode no
+room. The new mirror ratio held the outputs at 0.373 V and 0.923 V at tt, while the folding nodes
+at 0.30 V left the cascode only 80 mV of drain-source voltage. With both changes the row is met at
+every corner and was kept. The outputs rest 9 to 14 mV above vcm over the corners, and at full
+swing their common mode stays within 90 mV of it. At rest the tightest margin fell from 164 mV to
+132 mV (ss_cold), and the band-pass op-amp at its 200 mV now keeps 131.8 to 147.7 mV where it kept
+73.8 to 163.8 mV (bandpass_loop). The wider sinks have the lower vdsat that the 0.2 V folding
+nodes need. The open-loop DC gain fell from 85.4 dB to 82.8 dB at tt, because the sinks now sit at
+a lower drain voltage, and its average over the full 1.1 V of output swing rose from 46.1 dB to
+82.5 dB (scratch deck, the op-amp in the summer_loop network with its inputs stepped at DC).
+
+On the whole channel at tt the change moved the 50 Hz rejection from 44.09 dB to 43.70 dB
+(twotone) and the notch core's from 44.32 dB to 44.13 dB (notch), and left the 10 Hz gain at 40.38
+dB and the supply current at 12.1 uA (`signoff sim signoff/rosnotch.toml twotone notch settle
+--corner tt`, extracted notch core). The drawn core alone gives 44.94 to 45.96 dB over the corners
+(`signoff run signoff/notch_core.toml`), where it gave 46.2 to 46.3 dB.
+
 Clock generator and channel benches
 -----------------------------------
 

@@ -41,7 +41,7 @@ vss   metal1  0 to 4   0.240    rail from y = 0 to 0.48
 Op-amp
 ------
 
-The cell is 105.55 um wide and 63.16 um tall. Each transistor sits in its own guard ring from the
+The cell is 105.55 um wide and 65.16 um tall. Each transistor sits in its own guard ring from the
 generator, a p-tap ring for an nfet and an n-tap ring inside the device's n-well for a pfet. The
 ring is contacted on its top side. The devices are placed in four rows, from the top:
 
@@ -94,13 +94,13 @@ These are extracted figures, read from the capacitance-only netlist of ``signoff
 ==========  ======  ========  ========  ===============================
 Port        Layer   x         y         Shape
 ==========  ======  ========  ========  ===============================
-ibias       metal2  2.400     63.160    0.28 wide, meets the top edge
-inp         metal2  4.000     63.160    0.28 wide, meets the top edge
-inn         metal2  5.600     63.160    0.28 wide, meets the top edge
-vcm         metal2  7.200     63.160    0.28 wide, meets the top edge
-outp        metal2  13.600    63.160    0.28 wide, meets the top edge
-outn        metal2  14.400    63.160    0.28 wide, meets the top edge
-vdd         metal1  0 to 105  62.660    rail from y = 62.16 to 63.16
+ibias       metal2  2.400     65.160    0.28 wide, meets the top edge
+inp         metal2  4.000     65.160    0.28 wide, meets the top edge
+inn         metal2  5.600     65.160    0.28 wide, meets the top edge
+vcm         metal2  7.200     65.160    0.28 wide, meets the top edge
+outp        metal2  13.600     65.160    0.28 wide, meets the top edge
+outn        metal2  14.400     65.160    0.28 wide, meets the top edge
+vdd         metal1  0 to 105  64.660    rail from y = 64.16 to 65.16
 vss         metal1  0 to 105  0.500     rail from y = 0 to 1.00
 ==========  ======  ========  ========  ===============================
 

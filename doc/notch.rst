@@ -125,12 +125,16 @@ Op-amp
 ------
 
 sc_ota is a folded cascode with an lvt PMOS input pair (W/L = 8/4, n-well on the common
-source), NMOS folding sinks of W/L = 3/8 and cascodes of 4/4, and a continuous-time
+source), NMOS folding sinks of W/L = 6/8 and cascodes of 4/4, and a continuous-time
 common-mode loop made of two lvt PMOS pairs that compare each output with vcm and steer current
-into an NMOS diode mirrored 3:1 into the folding sinks. A stacked pair of long NMOS diodes sets
-the n-cascode gate so the folding nodes sit near 0.3 V. The ibias pin is a diode-connected lvt
-PMOS that the bias block pulls 0.5 uA out of. The op-amp draws 1.91 uA at tt, including that
-0.5 uA.
+into an NMOS diode (W/L = 2.6/8) that the folding sinks mirror. The diode's width is set so
+that the sinks draw the input pair's and the output branch's currents with both sense pairs
+balanced, which puts the outputs within 15 mV of vcm at rest. The sense pairs leave their linear range about
+100 mV from vcm, and beyond it only that balance keeps the output common mode near vcm. A
+stacked pair of long NMOS diodes (0.5/10 each) sets the n-cascode gate so the folding nodes sit
+near 0.2 V, so the n cascodes stay 50 mV clear of vdsat down to an output of about 0.3 V. The ibias pin is a
+diode-connected lvt PMOS that the bias block pulls 0.5 uA out of. The op-amp draws 1.91 uA at
+tt, including that 0.5 uA.
 
 The transmission gate uses nfet_01v8 and pfet_01v8 at W/L = 0.42/0.15. Its bodies need a supply,
 so the cell has the ports a, b, ph, phb, vdd and vss.
@@ -155,17 +159,26 @@ supply current with bias, clock     5.07        3.98       6.74
 
 The op-amp loops run from the bias block itself, with the switches held by DC phase levels and
 each stage loaded by its real next stage (the summer for the band-pass, 2 pF per output for the
-summer).
+summer). The figures come from ``signoff sim signoff/rosnotch.toml summer_loop bandpass_loop
+--corner tt,ss_cold,ff_hot`` on the schematic op-amp.
 
 =================================== =========== =========== ===========
 Figure                              tt          ss_cold     ff_hot
 =================================== =========== =========== ===========
-band-pass pm_deg (phi1 / phi2)      85.8 / 90.6 86.3 / 94.2 85.1 / 90.2
-band-pass cm_pm_deg (phi1 / phi2)   56.0 / 69.6 57.9 / 72.1 53.9 / 69.8
-summer pm_deg (phi1 / phi2)         88.4 / 90.1 88.3 / 90.5 88.6 / 90.0
-summer cm_pm_deg (phi1 / phi2)      69.4 / 71.8 68.3 / 71.5 70.5 / 72.1
-sat_margin_mv (band-pass, summer)   169, 169    164, 164    169, 169
+band-pass pm_deg (phi1 / phi2)      85.2 / 90.5 85.7 / 94.2 84.4 / 90.1
+band-pass cm_pm_deg (phi1 / phi2)   55.5 / 67.6 58.8 / 70.1 51.9 / 67.0
+summer pm_deg (phi1 / phi2)         88.2 / 90.0 88.0 / 90.4 88.3 / 89.9
+summer cm_pm_deg (phi1 / phi2)      69.4 / 71.2 69.3 / 71.8 69.6 / 70.8
+band-pass loop gain at 10 Hz (dB)   75.5        74.3        76.4
+summer loop gain at 10 Hz (dB)      73.7        73.2        74.1
+sat_margin_mv at rest               137.2       132.2       148.1
+band-pass sat_swing_margin_mv       136.8       131.8       147.7
+summer sat_swing_margin_mv          128.8       84.4        100.5
 =================================== =========== =========== ===========
+
+The loop gains are those of phi2. The swing margins hold the differential output at either
+sign of 200 mV (band-pass) or 550 mV (summer), in both phases, and take the tightest vds - vdsat
+over the op-amp's saturated devices.
 
 pm_deg and cm_pm_deg are the worse of the two phases. The differential loop is broken at the
 op-amp inputs and measured by voltage and current injection, which is exact for a single loop
@@ -178,9 +191,10 @@ the gates of the folding sinks, agreed within 0.2 deg in both phases of both sta
 loop benches tie the op-amp inputs and the floating nodes to vcm through 1 TOhm, which sets the
 operating point and is far above the capacitive impedances at crossover.
 
-Open-loop DC gain of sc_ota, from a scratch deck outside the project at vcm = 0.65 V: 85.5 dB
-at tt, 85.8 dB at ss (1.62 V, 0 C) and 85.0 dB at ff (1.98 V, 70 C). No
-project bench prints it yet.
+Open-loop DC gain of sc_ota, from a scratch deck outside the project (the op-amp in the
+summer_loop network, its input offset by a DC source): 82.8 dB at tt, 82.4 dB at ss_cold and
+83.2 dB at ff_hot for small signals, and 82.5 dB at tt averaged over the full 1.1 V of
+differential output. No project bench prints it yet.
 
 Mismatch
 --------
