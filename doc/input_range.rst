@@ -67,13 +67,18 @@ input_range.range_shift_db        -0.050    -0.032    -0.156    -0.5 to 0.5 (pro
 input_range.frontend_sat_mv       34.8      34.0      -43.9     at least 50 (project), unmet
 input_range.bandpass_swing_mv     176.4     176.1     175.5     at most 200 (project)
 input_range.summer_swing_mv       526.9     525.1     521.6     at most 550 (project)
-bandpass_loop.sat_swing_margin_mv 139.9     163.8     73.8      at least 50 (project)
-summer_loop.sat_swing_margin_mv   -153.0    -113.8    -208.5    at least 50 (project), unmet
+bandpass_loop.sat_swing_margin_mv 136.8     131.8     147.7     at least 50 (project)
+summer_loop.sat_swing_margin_mv   128.8     84.4      100.5     at least 50 (project)
 ================================= ========= ========= ========= ============================
 
-The gain shift is met at every corner, and so is the band-pass margin. The front-end and summer
-margins are not. In the front end the output nfet cascode on the outp side (xmn12) sets the
-margin at tt and ff_hot, and the tail source of a common-mode sense pair (xmpc5) at ss_cold. In
-the summing op-amp the output nfet cascode xm8 leaves saturation at the negative swing. Both
-stages still hold the gain through their loop gain, so these rows stand open in the pending list
-until the output stages get more headroom.
+The gain shift is met at every corner, and so are both op-amp swing margins. The front-end
+margin is not. In the front end the output nfet cascode on the outp side (xmn12) sets the
+margin at tt and ff_hot, and the tail source of a common-mode sense pair (xmpc5) at ss_cold. The
+front end still holds the gain through its loop gain, so that row stands open in the pending list
+until its output stage gets more headroom.
+
+The two op-amp rows come from the op-amp whose folding nodes sit near 0.2 V (see the notch
+document, Op-amp), and the input_range rows from the one before it. The new op-amp in the same
+run at ff_hot gives a range_shift_db of -0.088 dB, a gain_5mv_db of 40.287 dB, a
+frontend_sat_mv of -38.0 mV, a bandpass_swing_mv of 175.4 mV and a summer_swing_mv of 529.4 mV
+(`signoff sim signoff/rosnotch.toml input_range --corner ff_hot`).
