@@ -222,6 +222,13 @@ dB and the supply current at 12.1 uA (`signoff sim signoff/rosnotch.toml twotone
 --corner tt`, extracted notch core). The drawn core alone gives 44.94 to 45.96 dB over the corners
 (`signoff run signoff/notch_core.toml`), where it gave 46.2 to 46.3 dB.
 
+At the crossings of corners/crossings.toml the summer's swing margin reads 88.5 mV (ss_cold_1v98),
+92.1 mV (ff_hot_1v62), 79.9 mV (ss_hot), 142.6 mV (ss_passives_low) and 62.4 mV
+(ff_passives_high), and its margin at rest 136.2 to 157.2 mV (`signoff sim corners/crossings.toml
+summer_loop bandpass_loop --samples 0`, schematic). The band-pass bench at ss_hot gives no figure,
+because its search does not hold the 200 mV level within 1 mV. The first op-amp fails there in the
+same way at both signs, so the search, not this change, is the cause.
+
 Clock generator and channel benches
 -----------------------------------
 
