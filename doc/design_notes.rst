@@ -73,6 +73,84 @@ crossing and 108.6 mV at ss_cold, with a common-mode margin of 47.8 deg at ff_ho
 the sign-off corners and crossings run), settling of 0.017 % at ss_cold and a CMRR of 74.37 dB
 worst of 30 samples at tt (`signoff sim`, schematic).
 
+Output swing of the front end
+-----------------------------
+
+With 5 mV peak at 10 Hz and 1 mV of 50 Hz at the electrodes, the front-end outputs stand up to
+about 650 mV apart, and row frontend_range_saturation (input_range) read 34.8 mV at tt (xmn12),
+34.0 mV at ss_cold (xmpc5) and -43.9 mV at ff_hot (xmn12). Two causes were found. The folding
+nodes sat at 0.245 V at tt and 0.28 V at ff_hot, while the sink needed only about 0.13 V, so the
+output nfet cascode ran out of drain voltage on the low side. And both common-mode sense pairs
+switch fully once each output is about 0.2 V from vcm. The output common mode is then held only
+by the small difference of the two tail currents, and at ss_cold it rose from 0.666 V to 0.788 V
+at the peak, which took the high side of the pfet cascode and the tail of the sense pair with
+the high output out of saturation.
+
+The attempts were judged by hand first, with an operating-point sweep of fe_ota on the bias
+block whose input pair is driven apart by a DC source until the outputs stand 530 mV and 650 mV
+apart, either sign. On the old design that sweep gave 37.5, 34.9 and -47.2 mV at the three
+corners, within 10 mV of input_range. The common-mode margin comes from frontend_loop and the
+noise from the noise bench (`signoff sim`, schematic).
+
+=============================================== ========= ========= ========= ===============
+Attempt (sweep margin, mV)                      tt        ss_cold   ff_hot    Outcome
+=============================================== ========= ========= ========= ===============
+1. cascode gate diode 0.8 um wide, was 0.42 um  61.9      22.5      40.1      dropped
+2. as 1, sinks 4/8 um, cascodes 16/2 um, sense  72.6      70.7      77.2      dropped
+   pairs 3/10 um, wider dump and pcas diodes
+3. as 2, sinks 2/4 um                           69.9      67.7      75.5      dropped
+4. as 2, sinks 3/6 um, sense pairs 2/10 um      71.8      69.9      74.8      dropped
+5. as 2, sense pairs 2/10 um, three of the      72.4      70.7      74.5      on trial
+   eight sink units on a fixed gate line
+=============================================== ========= ========= ========= ===============
+
+Attempt 1 lowered the cascode gate alone, and the folding nodes fell to 0.17 V at tt. It could
+not close ff_hot, where the sink and cascode saturation voltages (0.132 V and 0.094 V) and two
+margins of 50 mV add up to more than the 0.31 V that the low output reaches, and ss_cold kept
+the common-mode rise (22.5 mV on xmp8). A 0.7 um diode gave 76.6, 27.2 and 21.4 mV, and a 1 um
+diode 39.8, 14.2 and 36.8 mV, where the sinks ran short instead.
+
+Attempt 2 lowered both saturation voltages with wider devices, raised the pfet cascode gate
+(MPB2 1 um / 16 um, was 0.5 um) to give the high side room, widened the dump diode so that the sense
+device on a low output keeps its drain voltage, and widened the sense pairs so that a tail
+stays saturated when one device carries all of it. Every margin held, but the common-mode
+phase margin fell to 33.0 deg at tt and 30.9 deg at ff_hot, since the sink gates carried twice
+the capacitance and the pairs had more gain. Attempt 3 halved the sink gate area instead and
+gave 60.4 and 58.0 deg, but the flicker noise of the smaller sinks took the input noise from
+12.66 to 19.79 uVrms at tt, over the project's 15 uVrms stretch row. Attempt 4 sized the sinks
+between the two (3 um / 6 um) and left 44.99 deg at ff_hot with 2 um sense pairs, 41.4 deg with
+3 um pairs, and 42.4 mV on the tail xmpc5 at ss_cold with 1.5 um pairs. Moving the pfet cascode's
+gate current off the sink gate line brought the 2 um case to 45.76 deg, still too close.
+
+Attempt 5 takes three of the eight units of each folding sink off the common-mode loop. They
+hang from their own gate line nf, a diode of one unit fed by one lvt current unit, so the loop
+drives the gates of ten units instead of seventeen and its gain falls by three eighths. The
+sinks are 4 um / 8 um, which lowers the noise, and the pfet cascode's gate diode now takes its
+current from a copy of the nfet cascode's gate diode rather than from the sink gate line. The
+common-mode margin reads 55.9 deg at tt and 54.1 deg at ff_hot, and the noise 10.83 and
+11.68 uVrms. input_range then gave the margins in the table below (`signoff sim
+signoff/rosnotch.toml input_range --corner CORNER`, schematic). The sense-pair tail at ss_cold
+still reads about 9 mV lower in the transient than in the sweep.
+
+======================================= ========= ========= =========
+input_range figure                      tt        ss_cold   ff_hot
+======================================= ========= ========= =========
+frontend_sat_mv                         69.77     61.77     74.18
+tightest device                         xmn10     xmpc5     xmn12
+range_shift_db                          -0.038    -0.023    -0.075
+======================================= ========= ========= =========
+
+The same sweep at the crossings of corners/crossings.toml gives at least 72.4 mV everywhere
+except ss with low passives, where the sense-pair tail keeps 20.3 mV at the 650 mV peak (it read
+-70.7 mV before). The low resistors raise the bias current there. No row judges the swing at
+the crossings.
+
+Attempt 5 is not in this revision. Its whole-channel runs were not finished (the two-tone bench
+at tt was not run, and cm_step at tt did not end within 30 minutes on a loaded machine), and it
+lowers the front end's 10 Hz gain by about 0.15 dB (frontend_loop 40.27 dB at tt, was 40.42 dB),
+which is not yet explained. fe_ota stays as it was, and frontend_range_saturation stays open with
+its figures of the old design.
+
 Input common-mode path
 ----------------------
 

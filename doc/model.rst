@@ -118,8 +118,10 @@ response to at least -3 dB at every corner.
 Where the residual comes from
 -----------------------------
 
-Scratch runs of the same model with the parameter file of the tt run above, changed by hand,
-split the residual at 50 Hz. They are not part of any bench.
+Scratch runs of the same model with the parameter file of a tt run of the model bench made
+before the op-amp's output stage was resized for the input range (op-amp gain 85.4 dB, model
+rejection 43.74 dB, transistors 44.09 dB), changed by hand, split the residual at 50 Hz. They
+are not part of any bench.
 
 ====================================================== ================
 Model at tt                                            rejection_db
