@@ -99,6 +99,26 @@ They add the fold-over of wideband noise sampled at 2 kHz and the 4kTG noise of 
 pseudo-resistors and the other paths from each amplifier input to a fixed level, which the
 transistor models leave out. The two stretch rows are printed and gate nothing.
 
+Open items
+----------
+
+The following are not met or not built, and stand in the pending list of the sign-off
+configuration, which CI prints.
+
+================================ ==============================================================
+Item                             State
+================================ ==============================================================
+frontend_range_saturation        Over the 5 mV input range the front end's tightest device keeps
+                                 less than the project's 50 mV of saturation margin (34.8 mV at
+                                 tt, 34.0 mV at ss_cold, -43.9 mV at ff_hot, input_range bench).
+                                 The 10 Hz gain still holds within 0.5 dB. Five resized designs
+                                 are recorded in the design notes, and the one that meets the row
+                                 is not adopted yet.
+sc_ota_extracted_loops           The op-amp loop benches run on the schematic op-amp, because
+                                 their saturation measure names the schematic's devices. The
+                                 extracted op-amp runs inside the extracted notch core only.
+================================ ==============================================================
+
 Typical performance
 -------------------
 
