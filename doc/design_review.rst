@@ -6,7 +6,7 @@ stability and start-up at the worst corner with real loads, and the CPU time of 
 Only faults that a case could show were kept (R1 to R11), and a second reading of the plan added
 three more (S1 to S3). A reading of the plan's later steps against the first-cut schematics
 added T1 to T5, and a reading of the landed channel added S4 to S6. T4 and T5 concern the
-behavioural model and the input range, which are not built yet. The table keeps each failing case, its severity, the fix, the test or run
+behavioural model and the input range. The table keeps each failing case, its severity, the fix, the test or run
 that covers it, and its status on the first-cut schematics. Figures name their bench and come
 from the schematic.
 
@@ -227,8 +227,8 @@ from the schematic.
        from the extraction against its cost (tcl/couplings.tcl, layout document).
      - The locked row of the notch core on the extracted layout at every corner, and the
        coupling table of the layout document.
-     - Met. The extracted core alone gives 46.18, 46.34 and 46.21 dB at tt, ss_cold and
-       ff_hot (signoff run signoff/notch_core.toml). The capacitance of the cdamp top plates to
+     - Met. The extracted core alone gives 45.96, 45.56 and 44.94 dB at tt, ss_cold and
+       ff_hot (signoff run signoff/notch_core.toml in the clean-clone CI run). The capacitance of the cdamp top plates to
        ground, not a coupling, costs most of the depth against the schematic.
    * - T4
      - A model whose capacitances are fitted from a transistor run of the notch already holds

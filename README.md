@@ -79,7 +79,8 @@ figure comes from the behavioural model, which is not built yet, so model_agreem
 
 The drawn notch core's own configuration (`signoff run signoff/notch_core.toml`, same run) ends
 in SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout slip caught, and the
-extracted core alone at 46.2 to 46.3 dB of 50 Hz rejection at the three corners against 30 dB.
+extracted core alone at 45.96, 45.56 and 44.94 dB of 50 Hz rejection at tt, ss_cold and ff_hot
+against 30 dB.
 Records outside CI (crossings, the 30-sample mismatch runs and the whole-channel offset run) are
 in the design notes and the notch document. Everything that is not met or not built yet is
 listed in `signoff/pending`, which the test command prints.
