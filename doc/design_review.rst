@@ -243,3 +243,17 @@ from the schematic.
      - Met. error_db 0.35 dB at tt (model bench, extracted notch core). The op-amp's finite gain
        moves the model's rejection by 0.7 dB only (44.44 dB with a gain of 1e9, scratch run of
        the model), so the wiring capacitance carries the residual.
+   * - T5
+     - A linear model gives a flat gain at any amplitude and has no common mode, so it cannot
+       show the input range, while the transistors' 2 Hz gain already moves 0.15 to 0.30 dB
+       with a 2 mV 50 Hz tone.
+     - serious
+     - Input range and common-mode range are transistor rows, and the model keeps linear
+       records only.
+     - Project row input_range (10 Hz gain at 5 mV peak within 0.5 dB of that at 1 mV, every
+       corner, whole channel with the extracted notch core), with the saturation margins of the
+       front end and both op-amps over that swing.
+     - Gain shift met, -0.050, -0.032 and -0.156 dB at tt, ss_cold and ff_hot (input_range),
+       and -0.088 dB at ff_hot after the op-amp's output stage was resized. Both op-amps keep
+       50 mV of margin over their swing after that change. The front end does not (34.8, 34.0
+       and -43.9 mV), and its row stands open with its attempts in the design notes.
