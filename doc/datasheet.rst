@@ -109,8 +109,8 @@ configuration, which CI prints.
 Item                             State
 ================================ ==============================================================
 frontend_range_saturation        Over the 5 mV input range the front end's tightest device keeps
-                                 less than the project's 50 mV of saturation margin (34.8 mV at
-                                 tt, 34.0 mV at ss_cold, -43.9 mV at ff_hot, input_range bench).
+                                 less than the project's 50 mV of saturation margin (39.3 mV at
+                                 tt, 20.6 mV at ss_cold, -38.0 mV at ff_hot, input_range bench).
                                  The 10 Hz gain still holds within 0.5 dB. Five resized designs
                                  are recorded in the design notes, and the one that meets the row
                                  is not adopted yet.

@@ -253,7 +253,7 @@ from the schematic.
      - Project row input_range (10 Hz gain at 5 mV peak within 0.5 dB of that at 1 mV, every
        corner, whole channel with the extracted notch core), with the saturation margins of the
        front end and both op-amps over that swing.
-     - Gain shift met, -0.050, -0.032 and -0.156 dB at tt, ss_cold and ff_hot (input_range),
-       and -0.088 dB at ff_hot after the op-amp's output stage was resized. Both op-amps keep
-       50 mV of margin over their swing after that change. The front end does not (34.8, 34.0
-       and -43.9 mV), and its row stands open with its attempts in the design notes.
+     - Gain shift met, -0.006, -0.003 and -0.088 dB at tt, ss_cold and ff_hot (input_range,
+       clean-clone CI run). Both op-amps keep 50 mV of margin over their swing after the
+       op-amp's output stage was resized. The front end does not (39.3, 20.6 and -38.0 mV), and
+       its row stands open with its attempts in the design notes.
