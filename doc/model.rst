@@ -111,6 +111,11 @@ transistor rejection_db             44.09       44.69       43.11
 error_db                            0.35        0.18        0.64
 =================================== =========== =========== ===========
 
+The table was taken before the op-amp's output stage was resized for the input range. After
+that change the clean-clone CI run (signoff run signoff/rosnotch.toml) gives a model rejection
+of 43.51, 44.58 and 42.35 dB at tt, ss_cold and ff_hot against 43.70, 45.14 and 43.12 dB on
+transistors, a model gain of 40.32 to 40.35 dB and error_db 0.20 dB at tt.
+
 The locked row model_agreement holds error_db to 3 dB at tt. The project's own rows hold the
 model's gain to 40 dB plus or minus 1 dB, its rejection to at least 30 dB and its 150 Hz
 response to at least -3 dB at every corner.
