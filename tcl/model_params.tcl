@@ -124,7 +124,8 @@ proc model::capacitors {cards unit_values} {
 }
 
 # half circuit of the differential mode: p and n halves averaged, a capacitor from a node to
-# the same node of the other half counted as twice its value to ground, one to another node of
+# the same node of the other half counted as twice its value to ground (its middle is the
+# virtual ground, and one capacitor serves both halves), one to another node of
 # the other half kept as a cross capacitor (its charge at A is C (vA + vB))
 proc model::lump {capacitors} {
     set map [model::net_map]
@@ -157,7 +158,7 @@ proc model::lump {capacitors} {
                 set share [expr {$value / 2.0}]
             } elseif {$node eq $other} {
                 set key cap.$node.gnd
-                set share $value
+                set share [expr {2.0 * $value}]
             } else {
                 set key cross.[join $pair .]
                 set share [expr {$value / 2.0}]

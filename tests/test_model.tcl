@@ -14,11 +14,19 @@ proc lumped_ff {lumped key} {
 }
 check model_lump_mim {[near [lumped_ff $lumped cap.fl.vg] 80.0 1e-9]} [lumped_ff $lumped cap.fl.vg]
 check model_lump_mim_size {[near [lumped_ff $lumped cap.lt.lb] 70.0 1e-9]} [lumped_ff $lumped cap.lt.lb]
-check model_lump_ground {[near [lumped_ff $lumped cap.fl.gnd] 4.0 1e-9]} [lumped_ff $lumped cap.fl.gnd]
+check model_lump_ground {[near [lumped_ff $lumped cap.fl.gnd] 5.0 1e-9]} [lumped_ff $lumped cap.fl.gnd]
 check model_lump_cross {[near [lumped_ff $lumped cross.fl.vg] 2.0 1e-9]} [lumped_ff $lumped cross.fl.vg]
 check model_lump_either_order {[near [lumped_ff $lumped cap.bx.top] 8.0 1e-9] && ![dict exists $lumped cap.top.bx]} [lumped_ff $lumped cap.bx.top]
 check model_lump_input {[near [lumped_ff $lumped cap.x.ib] 0.5 1e-9]} [lumped_ff $lumped cap.x.ib]
-check model_lump_other_cell {![dict exists $lumped cap.fl.gnd] || [lumped_ff $lumped cap.fl.gnd] < 5.0}
+check model_lump_other_cell {![dict exists $lumped cap.fl.gnd] || [lumped_ff $lumped cap.fl.gnd] < 6.0}
+
+# a 3 fF bridge from swp to swn is 6 fF from sw to the virtual ground, where 3 fF from each half
+# to vss is 3 fF
+set capacitors [model::capacitors [model::core_cards $cases/lump.spice notch_core] $units]
+set bridged [model::lump [list {*}$capacitors xbandpass_xnetwork_swp xbandpass_xnetwork_swn 3e-15]]
+set grounded [model::lump [list {*}$capacitors xbandpass_xnetwork_swp vss 3e-15 vss xbandpass_xnetwork_swn 3e-15]]
+check model_lump_bridge {[near [lumped_ff $bridged cap.sw.gnd] 7.0 1e-9]} [lumped_ff $bridged cap.sw.gnd]
+check model_lump_bridge_against_ground {[near [lumped_ff $grounded cap.sw.gnd] 4.0 1e-9]} [lumped_ff $grounded cap.sw.gnd]
 check model_lump_sizes {[lsort [model::mim_sizes [model::core_cards $cases/lump.spice notch_core]]] eq {{4.5 4.5} {6.0 6.0}}} [model::mim_sizes [model::core_cards $cases/lump.spice notch_core]]
 foreach name {missing_net garbled no_core no_size} {
     check model_lump_${name}_fails {[catch {model::lump [model::capacitors [model::core_cards $cases/$name.spice notch_core] $units]}]}
