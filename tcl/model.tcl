@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # the model bench: block simulations at the corner, the channel model built from them, its
-# two-tone and band-edge runs, and at tt the transistor two-tone that it is compared with; with the
-# argument params it stops once model.params is written, for the records that run the model later
+# two-tone and band-edge runs at the 2 kHz and the 2.4 kHz clock, and at tt the transistor
+# two-tone that it is compared with; with the argument params it stops once model.params is
+# written, for the records that run the model later
 
 source [file join [file dirname [info script]] model_bench.tcl]
 
@@ -100,10 +101,27 @@ proc main {mode} {
     set text [step model_bandedge [model::quadrature_deck $record {10 1 150 1} $window] $folder]
     set edge [expr {[model::figure $text gain_150hz_db] - [model::figure $text gain_10hz_db]}]
 
+    # the 60 Hz mode: the same parameters, clocked at 2.4 kHz
+    set clock60 {+fclk_hz=2400}
+    set record [file join $folder twotone60.record]
+    model::simulate $binary $params $record 0.3201 {10 1 60 1} $clock60
+    set text [step model_twotone60 [model::quadrature_deck $record {10 1 60 1} $window] $folder]
+    set gain60 [model::figure $text gain_10hz_db]
+    set rejection60 [expr {$gain60 - [model::figure $text gain_60hz_db]}]
+
+    set record [file join $folder bandedge60.record]
+    model::simulate $binary $params $record 0.3201 {10 1 150 1} $clock60
+    set text [step model_bandedge60 [model::quadrature_deck $record {10 1 150 1} $window] $folder]
+    set edge60 [expr {[model::figure $text gain_150hz_db] - [model::figure $text gain_10hz_db]}]
+
     puts "model figures (behavioural model, corner $corner):"
     puts "gain_db = $gain"
     puts "rejection_db = $rejection"
     puts "edge_db = $edge"
+    puts "model figures at the 2.4 kHz clock, 60 Hz notch:"
+    puts "gain60_db = $gain60"
+    puts "rejection60_db = $rejection60"
+    puts "edge60_db = $edge60"
 
     # transistors: the channel with the notch core of the netlist, as the twotone bench runs it
     if {$corner eq "tt"} {

@@ -188,6 +188,9 @@ proc model::build {folder} {
 # tones are pairs of frequency and differential peak in mV; extra holds more plusargs
 # (+fclk_hz=, +input=)
 proc model::simulate {binary params record stop_s tones {extra {}}} {
+    if {[llength $tones] > 4} {
+        error "the model takes two tones at most: $tones"
+    }
     set arguments [list +params=$params +out=$record +stop_s=$stop_s {*}$extra]
     set index 0
     foreach {hz mv} $tones {

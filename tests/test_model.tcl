@@ -100,6 +100,17 @@ foreach {case change} {ideal {} short {sbp 7}} {
     check model_${case}_gain {[near $gain $expected_gain 0.02]} "$gain against $expected_gain"
     check model_${case}_rejection {[near $rejection $expected_rejection [expr {$case eq "ideal" ? 0.1 : 0.02}]]} "$rejection against $expected_rejection"
 }
+# at 2.4 kHz the short case's 60 Hz rejection is its 50 Hz rejection at 2 kHz, since the notch
+# follows the clock, and 50 Hz then lies off the notch
+foreach tone {60 50} {
+    model::simulate $binary $work/short.params $work/short$tone.record 0.3201 [list 10 1 $tone 1] {+fclk_hz=2400}
+    model::write_text $work/short$tone.sp [model::quadrature_deck $work/short$tone.record [list 10 1 $tone 1] {0.12 0.32}]
+    set text [model::spice $work/short$tone.sp]
+    set clocked_rejection($tone) [expr {[model::figure $text gain_10hz_db] - [model::figure $text gain_${tone}hz_db]}]
+}
+check model_clock_follows {[near $clocked_rejection(60) $rejection 0.05]} "$clocked_rejection(60) against $rejection"
+check model_clock_moves_notch {$clocked_rejection(50) < 10.0} $clocked_rejection(50)
+check model_three_tones_fail {[catch {model::simulate $binary $work/short.params $work/three.record 0.01 {10 1 50 1 60 1}}]}
 check model_missing_params_fails {[catch {model::simulate $binary $work/none.params $work/none.record 0.01 {10 1}}]}
 model::write_text $work/partial.params "opamp_gain 1e4\n"
 check model_partial_params_fails {[catch {model::simulate $binary $work/partial.params $work/partial.record 0.01 {10 1}}]}
