@@ -1,6 +1,8 @@
 clock generator driving four phase lines
+* fclk is raised to 2400 for the 60 Hz mode
+.param fclk=2000
 vsupply vdd 0 {vdd}
-vclock source 0 pulse(0 {vdd} 250u 20n 20n {250u - 20n} 500u)
+vclock source 0 pulse(0 {vdd} {0.5/fclk} 20n 20n {0.5/fclk - 20n} {1/fclk})
 rclock source clk 1k
 xclock vdd 0 clk phi1 phi1b phi2 phi2b clkgen
 

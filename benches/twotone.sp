@@ -1,5 +1,9 @@
-whole channel, 10 Hz and 50 Hz at 1 mV each, gain and 50 Hz rejection
+whole channel, 10 Hz and a mains tone at 1 mV each, gain and mains rejection
 .include ../spice/rosnotch.spice
+
+* the mains tone follows the clock, 60 Hz at 2400; vnotch only carries notch_hz to the control code
+.param fclk=2000 notch_hz={fclk/40}
+vnotch notch_probe 0 {notch_hz}
 
 vsupply vdd 0 {vdd}
 xchannel vdd 0 inp inn clk outp outn rosnotch
@@ -7,15 +11,15 @@ xchannel vdd 0 inp inn clk outp outn rosnotch
 * electrodes, each tone 1 mV differential about vdd/2
 vcommon common 0 {vdd/2}
 vp10 p10 common sin(0 0.5m 10)
-vp50 sp p10 sin(0 0.5m 50)
+vpmains sp p10 sin(0 0.5m {notch_hz})
 vn10 n10 common sin(0 -0.5m 10)
-vn50 sn n10 sin(0 -0.5m 50)
+vnmains sn n10 sin(0 -0.5m {notch_hz})
 rep sp inp 51k
 cep sp inp 47n
 ren sn inn 51k
 cen sn inn 47n
 
-vclock source 0 pulse(0 {vdd} 250u 20n 20n {250u - 20n} 500u)
+vclock source 0 pulse(0 {vdd} {0.5/fclk} 20n 20n {0.5/fclk - 20n} {1/fclk})
 rclock source clk 1k
 
 cloadp outp 0 2p
@@ -36,7 +40,7 @@ let quad_to = 0.32
 let tone_hz = 10
 .include lib/tone_gain.sp
 let gain_db = tone_gain_db
-let tone_hz = 50
+let tone_hz = @vnotch[dc]
 .include lib/tone_gain.sp
 let rejection_db = gain_db - tone_gain_db
 echo "gain_db = $&gain_db"
