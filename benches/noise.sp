@@ -53,8 +53,9 @@ let fold_high = 150
 let fold_gain = 10^($gain_db_value/20)
 .include lib/fold.sp
 
-* input capacitor: 215 units of 0.102 pF
-let pr_cin = 21.9e-12
+* input capacitor as the simulator has it at this corner
+let fe_cin = @c.xfe.xcore.xcinp.c1[capacitance]
+let pr_cin = fe_cin
 let pr_hp = $hp_hz_value
 let pr_gain = fold_gain
 let pr_temp = @rep[temp]
@@ -62,10 +63,23 @@ let pr_low = 0.5
 let pr_high = 150
 .include lib/pr_noise.sp
 
+* notch sampling: the band-pass and the summer each take 8 of the sampling load's 16 units
+let ktc_cap = @c.xloadp.xsample.c1[capacitance]/2
+let ktc_stages = 2
+let ktc_fclk = 2000
+let ktc_temp = @rep[temp]
+let ktc_low = 0.5
+let ktc_high = 150
+let ktc_gain = fold_gain
+.include lib/ktc_noise.sp
+
+* each analysis makes a new current plot, so the results go on as strings
 set noise_value = "$&noise_uvrms"
 set fold_value = "$&fold_uvrms"
 set pr_value = "$&pr_uvrms"
 set pr_g_value = "$&pr_g"
+set cin_value = "$&fe_cin"
+set ktc_value = "$&ktc_uvrms"
 
 * the other paths from each input to a fixed level (clamps, reset switch, detector) leave the
 * high-pass corner in place, so their conductance is the common-mode one less the pseudo-resistor's
@@ -75,21 +89,24 @@ alter @ignn[acmag]=1
 ac lin 1 1m 1m
 let cm_g = real(2/(v(xfe.xcore.gp) + v(xfe.xcore.gn)))
 let gate_g = cm_g - $pr_g_value
-let gate_cin = 21.9e-12
+let gate_cin = $cin_value
 let gate_temp = @rep[temp]
 let gate_low = 0.5
 let gate_high = 150
 .include lib/gate_noise.sp
 
-let irn_uvrms = sqrt($noise_value^2 + $fold_value^2 + $pr_value^2 + gate_uvrms^2)
+let irn_uvrms = sqrt($noise_value^2 + $fold_value^2 + $pr_value^2 + gate_uvrms^2 + $ktc_value^2)
 let cm_g_ps = 1e12*cm_g
 let pr_g_ps = 1e12*$pr_g_value
-echo "estimate from .noise, 0.5 to 150 Hz, with fold-over at 2 kHz, pseudo-resistor and input-path terms"
+let cin_pf = 1e12*$cin_value
+echo "estimate from .noise, 0.5 to 150 Hz, with fold-over at 2 kHz, pseudo-resistor, input-path and notch sampling terms"
 echo "irn_uvrms = $&irn_uvrms"
 echo "noise_only_uvrms = $noise_value"
 echo "fold_estimate_uvrms = $fold_value"
 echo "pr_estimate_uvrms = $pr_value"
 echo "gate_estimate_uvrms = $&gate_uvrms"
+echo "ktc_estimate_uvrms = $ktc_value"
+echo "cin_pf = $&cin_pf"
 echo "cm_g_ps = $&cm_g_ps"
 echo "pr_g_ps = $&pr_g_ps"
 .endc
