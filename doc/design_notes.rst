@@ -387,3 +387,90 @@ Whole-channel offset run
 `make channel-offset` (corners/records.toml, tt, extracted notch core, front end with the input
 reset but before the output swing detector) gave a 10 Hz gain shift of 0.0021 dB under a 300 mV
 electrode offset of either sign, against the specification's 1 dB.
+
+Noise: notch sampling and the input capacitor
+---------------------------------------------
+
+The noise estimate first left out the notch's own sampling noise and took the input capacitor
+as a fixed 21.9 pF at every corner. Each stage samples the front-end output onto 8 units a side
+in phi1 and empties them in phi2, which leaves 2kT/C a side and 4kT/C differential in every
+clock period, spread evenly from 0 to fclk/2. The noise bench now adds that in-band share,
+divided by the front end's gain, as its own term (benches/lib/ktc_noise.sp). The whole of it is
+counted as noise on the front-end output, which overstates the band-pass path. C is read from
+the sampling load's MIM instance as the simulator has it at the corner, and Cin from the input
+capacitor's instance in the same way, so the pseudo-resistor and input-path terms follow the
+MIM corner (Cin is 25.2 pF at ss_cold and 19.0 pF at ff_hot). Figures from `signoff sim
+signoff/rosnotch.toml noise --corner C --samples 0` at commit 094e9bd, schematic front end:
+
+========================== ======== ======== ========
+Term (uVrms)               tt       ss_cold  ff_hot
+========================== ======== ======== ========
+.noise, 0.5 to 150 Hz      11.40    11.79    11.16
+fold-over at 2 kHz         5.30     4.87     5.83
+pseudo-resistors           1.49     1.13     2.08
+other input paths          0.35     0.11     4.35
+notch sampling (kT/C)      1.14     1.01     1.31
+total, irn_uvrms           12.71    12.85    13.54
+========================== ======== ======== ========
+
+Both noise rows (25 uVrms, and 15 uVrms as a stretch) hold at the three corners.
+
+Offset bench
+------------
+
+The offset bench first set the 300 mV in the DC level of the electrode source, so the operating
+point charged the input capacitor to it and the gates never saw a step. A front end with a DC
+path from its inputs would have passed as well. The offset now steps in at 50 ms through the
+electrode model, at a zero of the 10 Hz tone, and the gain is taken over 0.45 to 0.65 s, after
+the front end has come back through its own input reset and common-mode path. The reset closes
+on every step at the three corners. The shift is 0.075 dB at tt, 0.042 dB at ss_cold and
+0.061 dB at ff_hot (`signoff sim signoff/rosnotch.toml offset --corner C --samples 0`, commit
+7617a40 at tt, and at ss_cold and ff_hot the same deck before the compose change below, which
+leaves positive gains as they were; schematic front end), against the specification's 1 dB.
+
+A copy of the project whose bench adds 10 MOhm from each electrode to its gate, with the
+electrodes at 0.65 V so that the operating point still converges, read 42.44 dB without the
+step and -12.61 and -9.17 dB after it, a shift of 55.05 dB, and missed the row at tt. That copy
+first gave no figure at all, because ngspice's compose reads a negative value after another as
+a difference and merged the two gains into one. The bench now puts each value in parentheses.
+
+Model lump across the halves
+----------------------------
+
+The model's lumping counted a capacitor from a node to its own mirror image (swp to swn, for
+example) at its value to ground. In the half circuit the middle of such a capacitor is the
+virtual ground, and the one capacitor serves both halves, so it is twice its value to ground.
+tcl/model_params.tcl now counts it so, with a test of a 3 fF bridge against 3 fF from each half
+to vss. The extracted core has such capacitors of 1.6 to 6.1 fF on bp, out, vg, lb and the
+summer's vg, none on fl, sw, x, ib, bx or top, and the model's rejection reads as before to
+0.01 dB (44.58 dB at ss_cold, 42.35 dB at ff_hot, `signoff sim signoff/rosnotch.toml model
+--corner C --samples 0` at commits 094e9bd and 7617a40, whose model code is the same).
+
+60 Hz mode
+----------
+
+The two-tone and clock-generator benches take the clock and the mains tone as the parameters
+fclk and notch_hz, and the 60 Hz rows set them with their `at` key, so that no deck is copied.
+`signoff sim` with `--corner` runs every `at` point of the bench's rows as well as a point given
+by `--at`, so a 2.4 kHz two-tone at one corner is best run as `--at fclk=2400` alone, with
+notch_hz following the clock. The notch document gives the rows and their figures.
+
+The mode-switch measurement first used windows of 0.1 s for both tones, which the quadrature
+refuses for 10 Hz, since a single period does not reject a slow baseline under the Hann
+weighting. The 10 Hz reference now comes from the last 0.2 s of the run, and only the 60 Hz gain
+is taken in the sliding windows, where one whole period of 10 Hz drops out. At every corner the
+first window after the switch already holds 30 dB (38.2 dB at tt, 39.1 dB at ss_cold and
+38.2 dB at ff_hot), so the row reads the measurement's floor of 0.1 s.
+
+Op-amp loops on the extracted op-amp
+------------------------------------
+
+The op-amp loop benches still run on the schematic op-amp. A scratch configuration that
+included the channel's and gave sc_ota its layout (build/layout/sc_ota.gds from `make
+layout-cells`) made signoff extract the op-amp and put it into bandpass_loop at tt. Magic
+numbers the extracted devices X0 to X34, so the saturation measure, which names the schematic's
+devices (m.xota.xm2 and the rest), stopped with missing devices and ngspice voided the run. The
+loop figures of that run were 84.2 deg and 53.5 deg common mode (85.2 and 55.5 deg on the
+schematic), but the phi2 loop gain read 61.5 dB against 75.5 dB and the phi2 return ratio was not
+positive at the lowest frequency. That difference is not explained yet, and summer_loop was not
+tried. The row stays in the pending list.

@@ -83,8 +83,9 @@ Model bench
 The model bench (`signoff sim signoff/rosnotch.toml model --corner C`) runs tcl/model.tcl once
 for each corner. It prints the parameters with the simulation each came from, then the model's
 gain_db, rejection_db (two-tone of 1 mV at 10 Hz and 50 Hz, 0.32 s) and edge_db (150 Hz against
-10 Hz). The model's output is measured by the transistor benches' own quadrature, run in ngspice
-on a stepped source that replays the model's record. At tt the bench also runs the twotone deck
+10 Hz), and the same three at the 2.4 kHz clock with a 60 Hz tone in place of 50 Hz (gain60_db,
+rejection60_db, edge60_db). The model's output is measured by the transistor benches' own
+quadrature, run in ngspice on a stepped source that replays the model's record. At tt the bench also runs the twotone deck
 on the channel with the notch core of the same netlist and prints error_db, the absolute
 difference of the two rejections. A corner takes about 20 s, and tt about 5 minutes more for
 the transistor run.

@@ -221,3 +221,49 @@ residual against the computed 0.079 %, and the worst sample lies 2.1 computed si
 nominal residual. The first 8 samples, which are the ones CI runs, lie between 43.19 and
 45.98 dB. The extracted core's nominal residual is three times the schematic's, mostly from the
 capacitance of the cdamp top plates (swp) to ground, which the layout document lists.
+
+60 Hz mode
+----------
+
+Every coefficient of both stages is a capacitor ratio applied once a clock period, so the
+transfer depends on frequency only through z = exp(j 2 pi f / fclk). Clocked at 2.4 kHz, the
+same circuit puts its zeros at 60 Hz, and the band-pass poles and the summer pole move up by the
+same factor of 1.2. The front end does not depend on the clock, but it has 208 us to settle in
+each half-period in place of 250 us, which is a case of the settling bench. The 10 Hz gain moves
+by less than 0.03 dB between the two clocks, and the response at 150 Hz gains about 0.03 dB,
+because 150 Hz then lies at a smaller fraction of the clock.
+
+The 60 Hz rows run the two-tone and clock-generator benches with their parameters fclk (the
+clock) and notch_hz (the mains tone, fclk/40 unless given) set by the row's `at` key. The
+two-tone window, 0.12 to 0.32 s, holds whole periods of 10 Hz and 60 Hz. The model bench runs
+the model with the same parameters at both clocks.
+
+The mode-switch bench changes the clock from 2 kHz to 2.4 kHz while the channel runs, with a
+10 Hz and a 60 Hz tone at the electrodes. The clock is one source through 1 kOhm with 20 ns
+edges, whose last 2 kHz pulse ends on its falling edge at 60 ms and which then continues at
+2.4 kHz from a low half-period. The measurement (benches/lib/switch_settle.sp) takes the 60 Hz
+gain in windows of 0.1 s (six periods of 60 Hz and one of 10 Hz, so the 10 Hz tone drops out)
+that start at the switch and step by 1/240 s, against the 10 Hz gain of the last 0.2 s. The
+figure is the end of the first window from which every later window holds 30 dB, measured from
+the switch. Its floor is one window, 0.1 s, so it bounds the time from above.
+
+Rows of the 60 Hz mode (`signoff sim signoff/rosnotch.toml BENCH --corner C --samples 0`, with
+`--at fclk=2400` for twotone and for clkgen at tt):
+
+=========================== ========= =============== ======== ======== ======== =====================
+Row                         Unit      Limit           tt       ss_cold  ff_hot   Source
+=========================== ========= =============== ======== ======== ======== =====================
+gain_10hz_60hz_mode         dB        39 to 41        40.40    40.40    40.39    extracted notch core
+rejection_60hz              dB        at least 30     43.73    45.25    43.08    extracted notch core
+rejection_60hz_stretch      dB        at least 40     43.73    45.25    43.08    extracted notch core
+mode_switch_settling        s         at most 0.2     0.1      0.1      0.1      extracted notch core
+clock_nonoverlap_60hz_mode  ns        at least 100    257      447      184      schematic
+model_gain_60hz_mode        dB        39 to 41        40.34    40.36    40.37    model
+model_rejection_60hz        dB        at least 30     43.53    44.60    42.38    model
+model_band_edge_60hz_mode   dB        at least -3     -1.306   -1.315   -1.290   model
+=========================== ========= =============== ======== ======== ======== =====================
+
+The decks and the model code that made these figures are those of commit 7617a40. A two-tone run
+took 400 to 460 s of CPU time and a mode-switch run 325 to 360 s. The first window after the
+switch already holds 38.2 dB at tt, and windows that start 40 ms or more after it read within
+0.2 dB of the steady 43.7 dB.
