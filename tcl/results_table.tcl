@@ -9,7 +9,7 @@ namespace eval results {}
 set results::corners {tt ss_cold ff_hot}
 
 # benches whose circuit holds the extracted notch core; the model bench's own figures are the model's
-set results::extracted_benches {twotone notch settle bandedge input_range}
+set results::extracted_benches {twotone notch settle bandedge input_range mode_switch}
 
 proc results::read_values {path} {
     if {![file readable $path]} {
@@ -34,14 +34,38 @@ proc results::read_values {path} {
         if {[regexp {^(\S+) sample \d+$} $where -> corner]} {
             set samples [expr {[dict exists $values $row samples] ? [dict get $values $row samples] : {}}]
             dict set values $row samples [linsert $samples end $value]
-        } elseif {![dict exists $values $row at $where]} {
-            dict set values $row at $where $value
+            continue
+        }
+        set corner [lindex $where 0]
+        set mode [results::mode [lrange $where 1 end]]
+        if {$mode eq ""} {
+            error "$path: $row at $where is at a point of no known mode"
+        }
+        if {![dict exists $values $row $mode $corner]} {
+            dict set values $row $mode $corner $value
         }
     }
     return $values
 }
 
-# the [[spec]] tables of simple TOML files, in order: name, figure, min, max, unit, stretch
+# the clock of a run's point: 60 Hz at fclk=2400, 50 Hz where the point sets no clock
+proc results::mode {point} {
+    set clock ""
+    foreach setting $point {
+        if {[regexp {^fclk=([0-9.eE+-]+)$} $setting -> clock]} {
+            break
+        }
+    }
+    if {$clock eq ""} {
+        return 50
+    }
+    if {[string is double -strict $clock] && $clock == 2400} {
+        return 60
+    }
+    return ""
+}
+
+# the [[spec]] tables of simple TOML files, in order: name, figure, min, max, unit, stretch, at
 proc results::read_rows {paths} {
     set rows {}
     foreach path $paths {
@@ -70,6 +94,8 @@ proc results::read_rows {paths} {
                 dict set current $key $value
             } elseif {[regexp {^stretch\s*=\s*true} $line]} {
                 dict set current stretch 1
+            } elseif {[regexp {^at\s*=\s*\{(.*)\}} $line -> point]} {
+                dict set current at [string map {" " ""} $point]
             }
         }
         if {[dict size $current]} {
@@ -110,17 +136,45 @@ proc results::number {value} {
     format %.4g $value
 }
 
-# cells of one row: a figure a corner, or the range of the samples under tt
-proc results::cells {values name} {
-    if {[dict exists $values $name samples]} {
+# a row of the 60 Hz mode sets the 2.4 kHz clock, or names 60 Hz and sets no point
+proc results::sixty {row} {
+    if {[dict exists $row at]} {
+        return [regexp {(^|,)fclk=2400(\.0*)?(,|$)} [dict get $row at]]
+    }
+    string match *60hz* [dict get $row name]
+}
+
+# the 50 Hz row that a 60 Hz row stands beside: the same limit, and the same figure or the one
+# that the 60 Hz figure names with its 60 taken out (model.gain60_db beside model.gain_db)
+proc results::partner {row rows} {
+    set figure [dict get $row figure]
+    regsub {60(_[a-z]+)$} $figure {\1} plain
+    foreach other $rows {
+        if {[results::sixty $other]} {
+            continue
+        }
+        if {[dict get $other figure] ni [list $figure $plain]} {
+            continue
+        }
+        if {[results::limit $other] eq [results::limit $row] && [dict exists $other stretch] == [dict exists $row stretch]} {
+            return [dict get $other name]
+        }
+    }
+    return ""
+}
+
+# cells of one row in one mode: a figure a corner, or the range of the samples under tt
+proc results::cells {values name {mode 50}} {
+    if {$mode == 50 && [dict exists $values $name samples]} {
         set samples [dict get $values $name samples]
         set low [tcl::mathfunc::min {*}$samples]
         set high [tcl::mathfunc::max {*}$samples]
         return [list "[results::number $low] to [results::number $high] ([llength $samples] samples)" "" ""]
     }
+    set cells {}
     foreach corner $results::corners {
-        if {[dict exists $values $name at $corner]} {
-            lappend cells [results::number [dict get $values $name at $corner]]
+        if {[dict exists $values $name $mode $corner]} {
+            lappend cells [results::number [dict get $values $name $mode $corner]]
         } else {
             lappend cells ""
         }
@@ -128,8 +182,31 @@ proc results::cells {values name} {
     return $cells
 }
 
+# a 60 Hz row's figures: at its 2.4 kHz points, or plain where the row sets no point
+proc results::cells_sixty {values row} {
+    set name [dict get $row name]
+    set mode [expr {[dict exists $row at] ? 60 : 50}]
+    results::cells $values $name $mode
+}
+
 proc results::table {values rows format} {
-    set header [list Row Limit {*}$results::corners Source]
+    set header [list Row Limit {*}$results::corners {*}[lmap corner $results::corners {string cat $corner " 60 Hz"}] Source]
+    set blank [lrepeat [llength $results::corners] ""]
+    set partners {}
+    set alone {}
+    foreach row $rows {
+        if {![results::sixty $row]} {
+            continue
+        }
+        set partner [results::partner $row $rows]
+        if {$partner eq ""} {
+            lappend alone [dict get $row name]
+        } elseif {![dict exists $partners $partner]} {
+            dict set partners $partner $row
+        } else {
+            lappend alone [dict get $row name]
+        }
+    }
     set body {}
     set seen {}
     foreach row $rows {
@@ -138,14 +215,35 @@ proc results::table {values rows format} {
             continue
         }
         lappend seen $name
+        set sixty [results::sixty $row]
+        if {$sixty && $name ni $alone} {
+            continue
+        }
         set unit [expr {[dict exists $row unit] ? " ([dict get $row unit])" : ""}]
         set stretch [expr {[dict exists $row stretch] ? ", stretch" : ""}]
-        if {![dict exists $values $name]} {
+        set label $name
+        set cells60 $blank
+        if {$sixty} {
+            set cells $blank
+            set cells60 [results::cells_sixty $values $row]
+            if {![dict exists $values $name]} {
+                set cells60 [list "no figure" "" ""]
+            }
+        } elseif {![dict exists $values $name]} {
             set cells [list "no figure" "" ""]
         } else {
             set cells [results::cells $values $name]
         }
-        lappend body [list $name$unit "[results::limit $row]$stretch" {*}$cells [results::source [dict get $row figure]]]
+        if {[dict exists $partners $name]} {
+            set other [dict get $partners $name]
+            set label "$name, [dict get $other name]"
+            if {[dict exists $values [dict get $other name]]} {
+                set cells60 [results::cells_sixty $values $other]
+            } else {
+                set cells60 [list "no figure" "" ""]
+            }
+        }
+        lappend body [list $label$unit "[results::limit $row]$stretch" {*}$cells {*}$cells60 [results::source [dict get $row figure]]]
     }
     if {$format eq "md"} {
         set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
