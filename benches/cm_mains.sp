@@ -1,11 +1,12 @@
 front-end 10 Hz gain under a 50 Hz common mode on both electrodes, against the plain gain
 .include ../spice/frontend.spice
 
-* mains amplitude: a patch on the chest couples to the skin through its own board and pads
-* (about 100 pF) some twenty times more than to earth (a few pF), so of the 1 to 2 V of mains
-* that a body indoors carries against earth, the electrodes see about 100 mV against the chip
+* mains amplitude: a patch couples to the skin through its own board and pads (about 100 pF)
+* some twenty times more than to earth (a few pF), so of the 1 to 2 V of mains that a body
+* indoors carries against earth the electrodes see about 50 to 100 mV against the chip;
+* 300 mV covers a poorly coupled patch and a body near mains wiring
 .param mains=0
-.param amplitude=0.1
+.param amplitude=0.3
 vdd vdd 0 {vdd}
 xbias vdd 0 ib_fe ib_bp ib_sum vcm vpr bias
 xfe vdd 0 ep en outp outn ib_fe vcm vpr frontend

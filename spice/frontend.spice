@@ -14,8 +14,8 @@ xcfp gp outn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=2 m=2
 xcfn gn outp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=2 m=2
 
 * pseudo-resistors across the feedback capacitors
-xprp gp outn vpr vcm vss pseudo_res
-xprn gn outp vpr vcm vss pseudo_res
+xprp gp outn vpr vcm vss vdd pseudo_res
+xprn gn outp vpr vcm vss vdd pseudo_res
 
 xota vdd vss gp gn otap otan ibias vcm fe_ota
 
