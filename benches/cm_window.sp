@@ -61,6 +61,20 @@ echo "window_low_mv = $&window_low_mv"
 echo "single_high_mv = $&single_high_mv"
 echo "single_low_mv = $&single_low_mv"
 
+* the standing level against half the window on its own side; a side whose edge lies on the
+* wrong side of vcm leaves no figure
+unlet standing_window_fraction
+let half_high_mv = window_high_mv/2
+let half_low_mv = -window_low_mv/2
+if half_high_mv > 0 and half_low_mv > 0
+  let standing_now = $standing_value
+  let standing_above = standing_now ge 0
+  let standing_window_fraction = standing_above*standing_now/half_high_mv - (1 - standing_above)*standing_now/half_low_mv
+else
+  echo "Error: a window edge lies on the wrong side of vcm"
+end
+echo "standing_window_fraction = $&standing_window_fraction"
+
 let margin_high = window_high_mv - $standing_value
 let margin_low = $standing_value - window_low_mv
 compose smallest_values values $&margin_high $&margin_low

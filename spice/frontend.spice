@@ -21,6 +21,9 @@ xota vdd vss gp gn otap otan ibias vcm fe_ota
 
 * input reset: while the gates leave the detector's window, a switch shorts each feedback capacitor
 xdetect vdd vss gp gn vcm vpr cm_rst cm_rstb cm_detect
+
+* common-mode restoring currents, equal into both inputs, for electrode drift inside the window
+xrestore vdd vss gp gn vcm vpr cm_restore
 xreset gp gn outn outp rst rstb vcm vss input_reset
 
 * outputs standing near opposite rails close the reset too, since an electrode step of a few

@@ -88,15 +88,15 @@ C {lab_pin.sym} 1060 470 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 530 0 0 {name=l118 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 1020 500 0 0 {name=l119 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1060 500 0 0 {name=l120 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=MNC W=4 L=1 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=MNC W=4 L=1 mult=10 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 1320 470 0 0 {name=l121 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1320 530 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 500 0 0 {name=l123 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 1320 500 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {on vpr like the replica sinks, some 40 times the current} 1340 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 500 0 0 {name=MNS W=4 L=1 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+T {ten units on vpr, some 0.4 nA at tt, so that the lvt follower keeps 0.1 V of drive over its leakage at ff_hot} 1340 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 500 0 0 {name=MNS W=4 L=1 mult=10 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 1580 470 0 0 {name=l125 sig_type=std_logic lab=copy}
 C {lab_pin.sym} 1580 530 0 0 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 500 0 0 {name=l127 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 1580 500 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {sink of the MD branch, some 40 pA so that copy slews with 300 mV of mains on the wells} 1600 430 0 0 0.18 0.18 {}
+T {sink of the MD branch, as MNC} 1600 430 0 0 0.18 0.18 {}
