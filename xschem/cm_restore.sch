@@ -11,7 +11,7 @@ C {ipin.sym} -200 -280 0 0 {name=p3 lab=a}
 C {ipin.sym} -200 -240 0 0 {name=p4 lab=b}
 C {ipin.sym} -200 -200 0 0 {name=p5 lab=vcm}
 C {ipin.sym} -200 -160 0 0 {name=p6 lab=vpr}
-T {a and b take only gates and the drains of the restoring sources, which are off at rest with their sources past the rail} -200 -550 0 0 0.2 0.2 {}
+T {a and b take only gates and one terminal of each restoring device, which is off at rest with its other terminal past the rail} -200 -550 0 0 0.2 0.2 {}
 T {dead band n Ut ln 3 either side of vcm, against n Ut ln 6 for the reset window of cm_detect} -200 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNT W=4 L=1 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tn}
@@ -55,23 +55,23 @@ C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MPI1 W=0.42 L=10 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 30 0 0 {name=l30 sig_type=std_logic lab=skn}
-C {lab_pin.sym} 1800 0 0 0 {name=l31 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 1800 0 0 0 {name=l31 sig_type=std_logic lab=pq}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {long inverter to keep its crossing current low on slow edges} 1860 -70 0 0 0.18 0.18 {}
+T {pull-down of skn, with a current-source pull-up: a fully-on device at zero current gives negative noise in BSIM4} 1860 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MNI1 W=0.42 L=10 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l33 sig_type=std_logic lab=skn}
 C {lab_pin.sym} 2100 30 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 0 0 0 {name=l35 sig_type=std_logic lab=sy}
 C {lab_pin.sym} 2100 0 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 0 0 0 {name=MOA W=0.42 L=1 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
-C {lab_pin.sym} 2360 -30 0 0 {name=l37 sig_type=std_logic lab=a}
-C {lab_pin.sym} 2360 30 0 0 {name=l38 sig_type=std_logic lab=skn}
+C {lab_pin.sym} 2360 -30 0 0 {name=l37 sig_type=std_logic lab=skn}
+C {lab_pin.sym} 2360 30 0 0 {name=l38 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2320 0 0 0 {name=l39 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 2360 0 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {restoring sinks, mirrors of MND, narrow to keep their drain junctions on a and b small; with skn at vdd they are off} 2380 -70 0 0 0.18 0.18 {}
+T {restoring sinks, mirrors of MND, narrow to keep their junctions on a and b small; with skn at vdd they are off, and drawn with skn as drain so that they sit in forward mode at rest} 2380 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=MOB W=0.42 L=1 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
-C {lab_pin.sym} 2620 -30 0 0 {name=l41 sig_type=std_logic lab=b}
-C {lab_pin.sym} 2620 30 0 0 {name=l42 sig_type=std_logic lab=skn}
+C {lab_pin.sym} 2620 -30 0 0 {name=l41 sig_type=std_logic lab=skn}
+C {lab_pin.sym} 2620 30 0 0 {name=l42 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2580 0 0 0 {name=l43 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 2620 0 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNQ W=4 L=1 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
@@ -129,21 +129,21 @@ C {lab_pin.sym} 2360 370 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2360 430 0 0 {name=l82 sig_type=std_logic lab=skp}
 C {lab_pin.sym} 2320 400 0 0 {name=l83 sig_type=std_logic lab=uy}
 C {lab_pin.sym} 2360 400 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {long inverter} 2380 330 0 0 0.18 0.18 {}
+T {pull-up of skp, with a current-source pull-down as MPI1} 2380 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MNI2 W=0.42 L=10 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 2620 370 0 0 {name=l85 sig_type=std_logic lab=skp}
 C {lab_pin.sym} 2620 430 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2580 400 0 0 {name=l87 sig_type=std_logic lab=uy}
+C {lab_pin.sym} 2580 400 0 0 {name=l87 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 2620 400 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 400 0 0 {name=MQA W=0.42 L=1.7 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
-C {lab_pin.sym} 2880 370 0 0 {name=l89 sig_type=std_logic lab=skp}
-C {lab_pin.sym} 2880 430 0 0 {name=l90 sig_type=std_logic lab=a}
+C {lab_pin.sym} 2880 370 0 0 {name=l89 sig_type=std_logic lab=a}
+C {lab_pin.sym} 2880 430 0 0 {name=l90 sig_type=std_logic lab=skp}
 C {lab_pin.sym} 2840 400 0 0 {name=l91 sig_type=std_logic lab=pq}
 C {lab_pin.sym} 2880 400 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {restoring sources, mirrors of MPQ at its width-to-length ratio, narrow as MOA; with skp at vss they are off} 2900 330 0 0 0.18 0.18 {}
+T {restoring sources, mirrors of MPQ at its width-to-length ratio, narrow as MOA; with skp at vss they are off, drain on skp as MOA} 2900 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 400 0 0 {name=MQB W=0.42 L=1.7 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
-C {lab_pin.sym} 3140 370 0 0 {name=l93 sig_type=std_logic lab=skp}
-C {lab_pin.sym} 3140 430 0 0 {name=l94 sig_type=std_logic lab=b}
+C {lab_pin.sym} 3140 370 0 0 {name=l93 sig_type=std_logic lab=b}
+C {lab_pin.sym} 3140 430 0 0 {name=l94 sig_type=std_logic lab=skp}
 C {lab_pin.sym} 3100 400 0 0 {name=l95 sig_type=std_logic lab=pq}
 C {lab_pin.sym} 3140 400 0 0 {name=l96 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPN W=1 L=4 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
