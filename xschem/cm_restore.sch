@@ -52,13 +52,13 @@ C {lab_pin.sym} 1580 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 30 0 0 {name=l26 sig_type=std_logic lab=sy}
 C {lab_pin.sym} 1540 0 0 0 {name=l27 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MPI1 W=0.42 L=10 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MPI1 W=0.42 L=1 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 30 0 0 {name=l30 sig_type=std_logic lab=skn}
 C {lab_pin.sym} 1800 0 0 0 {name=l31 sig_type=std_logic lab=pq}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {pull-down of skn, with a current-source pull-up: a fully-on device at zero current gives negative noise in BSIM4} 1860 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MNI1 W=0.42 L=10 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+T {pull-down of skn against the current source MPI1, long so that the low level of sy (the tail node, near 0.3 V) leaves it weaker than MPI1; a fully-on pull-up at zero current would give negative noise in BSIM4, and 0.42 um at 20 um gives NaN noise} 1860 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MNI1 W=0.5 L=20 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l33 sig_type=std_logic lab=skn}
 C {lab_pin.sym} 2100 30 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 0 0 0 {name=l35 sig_type=std_logic lab=sy}
@@ -124,13 +124,13 @@ C {lab_pin.sym} 2100 370 0 0 {name=l77 sig_type=std_logic lab=uy}
 C {lab_pin.sym} 2100 430 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 400 0 0 {name=l79 sig_type=std_logic lab=ux}
 C {lab_pin.sym} 2100 400 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 400 0 0 {name=MPI2 W=0.42 L=10 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 400 0 0 {name=MPI2 W=0.5 L=20 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 2360 370 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2360 430 0 0 {name=l82 sig_type=std_logic lab=skp}
 C {lab_pin.sym} 2320 400 0 0 {name=l83 sig_type=std_logic lab=uy}
 C {lab_pin.sym} 2360 400 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {pull-up of skp, with a current-source pull-down as MPI1} 2380 330 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MNI2 W=0.42 L=10 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+T {pull-up of skp against the current source MNI2, long as MNI1} 2380 330 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MNI2 W=0.42 L=1 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 2620 370 0 0 {name=l85 sig_type=std_logic lab=skp}
 C {lab_pin.sym} 2620 430 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 400 0 0 {name=l87 sig_type=std_logic lab=nq}
