@@ -38,8 +38,10 @@ ctp sp twinp 47n
 rtn sn twinn 51k
 ctn sn twinn 47n
 
-* clock rising 125 us before each crest, so that phi1 is centred on it
-vclock source 0 pulse(0 {vdd} 375u 20n 20n {250u - 20n} 500u)
+* clock rising a quarter period before each crest, so that phi1 is centred on it; the crests
+* fall on whole periods at 2 and 2.4 kHz
+.param fclk=2000
+vclock source 0 pulse(0 {vdd} {0.75/fclk} 20n 20n {0.5/fclk - 20n} {1/fclk})
 rclock source clk 1k
 
 .nodeset v(xbias.n1)=0.55 v(xbias.p1)=1.1 v(vcm)=0.65 v(vpr)=0.2 v(xbias.st)=0
