@@ -201,6 +201,41 @@ their current from a pfet diode whose copy pulls sw up against the vpr sinks, so
 rail to rail whatever the output levels, and the same step closes the reset 75 ms after it
 (scratch run of the overload deck at ss_cold).
 
+With 300 mV of 50 Hz common mode on both electrodes the 10 Hz gain fell by 2.0 dB at tt and
+ss_cold (0.7 dB at 200 mV). The input-side half of each pseudo-resistor took its gate bias from a
+replica hung from vcm, while its source, the amplifier input, followed the electrode common mode
+at 99 %, so the half turned on over part of every mains period and the high-pass corner rose.
+The replica now hangs from copy, a low-impedance copy of the input: an lvt follower on the input
+and a matched lvt diode below it, each carrying about 0.4 nA from ten vpr units, so that the
+follower's level shift cancels. The n-wells of the replica and the upper clamp sit on copy too.
+With them on the follower's output (boot) the operating point failed at tt, and with the
+follower at 40 pA its lvt leakage at ff_hot exceeded the bias and copy fell 50 mV below the
+input. With the input-side half's well on copy as well, frontend_loop found no high-pass corner
+at ff_hot (about 2 mHz in an AC run by hand): there the half's channel is nearly off, because its
+replica's drain junctions leak more than the replica current, and the feedback path from the
+middle node ran through the half's drain-to-well junction, which then ended on copy. That well
+is back on the input. The shift at 300 mV is 0.006 dB at tt and 0.003 dB at ss_cold (cm_mains).
+
+Slow electrode drift fired the feedback-capacitor reset: at tt a 50 mV/s common-mode ramp reached
+the detector's window twice in 3 s, and 0.5 V/s five times a second at every corner, each time
+clearing the differential output. The pseudo-resistors restore at most about 1.5 mV/s. cm_restore
+now pulls the common mode back with equal currents into both inputs once it leaves a dead band of
+n Ut ln 3 (about 0.6 of the reset window), about 40 pA a side at tt against 11 pA for 0.5 V/s on
+21.9 pF, and it is off at rest. In its first form the restoring sinks were 4 um wide, and their
+drain junctions on the inputs leaked 0.45 pA at ff_hot. The standing level went to -39 mV, where
+the restoring sources held it, against +0.7 mV before. The restoring devices are now 0.42 um wide,
+and the standing level reads +3.7 mV at ff_hot (cm_window).
+
+The first cm_restore switched its restoring devices by driving their sources with CMOS
+inverters. At rest one device of each inverter was fully on at zero current, and the noise
+bench's fold-over term came out NaN, from some bands above 14 kHz. Pull-ups and pull-downs that
+are current sources fixed the noise run but lost to the comparators' output levels, which stop
+at the tail node (about 0.3 V) and leave the restoring sinks and sources both on, 9.6 pA each
+against each other at tt. The inverters now pair a current source of about 70 pA with a long
+0.5 um / 20 um switch. The restoring devices are drawn with their far terminal as drain, so that
+they sit in forward mode when off, and 0.42 um / 20 um devices, which gave NaN as well, were
+widened to 0.5 um.
+
 Notch core
 ----------
 

@@ -21,11 +21,20 @@ long (1 um / 10 um) to keep the common-mode loop well below the pole at the sink
 front end draws 5.55 uA at tt.
 
 pseudo_res is a series pair of standard-threshold pfet_01v8 halves (0.42 um / 20 um). The half
-at the amplifier input has its gate a replica voltage below vcm. The half at the output has its
-gate a replica voltage below the output itself, so that the gate follows the signal. Each
-replica is 50 units in parallel, carries 1.5 pA from an nfet sink on the vpr line and has its
-n-well on its own source. Two diode-connected pfet_01v8 clamps from the amplifier input to vcm
-limit input common-mode excursions.
+at the amplifier input has its gate a replica voltage below copy, a low-impedance copy of the
+amplifier input. The half at the output has its gate a replica voltage below the output itself,
+so that each gate follows the node that its half spans. Each replica is 50 units in parallel,
+carries 1.5 pA from an nfet sink on the vpr line and has its n-well on its own source. copy is
+made by an lvt follower (0.42 um / 4 um) on the input and a matched lvt diode below it, which
+carry about 0.4 nA each from ten units of 4 um / 1 um on vpr, so that the follower's level
+shift cancels. The n-wells of the replica and the upper clamp sit on copy. The input-side half
+keeps its n-well on the input (see Leakage). Two diode-connected pfet_01v8 clamps from the
+amplifier input to vcm limit input common-mode excursions.
+
+cm_restore pulls the common mode of the amplifier inputs back with equal currents into both,
+once it leaves a dead band of n Ut ln 3 around vcm (about 0.6 of the reset window), and is off
+inside it. It carries about 40 pA a side at tt, against 11 pA that a 0.5 V/s electrode drift
+needs on 21.9 pF (see Drift).
 
 cm_detect and input_reset bring the amplifier inputs back after a large common-mode or
 differential excursion, by shorting each feedback capacitor while the inputs are outside the
@@ -49,17 +58,18 @@ Ports
 Cell         Ports                                                  Note
 ============ ====================================================== ==========================
 fe_ota       vdd vss inp inn outp outn ibias vcm                    ibias sits near vdd - 0.6 V
-pseudo_res   a b vpr vcm vss                                        a at the amplifier input
+pseudo_res   a b vpr vcm vss vdd                                    a at the amplifier input
 cm_detect    vdd vss a b vcm vpr rst rstb                           a, b at the amplifier inputs
+cm_restore   vdd vss a b vcm vpr                                    a, b at the amplifier inputs
 input_reset  a b oa ob rst rstb vcm vss                             oa, ob at the opposite outputs
 swing_detect vdd vss a b vpr cm_rstb rst rstb                       a, b at the amplifier outputs
 bias         vdd vss ib_fe ib_bp ib_sum vcm vpr                     ib_* sink 0.5 uA at tt
 frontend     vdd vss inp inn outp outn ibias vcm vpr                hand-written SPICE
 ============ ====================================================== ==========================
 
-pseudo_res has two ports beyond a, b and vpr. The replica of the input-side half hangs from
-vcm, because the amplifier input can carry no DC current. vss returns the replica sinks, whose
-gate line is vpr.
+pseudo_res has three ports beyond a, b and vpr. The follower that makes copy runs from vdd,
+because the amplifier input can carry no DC current, vcm is the far end of the clamps, and vss
+returns the replica sinks, whose gate line is vpr.
 
 Results
 -------
@@ -121,6 +131,29 @@ following the output, as built, the 2 Hz gain rises by 0.23 dB instead, because 
 saturates at its replica current and conducts slightly less on large swings. The project row
 holds the change within 0.5 dB either way.
 
+Mains common mode
+-----------------
+
+Mains pickup on the body reaches both electrodes alike, and the inputs follow it at 99 %. A
+patch couples to the skin through its own board and pads some twenty times more than to earth,
+so of the 1 to 2 V that a body indoors carries against earth the electrodes see about 50 to
+100 mV against the chip. cm_mains applies 300 mV peak, which covers a poorly coupled patch.
+
+Each pseudo-resistor spans an input, which follows that common mode, and an output, which the
+common-mode feedback holds at vcm. With the input-side replica hung from vcm, the input-side half
+turned on over part of each mains period, and the 10 Hz gain fell by 2.0 dB at 300 mV at tt
+and ss_cold. Two cures were open: a bias that follows the gate it spans, or a loop that holds
+the inputs' common mode at 50 Hz. A loop would need a common-mode path strong enough to hold
+21.9 pF at 50 Hz (about 7 nS), whose 4kTG noise on the inputs would be several hundred times
+the pseudo-resistor's, or a common-mode drive of the input capacitors' far plates, which are
+the electrodes. The bias is therefore bootstrapped: the replica hangs from copy, so the
+source-gate voltage of the input-side half does not depend on the common mode, and the half
+conducts as it does at rest. The follower's own level shift is cancelled by the matched diode
+rather than trimmed, so it tracks over the corners. The follower and the diode carry about
+0.4 nA so that copy slews 300 mV at 50 Hz (94 V/s) on the n-wells that sit on it, which are
+estimated at 0.1 to 0.2 pF and are not in the netlist, and so that the lvt follower keeps
+about 0.1 V of drive above its own leakage at ff_hot. The two followers add 2.2 nA at tt.
+
 Input common-mode path
 ----------------------
 
@@ -177,6 +210,41 @@ discharges the node with the whole tail current, about 30 V/s at tt. A 50 Hz com
 six-fold current pulls the node back in the other half period, so a common mode that sits near
 vcm on average never trips it, whatever its amplitude. With 100 mV of 50 Hz on both electrodes,
 hi never falls below 1.54 V at ss_cold, against a gate threshold near vdd/2 (cm_mains).
+
+Drift
+~~~~~
+
+Electrode drift moves the common mode of both electrodes slowly, up to about 0.5 V/s while a
+patch settles or the subject moves. The pseudo-resistors restore at most about 1.5 mV/s, so
+without a further path such a drift reaches the detector's window, and the reset clears the
+differential output with the common-mode error: a baseline step that the high-pass stretches
+and the notch rings on. cm_restore moves the common mode only. Equal currents into both inputs
+leave the differential charge on the feedback capacitors in place, while a switch to vcm, as
+in the reset, does not. It works beyond a dead band, so it is off and adds no noise at rest,
+and its currents are saturated, so its strength does not depend on how far the common mode has
+gone.
+
+Each side is a comparator and a pair of restoring devices. On the high side an nfet pair on a
+tail of 40 pA sets the two inputs against two devices on vcm, and a pfet mirror of ratio 1/3
+lets node sy rise only once the input side carries three times the vcm side, at n Ut ln 3 from
+vcm. A long nfet (0.5 um / 20 um) on sy pulls the source line skn of the restoring sinks down
+against a current source of about 70 pA. The sinks MOA and MOB are 0.42 um / 1 um copies of a
+40 pA diode, one on each input. With skn at vdd they are off and carry attoamperes. The low side
+is the same with a pfet pair, node uy and the restoring sources MQA and MQB on line skp. The
+dead band follows the reset window over the corners, since both come from n Ut ln of a current
+ratio, and it stays above the spread of the standing level over mismatch (up to +29 mV at ss_cold in the cm_window mismatch run).
+
+At 0.5 V/s the inputs' common mode rises to the dead band and is held there with a small ripple
+as the restoring sinks switch. Their current is matched only as far as the two devices match,
+and the difference flows through the feedback capacitors as a differential current: 10 % of
+11 pA would move the outputs apart at about 5 V/s while the path works. The corners run
+without mismatch and do not show this, and no mismatch run of cm_drift was made. The restoring
+devices are narrow so that their junctions on the inputs stay small (see Leakage).
+
+cm_drift applies a common-mode ramp of 0.05 or 0.5 V/s to both electrodes under a 1 mV tone at
+10 Hz, after a 30 mV step that brings the inputs to the dead band within a few hundred ms, and
+compares the 10 Hz gain over 0.4 to 0.6 s with the gain with no ramp. It counts the rising edges
+of the reset line rst over each 0.6 s run (benches/lib/pulse_count.sp).
 
 Output swing
 ~~~~~~~~~~~~
@@ -242,6 +310,31 @@ The mismatch row draws 30 samples at each corner that is run, with the front end
 detector copies drawn apart (``signoff sim signoff/rosnotch.toml cm_window --corner CORNER``).
 The distance is 37.9 to 62.9 mV at tt, 27.4 to 54.9 mV at ss_cold and 59.5 to 75.2 mV at ff_hot.
 At ss_cold the standing level spans -12.5 to +29.2 mV and the high edge 45.9 to 60.4 mV.
+
+Leakage
+~~~~~~~
+
+A junction on an input is a current source into a node that only the pseudo-resistors hold,
+and the kit's junctions leak about 230 times more at 70 C than at 30 C. The upper clamp and the
+replica of the input-side half have their n-wells on copy, which stays within a few millivolts
+of the input, so their p+ junctions on the input sit near zero bias. The input-side half keeps
+its n-well on the input. At ff_hot each unit of its replica leaks more from its drain junction
+than the 45 fA that its channel should carry, so the replica's gate line settles only about
+50 mV below copy and the half's channel is nearly off. The path from the middle node to the
+input is then the half's own drain-to-well junction, at zero bias. With that well on copy the
+path ends on the follower instead of the input, and the high-pass corner at ff_hot fell to
+about 2 mHz (an AC run of the frontend_loop deck at ff_hot, by hand). The one well left on each
+input is that of a 0.42 um / 20 um device. Its well-to-substrate junction is not in the
+schematic netlists, and the restoring path bounds the standing level at the dead band whatever
+a junction leaks, well inside the reset window.
+
+The junctions that remain on an input are the source and well of that half, the drains of the
+two clamps and of the reset pfet, and one terminal each of a restoring sink (n+ to substrate)
+and source (p+ to an n-well on vdd). The xschem netlists carry each MOSFET junction with its
+area and perimeter (the symbols compute them from W and nf), and the leakage of the sink and the
+source flows in opposite directions. cm_window prints the standing level against half the
+detector's window on its own side (standing_window_fraction), with these junctions in the
+netlist.
 
 Recovery
 ~~~~~~~~
@@ -318,5 +411,7 @@ Open items
 - The offset bench applies the electrode offset as a DC level, which the input capacitors take
   in the operating point, so shift_db reads exactly zero. A step of the offset during the run
   is not benched.
-- The n-well of each pseudo-resistor half and clamp sits on a signal node. Well-to-substrate
-  junctions are not in the schematic netlists.
+- The reset keeps its first form: it has no hysteresis beyond the detector's 1 pF nodes and no
+  fixed minimum width.
+- A mismatch run of cm_drift was not made. A mismatch of the restoring devices flows through the
+  feedback capacitors while the path works (see Drift).

@@ -68,12 +68,12 @@ C {lab_pin.sym} 800 250 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 220 0 0 {name=l38 sig_type=std_logic lab=st}
 C {lab_pin.sym} 800 220 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {pulls p1 down from the zero-current state} 820 150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=MNO1 W=8 L=4 mult=5 model=nfet_01v8 spiceprefix=X nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=MNO1 W=8 L=4 mult=6 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 1060 190 0 0 {name=l40 sig_type=std_logic lab=ib_fe}
 C {lab_pin.sym} 1060 250 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 220 0 0 {name=l42 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1060 220 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {current outputs, sinking, 1.25 uA to the front end and 0.5 uA to each SC op-amp} 1080 150 0 0 0.18 0.18 {}
+T {current outputs, sinking, 1.5 uA to the front end and 0.5 uA to each SC op-amp} 1080 150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=MNO2 W=8 L=4 mult=2 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 1320 190 0 0 {name=l44 sig_type=std_logic lab=ib_bp}
 C {lab_pin.sym} 1320 250 0 0 {name=l45 sig_type=std_logic lab=vss}

@@ -31,13 +31,13 @@ C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN3 W=1 L=4 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=ry}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {reference pair on vcm} 820 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MN4 W=1 L=4 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=ry}
 C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vss}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {three units, so sy rises only once the sense side carries three times the reference} 1340 -70 0 0 0.18 0.18 {}
+T {three units, so sy rises only once the sense side carries three times the reference side} 1340 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MP2 W=1 L=4 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 1580 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 30 0 0 {name=l26 sig_type=std_logic lab=sy}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 1840 -30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 30 0 0 {name=l30 sig_type=std_logic lab=skn}
 C {lab_pin.sym} 1800 0 0 0 {name=l31 sig_type=std_logic lab=pq}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {pull-down of skn against the current source MPI1, long so that the low level of sy (the tail node, near 0.3 V) leaves it weaker than MPI1; a fully-on pull-up at zero current would give negative noise in BSIM4, and 0.42 um at 20 um gives NaN noise} 1860 -70 0 0 0.18 0.18 {}
+T {pull-down of skn against the current source MPI1; a fully-on pull-up at zero current would give negative noise in BSIM4, and 0.42 um at 20 um NaN noise} 1860 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MNI1 W=0.5 L=20 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l33 sig_type=std_logic lab=skn}
 C {lab_pin.sym} 2100 30 0 0 {name=l34 sig_type=std_logic lab=vss}
@@ -104,13 +104,13 @@ C {lab_pin.sym} 1020 400 0 0 {name=l63 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1060 400 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MP5 W=1 L=4 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 1320 370 0 0 {name=l65 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1320 430 0 0 {name=l66 sig_type=std_logic lab=uy}
+C {lab_pin.sym} 1320 430 0 0 {name=l66 sig_type=std_logic lab=wy}
 C {lab_pin.sym} 1280 400 0 0 {name=l67 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1320 400 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {reference pair on vcm} 1340 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 400 0 0 {name=MP6 W=1 L=4 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
 C {lab_pin.sym} 1580 370 0 0 {name=l69 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1580 430 0 0 {name=l70 sig_type=std_logic lab=uy}
+C {lab_pin.sym} 1580 430 0 0 {name=l70 sig_type=std_logic lab=wy}
 C {lab_pin.sym} 1540 400 0 0 {name=l71 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1580 400 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 400 0 0 {name=MN5 W=1 L=4 mult=3 model=nfet_01v8 spiceprefix=X nf=1}
@@ -158,3 +158,45 @@ C {lab_pin.sym} 280 830 0 0 {name=l506 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 800 0 0 {name=l507 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 280 800 0 0 {name=l508 sig_type=std_logic lab=vss}
 T {diode of the sink line nq} 300 730 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 800 0 0 {name=MP7 W=1 L=4 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 540 770 0 0 {name=l701 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 830 0 0 {name=l702 sig_type=std_logic lab=ry}
+C {lab_pin.sym} 500 800 0 0 {name=l703 sig_type=std_logic lab=ry}
+C {lab_pin.sym} 540 800 0 0 {name=l704 sig_type=std_logic lab=vdd}
+T {reference-side current, turned twice so that it pulls sy down to vss and sy swings from rail to rail} 560 730 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=MP8 W=1 L=4 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 800 770 0 0 {name=l705 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 830 0 0 {name=l706 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 760 800 0 0 {name=l707 sig_type=std_logic lab=ry}
+C {lab_pin.sym} 800 800 0 0 {name=l708 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MN7 W=1 L=4 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 1060 770 0 0 {name=l709 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1060 830 0 0 {name=l710 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 800 0 0 {name=l711 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1060 800 0 0 {name=l712 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MN8 W=1 L=4 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 1320 770 0 0 {name=l713 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 1320 830 0 0 {name=l714 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 800 0 0 {name=l715 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1320 800 0 0 {name=l716 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=MN9 W=1 L=4 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 1580 770 0 0 {name=l717 sig_type=std_logic lab=wy}
+C {lab_pin.sym} 1580 830 0 0 {name=l718 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 800 0 0 {name=l719 sig_type=std_logic lab=wy}
+C {lab_pin.sym} 1580 800 0 0 {name=l720 sig_type=std_logic lab=vss}
+T {the same for uy, which then rests at vdd} 1600 730 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 800 0 0 {name=MN10 W=1 L=4 mult=1 model=nfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 1840 770 0 0 {name=l721 sig_type=std_logic lab=wn}
+C {lab_pin.sym} 1840 830 0 0 {name=l722 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 800 0 0 {name=l723 sig_type=std_logic lab=wy}
+C {lab_pin.sym} 1840 800 0 0 {name=l724 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 800 0 0 {name=MP9 W=1 L=4 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 2100 770 0 0 {name=l725 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 830 0 0 {name=l726 sig_type=std_logic lab=wn}
+C {lab_pin.sym} 2060 800 0 0 {name=l727 sig_type=std_logic lab=wn}
+C {lab_pin.sym} 2100 800 0 0 {name=l728 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 800 0 0 {name=MP10 W=1 L=4 mult=1 model=pfet_01v8 spiceprefix=X nf=1}
+C {lab_pin.sym} 2360 770 0 0 {name=l729 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2360 830 0 0 {name=l730 sig_type=std_logic lab=uy}
+C {lab_pin.sym} 2320 800 0 0 {name=l731 sig_type=std_logic lab=wn}
+C {lab_pin.sym} 2360 800 0 0 {name=l732 sig_type=std_logic lab=vdd}

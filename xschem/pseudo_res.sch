@@ -18,8 +18,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MA W=0.42 L=20 model=pfet_01v8 spic
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=copy}
-T {half at the amplifier input, gate a replica voltage below copy, well on copy} 40 -70 0 0 0.18 0.18 {}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=a}
+T {half at the amplifier input, gate a replica voltage below copy; its well stays on a, since at ff_hot its drain junction to the well carries more than the channel and is the path from mid to a} 40 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MB W=0.42 L=20 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=b}
 C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=mid}
