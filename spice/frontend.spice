@@ -14,13 +14,16 @@ xcfp gp outn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=2 m=2
 xcfn gn outp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult=2 m=2
 
 * pseudo-resistors across the feedback capacitors
-xprp gp outn vpr vcm vss pseudo_res
-xprn gn outp vpr vcm vss pseudo_res
+xprp gp outn vpr vcm vss vdd pseudo_res
+xprn gn outp vpr vcm vss vdd pseudo_res
 
 xota vdd vss gp gn otap otan ibias vcm fe_ota
 
 * input reset: while the gates leave the detector's window, a switch shorts each feedback capacitor
 xdetect vdd vss gp gn vcm vpr cm_rst cm_rstb cm_detect
+
+* common-mode restoring currents, equal into both inputs, for electrode drift inside the window
+xrestore vdd vss gp gn vcm vpr cm_restore
 xreset gp gn outn outp rst rstb vcm vss input_reset
 
 * outputs standing near opposite rails close the reset too, since an electrode step of a few
