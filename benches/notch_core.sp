@@ -53,11 +53,15 @@ cloadn outn 0 2p
 .ic v(xnotch.xsummer_xnetwork_bbp)=0.65 v(xnotch.xsummer_xnetwork_bbn)=0.65
 .ic v(xnotch.xsummer_xnetwork_bdp)=0.65 v(xnotch.xsummer_xnetwork_bdn)=0.65
 
+.include lib/notch_tolerances.sp
+
 .control
 save v(outp) v(outn) v(srcp) v(srcn) i(vsupply)
-tran 2u 0.3201 0 10u
+* the sources carry no baseline, so one evenly weighted 10 Hz period after the notch settles will do
+tran 2u 0.2201 0 10u
+set quad_flat
 let quad_from = 0.12
-let quad_to = 0.32
+let quad_to = 0.22
 
 let tone_out = v(outp) - v(outn)
 let tone_in = v(srcp) - v(srcn)
@@ -67,7 +71,7 @@ let gain_db = tone_gain_db
 let tone_hz = 50
 .include lib/tone_gain.sp
 let rejection_db = gain_db - tone_gain_db
-meas tran idd_avg avg i(vsupply) from=0.12 to=0.32
+meas tran idd_avg avg i(vsupply) from=0.12 to=0.22
 let idd_ua = -1e6*idd_avg
 echo "gain_db = $&gain_db"
 echo "rejection_db = $&rejection_db"
