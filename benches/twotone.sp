@@ -1,27 +1,32 @@
-whole channel, 10 Hz and 50 Hz at 1 mV each, gain and 50 Hz rejection
+whole channel, 10 Hz and mains tones at 1 mV each, gain and mains rejection
 .include ../spice/rosnotch.spice
+
+* the 60 Hz mode runs with clock_hz=2400 and mains_hz=60
+.param clock_hz=2000 mains_hz=50
+.csparam mains_tone_hz={mains_hz}
 
 vsupply vdd 0 {vdd}
 xchannel vdd 0 inp inn clk outp outn rosnotch
 
-* electrodes, each tone 1 mV differential about vdd/2
+* electrodes, 10 Hz and the mains tone at 1 mV each, differential about vdd/2
 vcommon common 0 {vdd/2}
 vp10 p10 common sin(0 0.5m 10)
-vp50 sp p10 sin(0 0.5m 50)
+vp50 sp p10 sin(0 0.5m {mains_hz})
 vn10 n10 common sin(0 -0.5m 10)
-vn50 sn n10 sin(0 -0.5m 50)
+vn50 sn n10 sin(0 -0.5m {mains_hz})
 rep sp inp 51k
 cep sp inp 47n
 ren sn inn 51k
 cen sn inn 47n
 
-vclock source 0 pulse(0 {vdd} 250u 20n 20n {250u - 20n} 500u)
+vclock source 0 pulse(0 {vdd} {0.5/clock_hz} 20n 20n {0.5/clock_hz - 20n} {1/clock_hz})
 rclock source clk 1k
 
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 .include lib/channel_start.sp
+.include lib/clocked_tolerances.sp
 
 .control
 save outp outn sp sn vsupply#branch
@@ -36,7 +41,7 @@ let quad_to = 0.32
 let tone_hz = 10
 .include lib/tone_gain.sp
 let gain_db = tone_gain_db
-let tone_hz = 50
+let tone_hz = mains_tone_hz
 .include lib/tone_gain.sp
 let rejection_db = gain_db - tone_gain_db
 echo "gain_db = $&gain_db"
