@@ -6,8 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := tgate sc_ota
 
-.PHONY: all netlists check clean layout-cells layout-drc layout crossings notch-mismatch channel-offset plots plot-tools model-plots \
-	notch-sweep band-edge ecg-record results
+.PHONY: all netlists check clean layout-cells layout-drc layout crossings notch-mismatch channel-offset converged plots plot-tools \
+	model-plots notch-sweep band-edge ecg-record results
 
 all: netlists
 
@@ -69,6 +69,14 @@ notch-mismatch: netlists layout
 channel-offset: netlists layout
 	@mkdir -p build
 	signoff sim corners/records.toml channel_offset --corner tt -j $(JOBS) --out build/channel_offset > build/channel_offset.log 2>&1; status=$$?; cat build/channel_offset.log; exit $$status
+
+# the two-tone gain and rejection at converged tolerances, at every corner in both modes (2 kHz
+# with 10 and 50 Hz, 2.4 kHz with 10 and 60 Hz); each run takes about half an hour
+CONVERGED := tt_fine,ss_cold_fine,ff_hot_fine,tt_60hz_fine,ss_cold_60hz_fine,ff_hot_60hz_fine
+
+converged: netlists layout
+	@mkdir -p build
+	signoff sim corners/converged.toml twotone --corner $(CONVERGED) --samples 0 -j $(JOBS) --out build/converged > build/converged.log 2>&1; status=$$?; cat build/converged.log; exit $$status
 
 # datasheet plots, written to doc/plots/ and committed; the two-tone run takes about 5 minutes
 NOISE_RUN := signoff sim plots/plots.toml noise_density --corner tt,ss_cold,ff_hot
