@@ -22,7 +22,6 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .include lib/channel_start.sp
-.include lib/clocked_tolerances.sp
 
 .control
 save outp outn sp sn
