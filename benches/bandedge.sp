@@ -26,15 +26,17 @@ cloadn outn 0 2p
 .control
 save outp outn sp sn
 * the run ends 0.1 ms past the window, because its last point can fall a rounding error short of the stop time
-tran 10u 0.3201 0 10u
+tran 10u 0.2201 0 10u
 
 * one period of 10 Hz and fifteen of 150 Hz, once the notch has settled
 let tone_out = v(outp) - v(outn)
 let tone_in = v(sp) - v(sn)
 let quad_from = 0.12
-let quad_to = 0.32
+let quad_to = 0.22
 let tone_hz = 10
+set quad_flat
 .include lib/tone_gain.sp
+unset quad_flat
 let gain_10hz_db = tone_gain_db
 let tone_hz = 150
 .include lib/tone_gain.sp

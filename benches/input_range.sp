@@ -41,8 +41,11 @@ foreach device $sat_devices
 end
 set sat_devices = ( $channel_devices )
 
+* one 10 Hz period once the notch has settled, evenly weighted: the high-pass baseline costs
+* about 0.05 dB of each gain and the same in both runs
 let quad_from = 0.12
-let quad_to = 0.32
+let quad_to = 0.22
+set quad_flat
 set gains = ( )
 foreach value 1m 5m
   alterparam amplitude = $value
@@ -56,7 +59,7 @@ foreach value 1m 5m
 
   * 10 us steps resolve the held output, and the clock edges add their own points
   * the run ends 0.1 ms past the window, because its last point can fall a rounding error short of the stop time
-  tran 10u 0.3201 0 10u
+  tran 10u 0.2201 0 10u
   let tone_out = v(outp) - v(outn)
   let tone_in = v(sp) - v(sn)
   let tone_hz = 10

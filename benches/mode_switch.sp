@@ -1,8 +1,9 @@
-whole channel, clock raised from 2 kHz to 2.4 kHz while running, time until 60 Hz rejection holds
+whole channel, clock raised from 2 kHz to 2.4 kHz while running, time until 60 Hz rejection holds, and the 60 Hz mode's gain and rejection
 .include ../spice/rosnotch.spice
 
 * switch_at is a falling edge of the 2 kHz clock; vswitch only carries it to the control code
-.param switch_at=0.06
+* the switch comes while the start-up transient of the notch still rings, the harder case
+.param switch_at=0.02
 vswitch switch_probe 0 {switch_at}
 
 vsupply vdd 0 {vdd}
@@ -29,10 +30,11 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .include lib/channel_start.sp
+.include lib/clocked_tolerances.sp
 
 .control
 save outp outn sp sn
-tran 10u 0.2644 0 10u
+tran 10u 0.2201 0 10u
 
 * windows of 0.1 s hold 6 periods of 60 Hz and one of 10 Hz, so the 10 Hz tone drops out of them
 let tone_out = v(outp) - v(outn)
@@ -43,10 +45,25 @@ let settle_hz = 60
 let settle_db = 30
 let settle_length = 0.1
 let settle_step = 1/240
-let settle_end = switch_at + 0.2 + settle_step
+let settle_end = switch_at + 0.2
 let settle_gain_from = settle_end - 0.2
 let settle_gain_to = settle_end
 .include lib/switch_settle.sp
 echo "switch_settle_s = $&switch_settle_s"
+
+* the 60 Hz mode once the notch has settled at 2.4 kHz, 0.1 s after the switch, windowed as in
+* the two-tone bench: one 10 Hz period evenly weighted, six 60 Hz periods Hann-weighted
+let quad_from = 0.12
+let quad_to = 0.22
+let tone_hz = 10
+set quad_flat
+.include lib/tone_gain.sp
+unset quad_flat
+let gain60_db = tone_gain_db
+let tone_hz = 60
+.include lib/tone_gain.sp
+let rejection60_db = gain60_db - tone_gain_db
+echo "gain60_db = $&gain60_db"
+echo "rejection60_db = $&rejection60_db"
 .endc
 .end

@@ -32,14 +32,19 @@ cloadn outn 0 2p
 save outp outn sp sn vsupply#branch
 * the output is held between clock updates, so 10 us steps resolve the tones and the clock edges add their own points
 * the run ends 0.1 ms past the window, because its last point can fall a rounding error short of the stop time
-tran 10u 0.3201 0 10u
+tran 10u 0.2201 0 10u
 
 let tone_out = v(outp) - v(outn)
 let tone_in = v(sp) - v(sn)
+* one 10 Hz period once the notch has settled: the 10 Hz tone evenly weighted, where the
+* high-pass baseline costs about 0.05 dB, and the mains tone Hann-weighted, so that the
+* baseline's slope stays out of its residual
 let quad_from = 0.12
-let quad_to = 0.32
+let quad_to = 0.22
 let tone_hz = 10
+set quad_flat
 .include lib/tone_gain.sp
+unset quad_flat
 let gain_db = tone_gain_db
 let tone_hz = @vnotch[dc]
 .include lib/tone_gain.sp
@@ -47,7 +52,7 @@ let rejection_db = gain_db - tone_gain_db
 echo "gain_db = $&gain_db"
 echo "rejection_db = $&rejection_db"
 
-meas tran supply_avg avg vsupply#branch from=0.12 to=0.32
+meas tran supply_avg avg vsupply#branch from=0.12 to=0.22
 let idd_ua = -1e6*supply_avg
 echo "idd_ua = $&idd_ua"
 .endc

@@ -145,19 +145,30 @@ proc results::sixty {row} {
 }
 
 # the 50 Hz row that a 60 Hz row stands beside: the same limit, and the same figure or the one
-# that the 60 Hz figure names with its 60 taken out (model.gain60_db beside model.gain_db)
+# that the 60 Hz figure names with its 60 taken out (model.gain60_db beside model.gain_db), from
+# the same bench first and then from any bench but the model's (mode_switch.gain60_db beside
+# twotone.gain_db)
 proc results::partner {row rows} {
-    set figure [dict get $row figure]
-    regsub {60(_[a-z]+)$} $figure {\1} plain
-    foreach other $rows {
-        if {[results::sixty $other]} {
-            continue
-        }
-        if {[dict get $other figure] ni [list $figure $plain]} {
-            continue
-        }
-        if {[results::limit $other] eq [results::limit $row] && [dict exists $other stretch] == [dict exists $row stretch]} {
-            return [dict get $other name]
+    lassign [split [dict get $row figure] .] bench measure
+    regsub {60(_[a-z]+)$} $measure {\1} plain
+    foreach same_bench {1 0} {
+        foreach other $rows {
+            if {[results::sixty $other]} {
+                continue
+            }
+            lassign [split [dict get $other figure] .] other_bench other_measure
+            if {$same_bench && $other_bench ne $bench} {
+                continue
+            }
+            if {($other_bench eq "model") != ($bench eq "model")} {
+                continue
+            }
+            if {$other_measure ni [list $measure $plain]} {
+                continue
+            }
+            if {[results::limit $other] eq [results::limit $row] && [dict exists $other stretch] == [dict exists $row stretch]} {
+                return [dict get $other name]
+            }
         }
     }
     return ""

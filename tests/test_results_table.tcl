@@ -31,3 +31,4 @@ check results_sixty_model_beside {[string match "*| model_gain, model_gain_60hz_
 check results_sixty_alone {[string match "*| mode_switch_settling (s) | at most 0.2 | 0.1 |  |  |  |  |  | extracted notch core |*" $table60]} $table60
 check results_sixty_one_line {[llength [lsearch -all [split $table60 \n] "*rejection_60hz*"]] == 1} $table60
 check results_other_clock_fails {[catch {results::read_values $cases/clock.csv}]}
+check results_sixty_other_bench {[string match "*| gain_10hz, gain_10hz_60hz_mode (dB) | 39.0 to 41.0 | 40.38 |  |  | 40.41 |  |  | extracted notch core |*" $table60]} $table60

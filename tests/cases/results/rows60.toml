@@ -30,3 +30,17 @@ name = "mode_switch_settling"
 figure = "mode_switch.switch_settle_s"
 max = 0.2
 unit = "s"
+
+[[spec]]
+name = "gain_10hz"
+figure = "twotone.gain_db"
+min = 39.0
+max = 41.0
+unit = "dB"
+
+[[spec]]
+name = "gain_10hz_60hz_mode"
+figure = "mode_switch.gain60_db"
+min = 39.0
+max = 41.0
+unit = "dB"
