@@ -73,6 +73,15 @@ crossing and 108.6 mV at ss_cold, with a common-mode margin of 47.8 deg at ff_ho
 the sign-off corners and crossings run), settling of 0.017 % at ss_cold and a CMRR of 74.37 dB
 worst of 30 samples at tt (`signoff sim`, schematic).
 
+With the clock at 2.4 kHz phi1 lasts 208 us, and the settling error at ss_cold read 0.111 %
+against 0.05 % (0.0287 % at 2 kHz), because the sampling kick decays with a time constant of
+about 31 us, set by the common-mode loop at ss_cold. The settling bench now takes the clock
+frequency as a parameter, and the row at 2.4 kHz runs it through the row's own parameter. The
+bias block's front-end output went from five to six units (1.25 to 1.5 uA), which raises every
+current of the amplifier by a fifth with the mirror ratios unchanged, as the earlier step of a
+quarter did. The error at 2.4 kHz and ss_cold read 0.0347 % (settle, ss_cold, fclk 2400), and the
+common-mode margin at ff_hot 48.1 deg (frontend_loop).
+
 Output swing of the front end
 -----------------------------
 

@@ -13,9 +13,9 @@ when the notch core's input capacitors leave the outputs, and sets the closed-lo
 are in the front-end netlist, among them 0.3 fF of coupling across each feedback capacitor.
 
 fe_ota is a folded cascode with a pfet_01v8_lvt input pair (100 um / 4 um, four fingers, n-well
-on the common source) in weak inversion. The ibias pin is a diode-connected lvt pair of units
-that the bias block pulls 0.5 uA from. The tail carries 2 uA and each output branch 1 uA, and
-each nfet folding sink 2 uA. Common-mode feedback uses two lvt pairs that compare each output
+on the common source) in weak inversion. The ibias pin is a diode of four lvt units that the
+bias block pulls 1.5 uA from. The tail (eight units) carries 3 uA, each output branch (four
+units) 1.5 uA, and each nfet folding sink 3 uA. Common-mode feedback uses two lvt pairs that compare each output
 with vcm and steer current into a diode that is one eighth of a folding sink. The pairs are
 long (1 um / 10 um) to keep the common-mode loop well below the pole at the sink gates. The
 front end draws 5.55 uA at tt.
@@ -76,35 +76,49 @@ Results
 
 Every figure below comes from the schematics (xschem leaves, netlisted by make) with the
 front-end level in spice/frontend.spice, from ``signoff sim signoff/rosnotch.toml BENCH --corner
-CORNER`` on the commit that added the output swing detector, except startup.iref_ua, which
-runs the bias block alone and comes from the commit that added the input reset. Each bench
-loads the outputs with the notch core's sampling inputs (benches/lib/sampling_load.sp: 16
-units through a transmission gate, and 30 fF of wire), held in phi1. frontend_loop takes its margins in both switch states
-and prints the worse.
+CORNER --samples 0 -j 1`` on the commit that moved the front-end bias to 1.5 uA (the later
+commits change only the fault patch and documents), except startup.iref_ua, which runs the bias
+block alone and comes from the commit that added the input reset. Each bench loads the outputs
+with the notch core's sampling inputs (benches/lib/sampling_load.sp: 16 units through a
+transmission gate, and 30 fF of wire), held in phi1. frontend_loop takes its margins in both
+switch states and prints the worse.
 
-================================= ========= ========= ========= =====================
-Figure                            tt        ss_cold   ff_hot    Row
-================================= ========= ========= ========= =====================
-noise.irn_uvrms (estimate)        12.66     12.82     13.27     at most 25
-noise, .noise alone               11.40     11.79     11.16
-noise, fold-over estimate         5.30      4.87      5.83
-noise, pseudo-resistor estimate   1.50      1.22      1.94
-noise, input-path estimate        0.36      0.49      3.72
-offset.shift_db                   0.0001    0         0.0001    at most 1
-frontend_loop.pm_deg              90.6      90.7      90.6      at least 60
-frontend_loop.cm_pm_deg           50.1      53.3      47.9      at least 45
-frontend_loop.hp_hz               0.490     0.356     0.723     0.05 to 2 (project)
-frontend_loop.lp_hz               7570      5588      10219
-settle.settle_pct                 0.00053   0.027     2.4e-05   at most 0.05 (project)
-frontend_loop.gain_10hz_db        40.42     40.43     40.46
-frontend_loop.sat_margin_mv       139       109       151       at least 50 (project)
-startup.iref_ua                   0.252     0.198     0.332     at least 0.1
-lf_gain.lf_loss_db                -0.22     -0.11     -0.35     -0.5 to 0.5 (project)
-cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10 (project)
-overload.overload_recovery_s      0         0.2       0         at most 10 (project)
-cm_mains.cm_shift_db              0.019     0.018     0.006     at most 0.2 (project)
-cm_window.window_margin_mv        56.2      45.6      70.8      at least 20 (project)
-================================= ========= ========= ========= =====================
+======================================= ========= ========= ========= =====================
+Figure                                  tt        ss_cold   ff_hot    Row
+======================================= ========= ========= ========= =====================
+noise.irn_uvrms (estimate)              12.37     12.49     12.85     at most 25
+noise, .noise alone                     11.08     11.42     10.92
+noise, fold-over estimate               5.30      4.89      5.85
+noise, pseudo-resistor estimate         1.43      1.17      1.94
+noise, input-path estimate              0.32      0.48      2.79
+noise, restoring path at rest           0.0009    0.0002    0.0054
+noise, restoring path working           50.1      38.9      65.4      not in the total
+offset.shift_db                         0.0001    0.0001    0.0001    at most 1
+frontend_loop.pm_deg                    90.6      90.6      90.5      at least 60
+frontend_loop.cm_pm_deg                 50.4      54.3      48.1      at least 45
+frontend_loop.hp_hz                     0.453     0.334     0.724     0.05 to 2 (project)
+frontend_loop.lp_hz                     8717      6494      11895
+frontend_loop.gain_10hz_db              40.55     40.54     40.47
+frontend_loop.sat_margin_mv             152       83        166       at least 50 (project)
+settle.settle_pct, 2 kHz                5.3e-05   0.0070    1.7e-06   at most 0.05 (project)
+settle.settle_pct, 2.4 kHz              0.00060   0.0346    1.4e-05   at most 0.05 (project)
+startup.iref_ua                         0.252     0.198     0.332     at least 0.1
+lf_gain.lf_loss_db                      -0.17     -0.09     -0.35     -0.5 to 0.5 (project)
+cm_step.cm_recovery_s                   3.22      3.93      4.46      at most 10 (project)
+overload.overload_recovery_s            0         7.2       0         at most 10 (project)
+cm_mains.cm_shift_db (300 mV)           0.0031    0.0149    0.0085    at most 0.2 (project)
+cm_drift.reset_firings_slow             0         0         0         0 (project)
+cm_drift.reset_firings_fast             0         0         0         0 (project)
+cm_drift.drift_shift_db                 0.0111    0.0049    0.0103    at most 0.2 (project)
+cm_window.window_margin_mv              55.1      42.4      69.8      at least 20 (project)
+cm_window.standing_window_fraction      0.202     0.493     0.048     at most 1 (project)
+======================================= ========= ========= ========= =====================
+
+The restoring path's working figure is 2qI of the mean of its sink and source line currents
+(37 pA at tt, 22 pA at ss_cold, 63 pA at ff_hot) flowing into both inputs without a break, an
+upper bound for a path that switches. It is printed beside the total and left out of it, since
+the noise rows hold the front end at rest. The ss_cold current is twice the 11 pA that 0.5 V/s
+needs.
 
 cmrr.cmrr_db over 30 mismatch samples lies between 74.14 and 96.44 dB at tt, against the
 specification's 70 dB, and the same run gives 70.70 to 98.93 dB at ss_cold and 76.79 to
@@ -208,8 +222,8 @@ ss_cold and 270 pA at ff_hot, from its operating point on the bias block, run by
 hi and lo each carry 1 pF, which sets the response. A step of the inputs far outside the window
 discharges the node with the whole tail current, about 30 V/s at tt. A 50 Hz common mode of either sign moves the node only while it is outside the window, and the
 six-fold current pulls the node back in the other half period, so a common mode that sits near
-vcm on average never trips it, whatever its amplitude. With 100 mV of 50 Hz on both electrodes,
-hi never falls below 1.54 V at ss_cold, against a gate threshold near vdd/2 (cm_mains).
+vcm on average never trips it, whatever its amplitude. With 300 mV of 50 Hz on both electrodes,
+hi never falls below 1.44 V at ss_cold, against a gate threshold near vdd/2 (cm_mains).
 
 Drift
 ~~~~~
@@ -347,28 +361,35 @@ outputs) under 100 mV peak of 50 Hz on both electrodes, and voids its figure if 
 falls below vdd/2. It then steps one electrode by +300, -300, +50, -50, +20 and -20 mV under a
 1 mV tone at 10 Hz and takes the tone gain over Hann-weighted windows of two periods. Its figure
 is the end of the last window whose gain is more than 1 dB from the gain before the step, so 0 s
-means that no window was out. The deck takes 4.6 to 4.7 minutes of one core at each corner (279 s at tt). cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
-chest sees of the body's mains pickup, and compares the 10 Hz gain with the plain one.
+means that no window was out. The deck took 458 to 503 s at each corner on a shared machine.
+cm_mains adds 300 mV peak of 50 Hz on both electrodes and compares the 10 Hz gain with the
+plain one.
 
 ================================= ========= ========= ========= ============
 Figure                            tt        ss_cold   ff_hot    Row
 ================================= ========= ========= ========= ============
-cm_step.cm_recovery_s             0.039     0.057     0.027     at most 10
-cm_step, inputs after a fall, V   -0.510    -0.587    -0.387
-cm_step, inputs after a rise, V   +0.464    +0.473    +0.376
-overload.overload_recovery_s      0         0.2       0         at most 10
-overload, shortest reset, s       0.021     0.035     0.016
-overload, longest reset, s        0.032     0.127     0.021
+cm_step.cm_recovery_s             3.22      3.93      4.46      at most 10
+cm_step, inputs after a fall, V   -0.730    -0.799    -0.625
+cm_step, inputs after a rise, V   +0.501    +0.578    +0.377
+cm_step, reset released, ms       24-43     40-61     15-28
+overload.overload_recovery_s      0         7.2       0         at most 10
 overload, normal signal, rstb V   1.80      1.62      1.98
-cm_mains.cm_shift_db              0.019     0.018     0.006     at most 0.2
-cm_mains.high_side_min_v          1.70      1.54      1.86
+cm_mains.cm_shift_db (300 mV)     0.0031    0.0149    0.0085    at most 0.2
+cm_mains.high_side_min_v          1.51      1.44      1.55
 ================================= ========= ========= ========= ============
 
-The 10 Hz gain under a common mode falls steeply above 100 mV. With the amplitude parameter of
-cm_mains changed by hand, the loss at ss_cold was 0.087 dB at 100 mV, 0.34 dB at 150 mV and
-1.09 dB at 200 mV, and 0.82 dB at tt for 200 mV (runs with the first detector window, which never
-tripped in them). The reset plays no part there, since a path to vcm can't hold the inputs at
-50 Hz.
+The recovery figures rose with the bootstrapped pseudo-resistors, the restoring path and the
+1.5 uA bias, against 0.039 / 0.057 / 0.027 s (cm_step) and 0 / 0.2 / 0 s (overload) before. In
+cm_step the reset still releases within 61 ms, and the slow part is the step from 0 to vdd: the
+inputs then stay more than 10 mV from the standing level of the operating point for 3 to 4.5 s
+and settle through the pseudo-resistors. In overload at ss_cold the -20 mV step no longer closes
+the reset, and the gain comes back through the pseudo-resistors after 7.2 s. Neither cause was
+traced in this revision. Both rows are met.
+
+With the replica hung from vcm, the 10 Hz gain under a common mode fell steeply above 100 mV
+(0.7 dB at 200 mV and 2.0 dB at 300 mV at tt and ss_cold), which the bootstrapped replica
+removes (see Mains common mode). The reset plays no part there, since a path to vcm can't hold
+the inputs at 50 Hz.
 
 Noise
 ~~~~~
@@ -382,14 +403,13 @@ rest as 4kTG on each input (benches/lib/gate_noise.sp).
 =================================== ========= ========= =========
 noise figure                        tt        ss_cold   ff_hot
 =================================== ========= ========= =========
-cm_g_ps, each input                 0.679     0.541     4.412
-pr_g_ps, each input                 0.642     0.466     0.944
-gate_estimate_uvrms                 0.36      0.49      3.72
+cm_g_ps, each input                 0.615     0.502     2.900
+pr_g_ps, each input                 0.585     0.431     0.944
+gate_estimate_uvrms                 0.32      0.48      2.79
 =================================== ========= ========= =========
 
-At ff_hot nearly all of the 3.47 pS comes from the clamps. With the front-end level of the commit
-before the reset, the same AC run by hand gave 4.108 pS at ff_hot, so the open switches and the
-detector add 0.305 pS there, and less than 0.004 pS at tt and ss_cold.
+These figures come from the noise runs of the Results table. The restoring path is counted
+apart, as 2qI of its own currents at the operating point (see Results).
 
 Limits of the reset
 ~~~~~~~~~~~~~~~~~~~
@@ -402,12 +422,10 @@ the signal.
 Open items
 ----------
 
-- The settling error at ss_cold is 0.091 % (0.089 % before the input reset), above the 0.05 %
-  that the project row holds at tt. A common-mode loop compensated inside fe_ota, rather than by
-  the output load, would let the load shrink again.
-- The clamp junctions at ff_hot conduct 3.2 pS, 3.4 times the pseudo-resistor. Their noise is
-  counted as the input-path term of the noise estimate (3.72 uVrms at ff_hot), and their effect
-  on the output offset is not benched.
+- frontend_range_saturation is pending (see the design notes, Output swing of the front end).
+- The paths from each input to fixed levels conduct 2.9 pS at ff_hot, three times the
+  pseudo-resistor. Their noise is counted as the input-path term of the noise estimate
+  (2.79 uVrms at ff_hot), and their effect on the output offset is not benched.
 - The offset bench applies the electrode offset as a DC level, which the input capacitors take
   in the operating point, so shift_db reads exactly zero. A step of the offset during the run
   is not benched.
