@@ -160,6 +160,12 @@ lowers the front end's 10 Hz gain by about 0.15 dB (frontend_loop 40.27 dB at tt
 which is not yet explained. fe_ota stays as it was, and frontend_range_saturation stays open with
 its figures of the old design.
 
+Attempt 5 was not rebuilt in the revision that added the bootstrapped pseudo-resistors and the
+restoring path, and its gain drop is still unexplained. That revision raised the front-end bias
+from 1.25 to 1.5 uA for the settling row at 2.4 kHz, which raised the saturation voltages, and
+frontend_range_saturation then read 12.5 mV at tt and -30.1 mV at ss_cold (input_range, `signoff
+sim`, schematic). The row stays pending.
+
 Input common-mode path
 ----------------------
 
@@ -244,6 +250,12 @@ against each other at tt. The inverters now pair a current source of about 70 pA
 0.5 um / 20 um switch. The restoring devices are drawn with their far terminal as drain, so that
 they sit in forward mode when off, and 0.42 um / 20 um devices, which gave NaN as well, were
 widened to 0.5 um.
+
+With cm_restore in place the operating point failed in 2 of the 30 mismatch samples of the
+CMRR bench at tt. gmin stepping and source stepping both stopped, the latter near 0.36 V of
+supply. Nodesets for the new nodes did not help, nor did drawing the restoring devices the other
+way round. Sample 3 converges with the restoring sinks and sources both removed, and fails with
+either pair removed. The cause is not found, and the CMRR row is pending.
 
 Notch core
 ----------

@@ -120,11 +120,13 @@ upper bound for a path that switches. It is printed beside the total and left ou
 the noise rows hold the front end at rest. The ss_cold current is twice the 11 pA that 0.5 V/s
 needs.
 
-cmrr.cmrr_db over 30 mismatch samples lies between 74.14 and 96.44 dB at tt, against the
-specification's 70 dB, and the same run gives 70.70 to 98.93 dB at ss_cold and 76.79 to
-111.22 dB at ff_hot. The worst ss_cold sample (seed 28) reads 70.72 dB without the reset, in the
-same deck run by hand on the front-end level of the commit before it. The stretch noise row of
-15 uVrms is met at every corner run.
+cmrr.cmrr_db over 30 mismatch samples (``--samples 30`` at tt) reads 73.48 to 100.99 dB in 28
+samples, against the specification's 70 dB. In samples 3 and 9 the operating point fails, so
+the row is pending. In sample 3 it converges (84.25 dB) with the four restoring devices of
+cm_restore taken out of a copy of the netlist, and with either pair alone it still fails. The
+channel's twotone bench at tt gives a 10 Hz gain of 40.39 dB, 43.80 dB of 50 Hz rejection and
+13.60 uA of supply current on the same commit. The stretch noise row of 15 uVrms is met at every
+corner run.
 
 The high-pass corner at tt read 0.4963 Hz with gmin 1e-15, as configured, and 0.5012 Hz with
 gmin 1e-16 (the frontend_loop deck of the tt run with the earlier 12-unit load, rerun by hand
@@ -416,8 +418,7 @@ Limits of the reset
 
 A step on one electrode that moves the outputs less than about 0.8 V apart (below about 8 mV)
 trips neither detector, and it needs no reset since the amplifier stays linear. A slow
-common-mode drift inside the window is left to the pseudo-resistors too, which is harmless to
-the signal.
+common-mode drift is held at the dead band by cm_restore, inside the window.
 
 Open items
 ----------
