@@ -73,6 +73,15 @@ crossing and 108.6 mV at ss_cold, with a common-mode margin of 47.8 deg at ff_ho
 the sign-off corners and crossings run), settling of 0.017 % at ss_cold and a CMRR of 74.37 dB
 worst of 30 samples at tt (`signoff sim`, schematic).
 
+With the clock at 2.4 kHz phi1 lasts 208 us, and the settling error at ss_cold read 0.111 %
+against 0.05 % (0.0287 % at 2 kHz), because the sampling kick decays with a time constant of
+about 31 us, set by the common-mode loop at ss_cold. The settling bench now takes the clock
+frequency as a parameter, and the row at 2.4 kHz runs it through the row's own parameter. The
+bias block's front-end output went from five to six units (1.25 to 1.5 uA), which raises every
+current of the amplifier by a fifth with the mirror ratios unchanged, as the earlier step of a
+quarter did. The error at 2.4 kHz and ss_cold read 0.0347 % (settle, ss_cold, fclk 2400), and the
+common-mode margin at ff_hot 48.1 deg (frontend_loop).
+
 Output swing of the front end
 -----------------------------
 
@@ -150,6 +159,12 @@ at tt was not run, and cm_step at tt did not end within 30 minutes on a loaded m
 lowers the front end's 10 Hz gain by about 0.15 dB (frontend_loop 40.27 dB at tt, was 40.42 dB),
 which is not yet explained. fe_ota stays as it was, and frontend_range_saturation stays open with
 its figures of the old design.
+
+Attempt 5 was not rebuilt in the revision that added the bootstrapped pseudo-resistors and the
+restoring path, and its gain drop is still unexplained. That revision raised the front-end bias
+from 1.25 to 1.5 uA for the settling row at 2.4 kHz, which raised the saturation voltages, and
+frontend_range_saturation then read 12.5 mV at tt and -30.1 mV at ss_cold (input_range, `signoff
+sim`, schematic). The row stays pending.
 
 Input common-mode path
 ----------------------
@@ -235,6 +250,12 @@ against each other at tt. The inverters now pair a current source of about 70 pA
 0.5 um / 20 um switch. The restoring devices are drawn with their far terminal as drain, so that
 they sit in forward mode when off, and 0.42 um / 20 um devices, which gave NaN as well, were
 widened to 0.5 um.
+
+With cm_restore in place the operating point failed in 2 of the 30 mismatch samples of the
+CMRR bench at tt. gmin stepping and source stepping both stopped, the latter near 0.36 V of
+supply. Nodesets for the new nodes did not help, nor did drawing the restoring devices the other
+way round. Sample 3 converges with the restoring sinks and sources both removed, and fails with
+either pair removed. The cause is not found, and the CMRR row is pending.
 
 Notch core
 ----------
