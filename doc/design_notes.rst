@@ -387,3 +387,15 @@ Whole-channel offset run
 `make channel-offset` (corners/records.toml, tt, extracted notch core, front end with the input
 reset but before the output swing detector) gave a 10 Hz gain shift of 0.0021 dB under a 300 mV
 electrode offset of either sign, against the specification's 1 dB.
+
+Notch figures at default tolerances
+-----------------------------------
+
+The two-tone and notch benches first ran at ngspice's default tolerances. The two-tone bench read
+43.70 dB of rejection at tt, where it reads 45.27 dB once converged, and the notch bench 44.13
+against about 45.2 dB. Smaller time steps between the clock edges left the figures where they
+were. The error comes from the steps through the phase edges, which the truncation-error test
+sizes, and it is not monotonic: trtol 2 read 45.96 dB on the two-tone bench. The two-tone bench
+now runs at trtol 1 and the notch benches at trtol 2, each within 0.5 dB of its converged figure
+as recorded in Simulation settings, Convergence records. The two-tone run takes 2.3 times as
+long.

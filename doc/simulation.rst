@@ -1,0 +1,176 @@
+Simulation settings
+===================
+
+Every bench runs in ngspice through the sign-off command, whose configuration sets gmin to 1e-15
+and the optran init line for all of them. On top of that, each clocked transient includes the
+tolerances of its bench class from benches/lib, so that its figures lie within 0.5 dB of their
+converged values. A figure counts as converged when it moves by less than 0.1 dB once the
+tolerances are tightened tenfold.
+
+Tolerances
+----------
+
+The rejection of the notch depends on how finely ngspice steps through the phase edges. At the
+default truncation-error tolerance (trtol 7) the channel's two-tone bench read 43.70 dB at tt
+against 45.27 dB converged. Smaller time steps between the edges change nothing (maxstep 2 us
+instead of 10 us moved the notch bench by 0.01 dB), while a tighter trtol, or tighter absolute
+tolerances that act through the same truncation-error test, move it by a decibel. The Newton
+tolerances do not matter once the edges are stepped finely: the notch bench read 45.29 dB at
+trtol 1 with ngspice's default reltol of 1e-3, and an earlier run at trtol 7 with reltol 1e-5,
+vntol 1e-8, abstol 1e-15 and chgtol 1e-18 read 45.20 dB. That run took 45 to 80 minutes and was not
+repeated here.
+
+Each class include sets trtol through the parameter tolerance_scale (default 1), which a corner
+or ``--at tolerance_scale=0.1`` can lower.
+
+================================= ============================================ ===================
+Include                           Benches                                      Settings
+================================= ============================================ ===================
+lib/clocked_tolerances.sp         twotone (and the model bench's two-tone)     trtol 1
+lib/notch_tolerances.sp           notch, notch (notch core configuration)      trtol 2
+none                              every other bench                            ngspice defaults
+================================= ============================================ ===================
+
+Every other setting is ngspice's default (reltol 1e-3, vntol 1 uV, abstol 1 pA, chgtol 1e-14 C,
+trapezoidal integration), except where a bench sets its own: cm_step runs Gear with abstol
+1e-18 and chgtol 1e-20, and overload runs Gear. The options line of an include is read: the
+two-tone run at trtol 1 has 238,971 time points against 90,303 at the defaults.
+
+Most records below ran with the KLU solver, which gave the notch bench the same figures as the
+default solver to six digits and took about 10 % less time. The benches do not select it, because
+the settling bench's operating point failed under KLU at tt.
+
+The notch benches drive the core from sources, so their output carries no slow baseline. They
+take one evenly weighted 10 Hz period after the notch has settled (0.12 to 0.22 s, with the
+variable quad_flat of benches/lib/quadrature.sp) instead of two Hann-weighted periods, and stop
+at 0.22 s. On the same run at trtol 2 the rejection read 45.033 dB with two Hann periods and
+45.030 dB with one even period.
+
+Convergence records
+-------------------
+
+Each record is one bench at tt, run by ``signoff sim CONFIG BENCH --corner tt --samples 0`` at
+commit 93baacf with the settings shown, or by ngspice directly on the deck that such a run wrote
+(build/.../run.sp) with one options line added after the configuration's. The notch core is the
+extracted one in every channel and notch run; the front end, bias and clock generator are
+schematics. CPU time is the run's wall time on a machine with free cores, one ngspice thread.
+
+Two-tone (signoff/rosnotch.toml, twotone):
+
+======================================= ============ ============== ========
+Settings                                gain_db      rejection_db   CPU (s)
+======================================= ============ ============== ========
+defaults (trtol 7), before              40.380       43.70          392
+trtol 2, KLU                            40.386       45.96          658
+trtol 1, KLU (bench setting)            40.386       45.27          913
+trtol 0.1, KLU                          40.382       45.19          1504
+======================================= ============ ============== ========
+
+The rejection moves by 0.085 dB from trtol 1 to trtol 0.1, so the bench setting is itself
+converged. The error is not monotonic in trtol (trtol 2 reads 0.69 dB high), which is why the
+bench does not run at trtol 2. The first row is ``signoff sim signoff/rosnotch.toml twotone
+--corner tt --samples 0`` on the deck of commit 93baacf, the trtol 2 row the same command on the
+deck with the class include at trtol 2, and the trtol 1 row ``signoff sim corners/converged.toml
+twotone --corner tt_fine --samples 0`` with tt_fine set to that trtol. The trtol 0.1 row is ngspice
+run directly on the deck that the first command wrote, with the options line added.
+
+Notch, channel configuration (signoff/rosnotch.toml, notch; bias and clock generator included).
+Rows marked 0.32 s run to 0.32 s and take two Hann-weighted periods from 0.12 s, as the bench did
+before; rows marked 0.22 s take one even period from 0.12 s, as it does now.
+
+=============================================== ============ ============== ========
+Settings (KLU in every row but the first)       gain_db      rejection_db   CPU (s)
+=============================================== ============ ============== ========
+defaults (trtol 7), 0.32 s, before              -0.1148      44.13          262
+defaults, 0.32 s                                -0.1148      44.13          230
+maxstep 2 us, 0.32 s                            -0.1143      44.12          399
+chgtol 1e-18, 0.32 s                            -0.1108      44.93          444
+vntol 1e-8, abstol 1e-15, chgtol 1e-18, 0.32 s  -0.1134      45.02          596
+Gear, 0.32 s                                    -0.1122      44.60          402
+trtol 1, 0.32 s                                 -0.1119      45.29          639
+trtol 2, 0.32 s                                 -0.1111      45.03          432
+trtol 2, 0.22 s (bench setting)                 -0.1111      45.03          266
+trtol 0.1, 0.32 s                               -0.1130      45.19          916
+trtol 0.1, 0.22 s, same run                     -0.1130      45.19
+trtol 0.01, 0.22 s                              -0.1130      45.20          1268
+=============================================== ============ ============== ========
+
+The rejection moves by 0.007 dB from trtol 0.1 to trtol 0.01, so 45.19 dB is the converged
+figure, and the bench setting (trtol 2) lies 0.16 dB below it. The 0.32 s rows ran the deck of
+commit 93baacf with the options added, and the 0.22 s rows of the last two runs were taken from
+the same records. The bench-setting row is ``signoff sim signoff/rosnotch.toml notch --corner tt
+--samples 0`` on the deck as it now stands, and the trtol 0.01 row is that deck at
+tolerance_scale 0.005.
+
+Notch, notch core configuration (signoff/notch_core.toml, notch; phases and bias from sources):
+the bench setting (trtol 2, 0.22 s) read 45.755 dB of rejection and -0.1132 dB of gain in 51 s
+(``signoff sim signoff/notch_core.toml notch --corner tt --samples 0``), and 45.757 dB and
+-0.1130 dB at trtol 0.2 (the same command with ``--at tolerance_scale=0.1``), so the bench
+setting is itself converged. Before the change the bench read 45.958 dB and -0.1143 dB at ngspice's defaults
+with two Hann periods to 0.32 s (113 s, deck of commit 93baacf).
+
+Band edge (signoff/rosnotch.toml, bandedge): the 150 Hz response against 10 Hz read -1.3373 dB at
+ngspice's defaults (trtol 7, 383 s, before and after) and -1.3394 dB at trtol 0.7 with KLU (1013
+s), so the bench keeps the defaults.
+
+The front-end benches offset, lf_gain and cm_mains run the front end with its sampling load held
+still, so they have no clock edges. At ngspice's defaults they read 0.0001, -0.217 and 0.0187 dB,
+and with every tolerance tightened tenfold (reltol 1e-4, vntol 1e-7, abstol 1e-13, chgtol 1e-15,
+trtol 0.7) 0, -0.221 and 0.0182 dB, so they keep the defaults. Each run takes 4 to 11 s.
+
+The settling bench (settle, 301 s at tt) read 0.00051 % at ngspice's defaults, 0.00065 % with
+maxstep 10 us instead of 2 us, and 0.0012 % at trtol 0.7. Its figure is a residue of about 1e-5
+of the kick, a hundred times below the 0.05 % limit, and it has not converged to 5 % at any
+setting that was run, so it stands in signoff/pending. The bench keeps its 2 us steps and the
+defaults.
+
+The input-range row is a difference of two 10 Hz gains on the
+whole channel, and the two-tone bench's 10 Hz gain moved by less than 0.01 dB between trtol 7,
+1 and 0.1, so input_range keeps ngspice's defaults. It was not rerun at tighter tolerances.
+
+Converged figures
+-----------------
+
+``make converged`` runs the two-tone bench of corners/converged.toml, which includes the channel's
+configuration and adds each corner at tolerance_scale 0.1 (trtol 0.1), in both modes: the 2 kHz
+clock with 10 and 50 Hz tones (tt_fine, ss_cold_fine, ff_hot_fine) and the 2.4 kHz clock with
+10 and 60 Hz tones (the same corners with _60hz). The two-tone deck takes the clock and the mains
+tone as the parameters clock_hz and mains_hz (defaults 2000 and 50). One run takes about 25 to
+30 minutes.
+
+The target was run at tt in the 2 kHz mode, as ``signoff sim corners/converged.toml twotone
+--corner tt_fine --samples 0`` (with KLU, 1705 s): gain_db 40.382 and rejection_db 45.19, against
+40.386 and 45.27 from the bench at tt. TT60HZ The other corners were not run.
+
+Bench CPU times
+---------------
+
+CPU times at tt, one ngspice thread, from ``signoff sim signoff/rosnotch.toml BENCH --corner tt
+--samples 0`` (wall time of the run on a machine with free cores). Times marked with an asterisk
+are the earlier measurements of the whole run at their longest corner, not repeated here. The
+after times of the notch benches were taken with KLU, which the benches no longer select, so
+they run about 10 % longer.
+
+================================ ============ ============ ==========================================
+Bench                            Before (s)   After (s)    Change
+================================ ============ ============ ==========================================
+twotone                          392          913          trtol 1
+model (transistor two-tone)      430 to 460*  about 1000   follows the two-tone deck
+notch (tt and 8 samples)         262          266          trtol 2, run to 0.22 s
+notch (notch core configuration) 113          51           trtol 2, run to 0.22 s
+bandedge                         383          383          none
+settle                           301          301          none
+offset, lf_gain, cm_mains        10, 8, 4     10, 8, 4     none
+input_range                      650 to 690*  650 to 690*  none
+cm_step (ss_cold)                888*         888*         none
+================================ ============ ============ ==========================================
+
+The whole run of signoff/rosnotch.toml and signoff/notch_core.toml took about 12,000 CPU seconds
+of benches and 415 s of fault reruns before these changes. The converged two-tone adds about
+520 s at each of its three corners and in the model bench, so the estimate after the changes is
+about 14,500 s, with the two-tone at ss_cold or ff_hot (about 1,000 s) as the longest single run.
+The 60 Hz two-tone rows at three corners would add about 3,300 s more (768 clock periods a run at
+2.4 kHz). Both are above the 9,000 s that 75 minutes on two cores allow: on two cores the run
+would take about 120 minutes without the 60 Hz rows and about 150 minutes with them, and on
+eight cores about 30 and 37 minutes. The notch window saves about 30 % of each
+notch run, which the tighter trtol takes back.
