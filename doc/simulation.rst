@@ -26,7 +26,7 @@ or ``--at tolerance_scale=0.1`` can lower.
 ================================= ============================================ ===================
 Include                           Benches                                      Settings
 ================================= ============================================ ===================
-lib/clocked_tolerances.sp         twotone (and the model bench's two-tone)     trtol 1
+lib/clocked_tolerances.sp         twotone (and the model bench's two-tone)     trtol 1, KLU
 lib/notch_tolerances.sp           notch, notch (notch core configuration)      trtol 2
 none                              every other bench                            ngspice defaults
 ================================= ============================================ ===================
@@ -36,9 +36,12 @@ trapezoidal integration), except where a bench sets its own: cm_step runs Gear w
 1e-18 and chgtol 1e-20, and overload runs Gear. The options line of an include is read: the
 two-tone run at trtol 1 has 238,971 time points against 90,303 at the defaults.
 
-Most records below ran with the KLU solver, which gave the notch bench the same figures as the
-default solver to six digits and took about 10 % less time. The benches do not select it, because
-the settling bench's operating point failed under KLU at tt.
+The two-tone include also selects the KLU solver. On the first 20 ms of the two-tone run it took
+82 s against 110 s for ngspice's default solver, and the whole run at trtol 1 read 45.271 dB with
+KLU and 45.263 dB without. The two-tone operating point was run with KLU at tt, ss_cold and
+ff_hot. KLU is not selected elsewhere, because the settling bench's operating point failed under
+it at tt. Most records below ran with KLU; on the notch bench at the defaults it gave the same
+figures as the default solver to six digits and took about 10 % less time.
 
 The notch benches drive the core from sources, so their output carries no slow baseline. They
 take one evenly weighted 10 Hz period after the notch has settled (0.12 to 0.22 s, with the
@@ -63,6 +66,7 @@ Settings                                gain_db      rejection_db   CPU (s)
 defaults (trtol 7), before              40.380       43.70          392
 trtol 2, KLU                            40.386       45.96          658
 trtol 1, KLU (bench setting)            40.386       45.27          913
+trtol 1                                 40.385       45.26
 trtol 0.1, KLU                          40.382       45.19          1504
 ======================================= ============ ============== ========
 
@@ -72,7 +76,9 @@ bench does not run at trtol 2. The first row is ``signoff sim signoff/rosnotch.t
 --corner tt --samples 0`` on the deck of commit 93baacf, the trtol 2 row the same command on the
 deck with the class include at trtol 2, and the trtol 1 row ``signoff sim corners/converged.toml
 twotone --corner tt_fine --samples 0`` with tt_fine set to that trtol. The trtol 0.1 row is ngspice
-run directly on the deck that the first command wrote, with the options line added.
+run directly on the deck that the first command wrote, with the options line added. The row
+without KLU is the first command at commit a12bb66; it took 1650 s on a machine loaded with other
+runs, so its time is left out.
 
 Notch, channel configuration (signoff/rosnotch.toml, notch; bias and clock generator included).
 Rows marked 0.32 s run to 0.32 s and take two Hann-weighted periods from 0.12 s, as the bench did
@@ -148,7 +154,7 @@ Bench CPU times
 CPU times at tt, one ngspice thread, from ``signoff sim signoff/rosnotch.toml BENCH --corner tt
 --samples 0`` (wall time of the run on a machine with free cores). Times marked with an asterisk
 are the earlier measurements of the whole run at their longest corner, not repeated here. The
-after times of the notch benches were taken with KLU, which the benches no longer select, so
+after times of the notch benches were taken with KLU, which those benches do not select, so
 they run about 10 % longer.
 
 ================================ ============ ============ ==========================================
