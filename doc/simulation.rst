@@ -21,7 +21,9 @@ vntol 1e-8, abstol 1e-15 and chgtol 1e-18 read 45.20 dB. That run took 45 to 80 
 repeated here.
 
 Each class include sets trtol through the parameter tolerance_scale (default 1), which a corner
-or ``--at tolerance_scale=0.1`` can lower.
+or ``--at tolerance_scale=0.1`` can lower. A bench takes its class with one line among its
+circuit lines, for example ``.include lib/clocked_tolerances.sp`` in a whole-channel transient
+whose figure depends on the notch.
 
 ================================= ============================================ ===================
 Include                           Benches                                      Settings
@@ -52,8 +54,8 @@ at 0.22 s. On the same run at trtol 2 the rejection read 45.033 dB with two Hann
 Convergence records
 -------------------
 
-Each record is one bench at tt, run by ``signoff sim CONFIG BENCH --corner tt --samples 0`` at
-commit 93baacf with the settings shown, or by ngspice directly on the deck that such a run wrote
+Each record is one bench at tt, run by ``signoff sim CONFIG BENCH --corner tt --samples 0`` on
+this branch from commit 93baacf on, with the settings shown, or by ngspice directly on the deck that such a run wrote
 (build/.../run.sp) with one options line added after the configuration's. The notch core is the
 extracted one in every channel and notch run; the front end, bias and clock generator are
 schematics. CPU time is the run's wall time on a machine with free cores, one ngspice thread.
@@ -160,7 +162,7 @@ they run about 10 % longer.
 ================================ ============ ============ ==========================================
 Bench                            Before (s)   After (s)    Change
 ================================ ============ ============ ==========================================
-twotone                          392          913          trtol 1
+twotone                          392          913          trtol 1, KLU
 model (transistor two-tone)      430 to 460*  about 1000   follows the two-tone deck
 notch (tt and 8 samples)         262          266          trtol 2, run to 0.22 s
 notch (notch core configuration) 113          51           trtol 2, run to 0.22 s
@@ -178,5 +180,5 @@ about 14,500 s, with the two-tone at ss_cold or ff_hot (about 1,000 s) as the lo
 The 60 Hz two-tone rows at three corners would add about 3,300 s more (768 clock periods a run at
 2.4 kHz). Both are above the 9,000 s that 75 minutes on two cores allow: on two cores the run
 would take about 120 minutes without the 60 Hz rows and about 150 minutes with them, and on
-eight cores about 30 and 37 minutes. The notch window saves about 30 % of each
-notch run, which the tighter trtol takes back.
+eight cores about 30 and 37 minutes. The notch window saves about 30 % of each notch run, which
+the tighter trtol takes back.
