@@ -148,7 +148,10 @@ tone as the parameters clock_hz and mains_hz (defaults 2000 and 50). One run tak
 
 The target was run at tt in the 2 kHz mode, as ``signoff sim corners/converged.toml twotone
 --corner tt_fine --samples 0`` (with KLU, 1705 s): gain_db 40.382 and rejection_db 45.19, against
-40.386 and 45.27 from the bench at tt. TT60HZ The other corners were not run.
+40.386 and 45.27 from the bench at tt. In the 60 Hz mode the bench setting read gain_db 40.402
+and rejection_db 45.32 (``signoff sim signoff/rosnotch.toml twotone --corner tt --samples 0 --at
+clock_hz=2400 --at mains_hz=60``, about 1600 s on a loaded machine). Its converged run
+(tt_60hz_fine) was started and stopped unfinished, and the other corners were not run.
 
 Bench CPU times
 ---------------
