@@ -458,7 +458,7 @@ capacitor's instance in the same way, so the pseudo-resistor and input-path term
 MIM corner (Cin is 25.2 pF at ss_cold and 19.0 pF at ff_hot). Figures from `signoff sim
 signoff/rosnotch.toml noise --corner C --samples 0` at commit 094e9bd, schematic front end:
 
-========================== ======== ======== ========
+========================== ======== ======== =
 Term (uVrms)               tt       ss_cold  ff_hot
 ========================== ======== ======== ========
 .noise, 0.5 to 150 Hz      11.40    11.79    11.16
@@ -530,3 +530,15 @@ loop figures of that run were 84.2 deg and 53.5 deg common mode (85.2 and 55.5 d
 schematic), but the phi2 loop gain read 61.5 dB against 75.5 dB and the phi2 return ratio was not
 positive at the lowest frequency. That difference is not explained yet, and summer_loop was not
 tried. The row stays in the pending list.
+=======
+Notch figures at default tolerances
+-----------------------------------
+
+The two-tone and notch benches first ran at ngspice's default tolerances. The two-tone bench read
+43.70 dB of rejection at tt, where it reads 45.27 dB once converged, and the notch bench 44.13
+against about 45.2 dB. Smaller time steps between the clock edges left the figures where they
+were. The error comes from the steps through the phase edges, which the truncation-error test
+sizes, and it is not monotonic: trtol 2 read 45.96 dB on the two-tone bench. The two-tone bench
+now runs at trtol 1 and the notch benches at trtol 2, each within 0.5 dB of its converged figure
+as recorded in Simulation settings, Convergence records. The two-tone run takes 2.3 times as
+long.
