@@ -23,6 +23,10 @@ cloadn outn 0 2p
 
 .include lib/channel_start.sp
 
+* the gain figures converge at ngspice's default tolerances; klu solves the two-tone's circuit
+* a quarter faster
+.options klu
+
 .control
 save outp outn sp sn
 * the run ends 0.1 ms past the window, because its last point can fall a rounding error short of the stop time
