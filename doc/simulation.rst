@@ -136,6 +136,34 @@ The input-range row is a difference of two 10 Hz gains on the
 whole channel, and the two-tone bench's 10 Hz gain moved by less than 0.01 dB between trtol 7,
 1 and 0.1, so input_range keeps ngspice's defaults. It was not rerun at tighter tolerances.
 
+Windows of the whole-channel benches
+------------------------------------
+
+The two-tone, band-edge, input-range and mode-switch benches take one 10 Hz period after the
+notch has settled (0.12 to 0.22 s) and stop at 0.22 s, where they ran two Hann-weighted periods to
+0.32 s. The 10 Hz tone is weighted evenly over its one period. The front end's high-pass
+baseline then leaks into it, by about its slope over the window, 0.3 % of the tone at tt and
+0.6 % at ff_hot by hand, which is 0.03 to 0.05 dB of gain. The mains tone (and the 150 Hz tone)
+keeps its Hann weighting over the same 0.1 s, which holds five 50 Hz or six 60 Hz periods, so
+that the baseline's slope stays out of the rejection's residual and the 10 Hz tone, four bins
+away, does not reach it. On one two-tone run at tt at trtol 1 (``signoff sim
+signoff/rosnotch.toml twotone --corner tt --samples 0`` on a copy of the deck that printed both
+windows) the two windows gave gain_db 40.392 and 40.386 dB and rejection_db 45.281 and 45.267 dB.
+The same comparison at ff_hot was started and stopped unfinished.
+
+The 60 Hz mode's gain and rejection come from the mode-switch run rather than from a two-tone run
+of their own. The clock changes from 2 kHz to 2.4 kHz at 20 ms, while the notch still rings
+from its start, and the window is 0.12 to 0.22 s, 0.1 s after the change, when the notch has
+settled at 2.4 kHz (it settles to 1e-4 in about 96 ms there). At tt and trtol 1 that run read
+gain60_db 40.404 dB and rejection60_db 45.263 dB and a switch settling time of 0.1 s (``signoff
+sim signoff/rosnotch.toml mode_switch --corner tt --samples 0``, without KLU), against 40.402 and
+45.32 dB from a two-tone run of its own at 2.4 kHz on the front end before its common-mode
+path was added. The settling windows of the mode-switch bench run up to 0.2 s after the change,
+so that a figure above the row's 0.2 s limit can still be read.
+
+The clocked whole-channel benches have a time-out of 60 minutes in the configuration, since two
+runs share each core on a two-core machine.
+
 Converged figures
 -----------------
 
@@ -143,14 +171,14 @@ Converged figures
 configuration and adds each corner at tolerance_scale 0.1 (trtol 0.1), in both modes: the 2 kHz
 clock with 10 and 50 Hz tones (tt_fine, ss_cold_fine, ff_hot_fine) and the 2.4 kHz clock with
 10 and 60 Hz tones (the same corners with _60hz). The two-tone deck takes the clock and the mains
-tone as the parameters clock_hz and mains_hz (defaults 2000 and 50). One run takes about 25 to
+tone as the parameters fclk and notch_hz (defaults 2000 and fclk/40). One run takes about 25 to
 30 minutes.
 
 The target was run at tt in the 2 kHz mode, as ``signoff sim corners/converged.toml twotone
 --corner tt_fine --samples 0`` (with KLU, 1705 s): gain_db 40.382 and rejection_db 45.19, against
 40.386 and 45.27 from the bench at tt. In the 60 Hz mode the bench setting read gain_db 40.402
 and rejection_db 45.32 (``signoff sim signoff/rosnotch.toml twotone --corner tt --samples 0 --at
-clock_hz=2400 --at mains_hz=60``, about 1600 s on a loaded machine). Its converged run
+fclk=2400 --at notch_hz=60``, about 1600 s on a loaded machine). Its converged run
 (tt_60hz_fine) was started and stopped unfinished, and the other corners were not run.
 
 Bench CPU times
