@@ -59,7 +59,9 @@ set recoveries = ( )
 foreach value 0.3 -0.3 0.05 -0.05 0.02 -0.02
   alterparam step = $value
   reset
-  tran 0.1m 10.55 0 0.1m
+  * only the 10 Hz gain is read from these runs, in 0.2 s windows, so 1 ms steps (100 a
+  * period) are enough
+  tran 1m 10.55 0 1m
   let tone_out = v(outp) - v(outn)
   let tone_in = v(sp) - v(sn)
   let tone_hz = 10
