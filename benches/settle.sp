@@ -25,10 +25,12 @@ cwphi1b phi1b 0 50f
 cwphi2 phi2 0 50f
 cwphi2b phi2b 0 50f
 
-* 2 mV differential at 10 Hz about vdd/2, crests at 25 ms and 75 ms
+* 2 mV differential at 100 Hz about vdd/2 from 5 ms, crests at 7.5 ms and 12.5 ms
+* each crest brings the outputs to the level of a 10 Hz crest with no slope, and the kick there
+* is about 5 % larger than at the crests of a 10 Hz tone at 25 ms and 75 ms
 vcommon common 0 {vdd/2}
-vp sp common sin(0 1m 10)
-vn sn common sin(0 -1m 10)
+vp sp common sin(0 1m 100 5m)
+vn sn common sin(0 -1m 100 5m)
 rep sp inp 51k
 cep sp inp 47n
 ren sn inn 51k
@@ -61,8 +63,8 @@ rclock source clk 1k
 
 .control
 save vdd phi1 phi1b fep fen tp tn
-* fine steps through the two phi1 windows that are measured
-tran 1u 75.3m 0 2u
+* 2 us steps through the kick's decay
+tran 1u 12.8m 0 2u
 
 let settle_signal = (v(fep) - v(fen)) - (v(tp) - v(tn))
 * a line is on while phi1 is high or phi1b low, whichever comes first
@@ -70,7 +72,7 @@ let settle_supply = v(vdd)
 let settle_phase = (v(phi1) + v(vdd) - v(phi1b) + abs(v(phi1) - v(vdd) + v(phi1b)))/2
 * both devices conduct while phi1 is high and phi1b low
 let settle_hold = (v(phi1) + v(vdd) - v(phi1b) - abs(v(phi1) - v(vdd) + v(phi1b)))/2
-compose settle_starts values 24.8m 74.8m
+compose settle_starts values 7.3m 12.3m
 .include lib/settle.sp
 echo "settle_pct = $&settle_pct"
 .endc
