@@ -509,3 +509,22 @@ loop figures of that run were 84.2 deg and 53.5 deg common mode (85.2 and 55.5 d
 schematic), but the phi2 loop gain read 61.5 dB against 75.5 dB and the phi2 return ratio was not
 positive at the lowest frequency. That difference is not explained yet, and summer_loop was not
 tried. The row stays in the pending list.
+
+Bench run times
+---------------
+
+The settling bench was first made cheaper with a 20 us maximum step and two pulse sources whose
+corners, 2 us apart, were meant to hold the step to 2 us through the measured phi1 windows.
+ngspice took steps of about 3 us there all the same (125 points in the first 0.4 ms window), and
+the error read 0.0092 % at ss_cold against 0.0076 % with 2 us throughout, and 0.043 % against
+0.037 % with the 2.4 kHz clock (copies of the ss_cold run decks, by hand). With the 10 Hz tone of
+the old deck the same sources gave 269 s in place of 444 s, because the clock edges and not the
+maximum step set most of the points. The bench keeps the 2 us step and shortens the run with a
+100 Hz tone instead.
+
+The cmrr and cm_window benches at tt with their 30 mismatch samples (``signoff sim
+signoff/rosnotch.toml cmrr --corner tt --samples 30 -j 1``, and the same for cm_window, at commit
+c4aa489) lost samples 3 and 9 in both. Dynamic gmin stepping, true gmin stepping and source
+stepping all failed at the front end's operating point, so ngspice voided those runs, and the rows
+cmrr_50hz and frontend_reset_window_mismatch were not measured. The other 28 samples gave figures.
+This is not mended yet.

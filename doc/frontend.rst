@@ -347,7 +347,7 @@ outputs) under 100 mV peak of 50 Hz on both electrodes, and voids its figure if 
 falls below vdd/2. It then steps one electrode by +300, -300, +50, -50, +20 and -20 mV under a
 1 mV tone at 10 Hz and takes the tone gain over Hann-weighted windows of two periods. Its figure
 is the end of the last window whose gain is more than 1 dB from the gain before the step, so 0 s
-means that no window was out. The deck takes 4.6 to 4.7 minutes of one core at each corner (279 s at tt). cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
+means that no window was out. The step runs take 1 ms steps, and the deck takes 86 s of one core at tt and 78 s at ss_cold. cm_mains adds 100 mV peak of 50 Hz on both electrodes, which is about what a patch on the
 chest sees of the body's mains pickup, and compares the 10 Hz gain with the plain one.
 
 ================================= ========= ========= ========= ============
