@@ -41,7 +41,7 @@ echo "reset_open_v = $&reset_open_v"
 
 * each edge is read on the way up and on the way down, because the detector trips a few
 * millivolts late on a 10 mV/s ramp, and the mean of the two cancels that lag
-tran 10m 60 0 10m
+tran 20m 60 0 20m
 let ramp = v(both) - v(vcm)
 meas tran both_low_up find ramp when v(xboth.lo)=$half_supply rise=1
 meas tran both_low_down find ramp when v(xboth.lo)=$half_supply fall=1

@@ -84,8 +84,14 @@ cm_mains       7.4           ss_cold
 cm_drift       15.8          ss_cold
 ============== ============= ===============================================
 
-No single run of these takes more than 100 s, so their decks are unchanged. The mismatch runs were
-made with ``--corner tt --samples 30``, and the 30 samples of cm_window take 392 s in all (13 s
-each), which is not yet made cheaper. In both mismatch runs the operating point failed in samples 3
-and 9, so the rows cmrr_50hz and frontend_reset_window_mismatch had no figure (Design notes, Bench
-run times).
+No single run of these takes more than 100 s. The 30 samples of cm_window took 392 s in all (13 s
+each) with the mismatch runs made at ``--corner tt --samples 30``, so its ramp now runs with a 20
+ms maximum step in place of 10 ms (0.2 mV of the 10 mV/s ramp a step). On copies of the nominal
+ss_cold run deck, by ``/usr/bin/time ngspice -b run.sp``, the 20 ms step took 6.5 s and read a
+margin of 42.4105 mV and a standing fraction of 0.493071, against 42.4103 mV with the old 10 ms
+step (signoff sim), 42.4102 mV and 0.493073 at 2 ms (38 s), and the window edges moved by less than
+0.001 mV. The new deck gives 42.4105 mV and 0.493071 at ss_cold in 8.6 s under ``signoff sim
+signoff/rosnotch.toml cm_window --corner ss_cold --samples 0 -j 1 --out build/sim_cmw_new_ss``. The
+other decks are unchanged. In both mismatch runs the operating point failed in samples 3 and 9, so
+the rows cmrr_50hz and frontend_reset_window_mismatch had no figure (Design notes, Bench run
+times).
