@@ -363,9 +363,9 @@ outputs) under 100 mV peak of 50 Hz on both electrodes, and voids its figure if 
 falls below vdd/2. It then steps one electrode by +300, -300, +50, -50, +20 and -20 mV under a
 1 mV tone at 10 Hz and takes the tone gain over Hann-weighted windows of two periods. Its figure
 is the end of the last window whose gain is more than 1 dB from the gain before the step, so 0 s
-means that no window was out. The deck took 458 to 503 s at each corner on a shared machine.
-cm_mains adds 300 mV peak of 50 Hz on both electrodes and compares the 10 Hz gain with the
-plain one.
+means that no window was out. The step runs take 1 ms steps, and the deck takes 86 s of one core
+at tt and 78 s at ss_cold. cm_mains adds 300 mV peak of 50 Hz on both electrodes and compares the
+10 Hz gain with the plain one.
 
 ================================= ========= ========= ========= ============
 Figure                            tt        ss_cold   ff_hot    Row
