@@ -113,6 +113,7 @@ make plots           # the datasheet's plots into doc/plots/, about 17 minutes
 make crossings       # the blocks' shortest benches at the crossings of the ranges
 make notch-mismatch  # 30 fixed-seed mismatch samples of the notch core at tt
 make channel-offset  # the whole channel under a 300 mV electrode offset at tt
+make converged       # the two-tone figures at a tenth of the benches' trtol, every corner, both modes
 make notch-sweep     # model rejection over 49 to 51 Hz and, at 2.4 kHz, 59 to 61 Hz
 make band-edge       # model response at 150 Hz and passband ripple
 make ecg-record      # a synthetic ECG with 50 Hz through the model
@@ -121,7 +122,7 @@ make ecg-record      # a synthetic ECG with 50 Hz through the model
 `make check` runs the tests of the project's own code (`tests/run.tcl`), then `signoff run`
 whole on every configuration in `signoff/`, side by side, prints `signoff/pending`, and ends
 with a line `N passed, N failed`. `.ci/run` installs what the run needs and calls the same
-target on a clean clone. The last three targets are records that CI does not run. Each writes
+target on a clean clone. The crossings, mismatch, offset and converged targets are records that CI does not run. Each writes
 its log to `build/`, and its figures are copied into the design notes by hand. Their
 configurations, `corners/crossings.toml` and `corners/records.toml`, include the channel's and
 add the crossing corners or the long bench.
