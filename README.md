@@ -6,8 +6,8 @@ switched-capacitor notch centred at one fortieth of the clock follows it: a mult
 band-pass whose output a switched-capacitor summing stage subtracts from the amplifier output.
 The summing stage samples the amplifier output on the same phi1 edge as the band-pass, so the
 notch zeros sit on the unit circle, placed by capacitor ratios and the clock alone. With the
-2 kHz clock the notch is at 50 Hz. A constant-gm bias and a non-overlapping clock generator
-complete the channel. There is no trim input and no reference pin.
+2 kHz clock the notch is at 50 Hz, and with a 2.4 kHz clock at 60 Hz, with no other change. A
+constant-gm bias and a non-overlapping clock generator complete the channel. There is no trim input and no reference pin.
 
 ```
         +-------------+  fep/fen  +------------+  bpp/bpn  +-----------+
@@ -26,7 +26,7 @@ complete the channel. There is no trim input and no reference pin.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | electrodes, AC coupled on chip |
-| clk | input | 2 kHz, 50 % duty, CMOS levels |
+| clk | input | 2 kHz for a 50 Hz notch or 2.4 kHz for 60 Hz, 50 % duty, CMOS levels |
 | outp, outn | output | notch output, differential about vcm, held between clock updates |
 
 ## Results
