@@ -6,7 +6,9 @@ stability and start-up at the worst corner with real loads, and the CPU time of 
 Only faults that a case could show were kept (R1 to R11), and a second reading of the plan added
 three more (S1 to S3). A reading of the plan's later steps against the first-cut schematics
 added T1 to T5, and a reading of the landed channel added S4 to S6. T4 and T5 concern the
-behavioural model and the input range. The table keeps each failing case, its severity, the fix, the test or run
+behavioural model and the input range. A reading of the channel with its notch core drawn added
+F1 to F4 (the input under a patch's mains common mode, drift and leakage, and the front end's
+range), L1 (the simulator's tolerances) and M1 to M4. The table keeps each failing case, its severity, the fix, the test or run
 that covers it, and its status on the first-cut schematics. Figures name their bench and come
 from the schematic.
 
@@ -257,3 +259,103 @@ from the schematic.
        clean-clone CI run). Both op-amps keep 50 mV of margin over their swing after the
        op-amp's output stage was resized. The front end does not (39.3, 20.6 and -38.0 mV), and
        its row stands open with its attempts in the design notes.
+   * - F1
+     - A 50 Hz common mode above 100 mV compresses the gain: the front end's 10 Hz gain fell
+       0.7 dB at 200 mV and 2.0 dB at 300 mV peak at tt and ss_cold, which would put the
+       channel near 38.3 dB. The input-side pseudo-resistor device took its gate bias from a
+       replica hung from vcm while its source followed the gate.
+     - serious
+     - The replica now hangs from copy, a buffered image of the gate that a low-current lvt
+       follower and a matched lvt diode build, so the device's gate-source voltage no longer
+       follows the common mode (front-end document, Mains common mode).
+     - Project row frontend_mains_common_mode (cm_mains) at 300 mV peak, gain shift at most
+       0.2 dB at every corner.
+     - Met on the schematic: shift 0.0031, 0.0149 and 0.0085 dB at tt, ss_cold and ff_hot
+       (``signoff sim signoff/rosnotch.toml cm_mains --corner C``, commit a6a9155).
+   * - F2
+     - A 50 mV/s electrode common-mode drift fired the Cf-shorting reset twice in 3 s at tt and
+       0.5 V/s five times a second at every corner, and each firing cleared the differential
+       output.
+     - serious
+     - cm_restore, a common-mode restoring path: window comparators with a dead band either
+       side of vcm switch matched current sources and sinks (about 40 pA a side at tt, 22 pA at
+       ss_cold) into both gates, off at rest. The Cf reset stays for overload.
+     - Project rows frontend_drift_resets_slow and frontend_drift_resets_fast (cm_drift, no
+       reset firing under 0.05 and 0.5 V/s ramps with a 1 mV 10 Hz tone) and
+       frontend_drift_gain (gain within 0.2 dB), every corner; the recovery and overload rows;
+       the restoring path's noise at rest (in the estimate) and while it works (printed); the
+       fault restore_sinks_off, caught by frontend_drift_resets_fast.
+     - Met on the schematic: no firing under either ramp at any corner, gain shift 0.011,
+       0.005 and 0.010 dB (cm_drift, commit a6a9155); the fault gave 3 firings at tt. While it
+       works the path adds 50, 39 and 65 uVrms (2qI, printed by the noise bench), so the noise
+       rows hold at rest only. The reset's own hysteresis and minimum width, and a mismatch run
+       of cm_drift, are open (pending list).
+   * - F3
+     - Wells on the gate nodes leak at 70 C: 120 fA a gate moved the standing level 26 mV at
+       ff_hot against a window edge of 74 mV, past which the reset stays closed.
+     - serious
+     - The wells of the replica and of the upper clamp sit on copy, a driven node. The
+       devices on the gate nodes carry their junction areas and perimeters in the netlist.
+       MA's well stays on the input (front-end document, Input common-mode path, gives the
+       reason).
+     - Project row frontend_standing_window (cm_window, the standing common mode within half
+       the detector window at every corner).
+     - Met on the schematic: the standing level uses 0.20, 0.49 and 0.05 of the half window at
+       tt, ss_cold and ff_hot (cm_window, commit a6a9155). The n-well of MA, still on the input,
+       has no well-to-substrate junction in the netlist, so that leakage is not in the row
+       (pending list).
+   * - F4
+     - The front end leaves saturation over the 5 mV range at ff_hot (the n-cascode at the low
+       output) and at ss_cold (the CMFB's sense pairs steer out).
+     - moderate
+     - Folding nodes raised against the sinks' saturation voltage, and a CMFB of wider range;
+       attempts are recorded in the design notes (Output swing of the front end).
+     - frontend_range_saturation (input_range) at every corner, with every channel row.
+     - Open. 12.5, -30.1 and -60.1 mV at tt, ss_cold and ff_hot after the front-end bias rose
+       to 1.5 uA (input_range, commit a6a9155); the attempts stand in the design notes.
+   * - L1
+     - The notch figures were not converged at ngspice's default tolerances: the channel's
+       two-tone read 43.70 dB at tt against 45.19 dB at a tenth of the truncation-error
+       tolerance.
+     - serious
+     - The clocked benches include a tolerance class (trtol 1 for the whole channel, trtol 2 for
+       the notch benches), each within 0.5 dB of its converged figure; `make converged` keeps
+       the converged two-tone figures at every corner in both modes.
+     - The convergence record in the simulation document; the rows at the new settings.
+     - Met at tt: two-tone 45.27 dB at trtol 1 against 45.19 dB at trtol 0.1, notch 45.03
+       against 45.19 dB, notch core 45.755 against 45.757 dB (simulation document, Convergence
+       records). The other corners are kept by `make converged` and were not run whole.
+   * - M1
+     - At the 2.4 kHz clock phi1 is 208 us long, and the front end's settling read 0.111 % at
+       ss_cold against 0.05 %.
+     - moderate
+     - The front end's bias current rose from 1.25 to 1.5 uA.
+     - Project row frontend_settling_60hz (settle at fclk = 2400, every corner), with the 60 Hz
+       mode's rows (gain, rejection, mode switch, clock non-overlap, model).
+     - Met on the schematic: 0.0373 % at ss_cold with the 2.4 kHz clock (settle, 100 Hz tone
+       deck), 0.0346 % on the earlier deck.
+   * - M2
+     - The noise estimate left out the notch's sampling kT/C and took Cin as 21.9 pF at every
+       corner, so the gate-path terms read about 17 % low at ff_hot.
+     - moderate
+     - The noise bench adds the sampling kT/C of both stages, input-referred, as its own term,
+       and reads Cin and the sampling capacitance from the netlist at each corner.
+     - noise_irn and its stretch row, with the terms printed (ktc_estimate_uvrms, cin_pf).
+     - Met: the kT/C term is 1.1 to 1.3 uVrms and Cin reads 21.98, 25.17 and 19.05 pF at tt,
+       ss_cold and ff_hot (noise, commit 094e9bd).
+   * - M3
+     - The offset bench could not fail, since its 300 mV was absorbed in the operating point.
+     - moderate
+     - The offset steps in through the electrode model before the window, and the front end
+       recovers by its own reset.
+     - offset_gain at every corner; a copy with a 10 MOhm path from each electrode to its gate
+       misses the row at tt (55.05 dB).
+     - Met: 0.075, 0.042 and 0.061 dB at tt, ss_cold and ff_hot (offset, commit 7617a40,
+       before the front end's common-mode path).
+   * - M4
+     - The model's lump counted a capacitor from a node to its own mirror image at C, where
+       the half circuit gives 2C.
+     - minor
+     - Such a capacitor is lumped at twice its value to ground.
+     - A test of the node pair's known answer (tests of the model); the model rows.
+     - Mended. The model's figures moved by less than 0.01 dB.
