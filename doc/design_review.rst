@@ -8,7 +8,7 @@ three more (S1 to S3). A reading of the plan's later steps against the first-cut
 added T1 to T5, and a reading of the landed channel added S4 to S6. T4 and T5 concern the
 behavioural model and the input range. A reading of the channel with its notch core drawn added
 F1 to F4 (the input under a patch's mains common mode, drift and leakage, and the front end's
-range), L1 (the simulator's tolerances) and M1 to M4. The table keeps each failing case, its severity, the fix, the test or run
+range), L1 (the simulator's tolerances) and M1 to M5. The table keeps each failing case, its severity, the fix, the test or run
 that covers it, and its status on the first-cut schematics. Figures name their bench and come
 from the schematic.
 
@@ -359,3 +359,11 @@ from the schematic.
      - Such a capacitor is lumped at twice its value to ground.
      - A test of the node pair's known answer (tests of the model); the model rows.
      - Mended. The model's figures moved by less than 0.01 dB.
+   * - M5
+     - The deliverables an integrator needs are missing: no licence, no LEF, no top symbol, a
+       model whose ports are not the channel's, leaf schematics joined by labels only, one plot
+       script that is not Tcl, and no word from make when PDK_ROOT is missing.
+     - moderate
+     - They come with the channel drawn as one cell.
+     - The channel's own configuration, with its LEF check.
+     - Open (pending list, channel).
