@@ -252,10 +252,26 @@ they sit in forward mode when off, and 0.42 um / 20 um devices, which gave NaN a
 widened to 0.5 um.
 
 With cm_restore in place the operating point failed in 2 of the 30 mismatch samples of the
-CMRR bench at tt. gmin stepping and source stepping both stopped, the latter near 0.36 V of
-supply. Nodesets for the new nodes did not help, nor did drawing the restoring devices the other
-way round. Sample 3 converges with the restoring sinks and sources both removed, and fails with
-either pair removed. The cause is not found, and the CMRR row is pending.
+CMRR bench at tt (samples 3 and 9). The circuit has a solution there with the restoring path
+off. With the four restoring devices taken out, the inputs stand 7.3 mV and 8.8 mV above vcm,
+and a DC sweep of sample 3 with both inputs forced together puts the comparators' edges at
++40 to +45 mV and -35 to -40 mV, so neither comparator is near its edge at the standing level.
+With the restoring devices in place and their source lines held at vdd and vss by fixed sources,
+which opens the loop, sample 3 still failed. The failure lies in the way ngspice reaches the
+solution. Both gmin stepping methods failed, and source stepping stalled with the supply near
+0.36 V, with nodes of cm_detect, the bias block or the inputs still moving. gmin stepping starts
+with the femtoampere inputs pulled towards ground, where the reset and the restoring path both
+act, which is the likely reason why its steps fail on the way back to the state at rest.
+
+A sink of one vpr unit on the series node of each reset NAND, which floats while both of its
+nfets are off, let samples 3 and 9 converge in a copy of their decks. Netlisted into cm_detect
+and swing_detect, it moved the mismatch draws, and 5 of 30 samples failed (3, 9, 19, 20 and 25),
+so it was dropped. A starting guess of the state at rest (inputs and outputs at 0.65 V, both
+resets open, the restoring lines off) lets the first Newton solve converge in all 30 samples,
+and two of them still go through true gmin stepping. It is in the front-end nodeset that every
+front-end bench includes. The CMRR reads 73.48 dB worst of 30, 73.99 dB in sample 9 and
+85.93 dB in sample 3 (`signoff sim signoff/rosnotch.toml cmrr --corner tt --samples 30`,
+schematic). gmin stays at 1e-15 and the transient fallback stays off.
 
 Notch core
 ----------

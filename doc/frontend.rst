@@ -120,12 +120,12 @@ upper bound for a path that switches. It is printed beside the total and left ou
 the noise rows hold the front end at rest. The ss_cold current is twice the 11 pA that 0.5 V/s
 needs.
 
-cmrr.cmrr_db over 30 mismatch samples (``--samples 30`` at tt) reads 73.48 to 100.99 dB in 28
-samples, against the specification's 70 dB. In samples 3 and 9 the operating point fails, so
-the row is pending. In sample 3 it converges (84.25 dB) with the four restoring devices of
-cm_restore taken out of a copy of the netlist, and with either pair alone it still fails. The
-channel's twotone bench at tt gives a 10 Hz gain of 40.39 dB, 43.80 dB of 50 Hz rejection and
-13.60 uA of supply current on the same commit. The stretch noise row of 15 uVrms is met at every
+cmrr.cmrr_db over 30 mismatch samples (``--samples 30`` at tt) reads 73.48 to 100.99 dB,
+against the specification's 70 dB. It comes from the commit that gave the operating point the
+state at rest as its starting guess (see the design notes, Input common-mode path), which also
+reran cm_drift at the three corners and cm_window's mismatch row. The channel's twotone bench at
+tt gives a 10 Hz gain of 40.39 dB, 43.80 dB of 50 Hz rejection and
+13.60 uA of supply current on the commit named above. The stretch noise row of 15 uVrms is met at every
 corner run.
 
 The high-pass corner at tt read 0.4963 Hz with gmin 1e-15, as configured, and 0.5012 Hz with
