@@ -166,6 +166,52 @@ from 1.25 to 1.5 uA for the settling row at 2.4 kHz, which raised the saturation
 frontend_range_saturation then read 12.5 mV at tt and -30.1 mV at ss_cold (input_range, `signoff
 sim`, schematic). The row stays pending.
 
+At 1.5 uA the sweep gave 9.3, -12.6 and -74.9 mV at the three corners (xmn11 at tt and ff_hot,
+xmp8 at ss_cold), against 12.5, -30.1 and -60.1 mV in input_range. Attempts 6 to 11 start from
+that design and were judged with the same sweep, at 530 mV and 650 mV either sign.
+
+=============================================== ========= ========= ========= ===============
+Attempt (sweep margin, mV)                      tt        ss_cold   ff_hot    Outcome
+=============================================== ========= ========= ========= ===============
+6. sinks and their copies 4/8 um, cascodes      -6.3      17.3      -79.9     dropped
+   16/2 um, pfet cascode gate diode 1/16 um
+7. as 6, sense pairs 2/10 um                    -1.7      45.6      -79.7     dropped
+8. as 7, nfet cascode gate diode 0.8/15 um      89.4      45.6      1.6       dropped
+9. as 8, diode 1/15 um, sense pairs 3/10 um     96.5      84.8      33.9      dropped
+10. as 9, diode 1.3/15 um                       67.2      65.4      71.4      dropped
+11. as 10, three of the eight sink units of     67.1      65.3      71.3      adopted
+    each side on the fixed gate line nfix
+=============================================== ========= ========= ========= ===============
+
+Wider sinks and cascodes alone (6) left ff_hot where it was, because the nfet cascode's gate
+diode held the folding nodes up and the low output reaches only 0.31 V there. Wider sense pairs
+(7, 9) keep the common-mode tails saturated when one device of a pair takes the whole tail, which
+closes ss_cold. A wider cascode gate diode (8 to 10) lowers the folding nodes until the sinks,
+rather than the cascodes, are the tightest devices at every corner. Attempt 10 cut the
+common-mode phase margin to 31.1 deg at ff_hot (frontend_loop), as attempt 2 did. Attempt 11
+takes three of the eight units of each sink onto nfix, a diode of one sink unit fed by one lvt
+current unit from ibias, as attempt 5 did, so that the common-mode loop drives ten sink units
+instead of sixteen. The common-mode margin came back to 51.8, 54.5 and 49.7 deg at tt, ss_cold and
+ff_hot, and the front end draws one more current unit (0.375 uA at tt).
+
+The 10 Hz gain falls by about 0.16 dB, as it did in attempt 5 (frontend_loop 40.39, 40.36 and
+40.33 dB, against 40.55, 40.54 and 40.47 dB). The cause is the amplifier's own gain. At tt the
+folding sinks now stand at 0.155 V instead of 0.265 V, near the edge of saturation, and their
+output conductance per unit is four times higher. The wider pfet cascode also leaves the output
+sources less drain voltage. From the small-signal figures of the sweep's operating point at tt,
+the output resistance falls from 334 MOhm to 121 MOhm and the open-loop gain from 78.7 dB to
+69.9 dB, which leaves a loop gain of about 29 instead of 79 around the feedback factor of 1/109,
+and a closed-loop error of 0.29 dB instead of 0.11 dB.
+
+Attempt 11 is in this revision. input_range gave 65.9 mV at tt (xmn10), 57.7 mV at ss_cold
+(xmpc5) and 71.2 mV at ff_hot (xmn10), with range_shift_db of 0.0081, 0.0062 and 0.0106 dB
+(`signoff sim signoff/rosnotch.toml input_range --corner CORNER --samples 0`, schematic). The
+ss_cold run predates the addition of the nfix sinks and their current unit to the list of
+devices that the margin covers, and those sinks read the same drain voltage as xmn9 and xmn10.
+The common-mode tail at ss_cold again reads lower in the transient than in the sweep, by about
+27 mV. Settling at ss_cold reads 0.0070 % at 2 kHz and 0.0346 % at 2.4 kHz, and the input noise
+10.67, 10.59 and 11.52 uVrms at tt, ss_cold and ff_hot (settle and noise, same command form).
+
 Input common-mode path
 ----------------------
 
@@ -271,7 +317,13 @@ resets open, the restoring lines off) lets the first Newton solve converge in al
 and two of them still go through true gmin stepping. It is in the front-end nodeset that every
 front-end bench includes. The CMRR reads 73.48 dB worst of 30, 73.99 dB in sample 9 and
 85.93 dB in sample 3 (`signoff sim signoff/rosnotch.toml cmrr --corner tt --samples 30`,
-schematic). gmin stays at 1e-15 and the transient fallback stays off.
+schematic). gmin stays at 1e-15 and the transient fallback stays off. With fe_ota resized (see
+Output swing of the front end, attempt 11) the same run reads 72.86 to 95.48 dB.
+
+cm_window's mismatch run at tt failed its operating point in sample 3 in the same way, with
+nodes of the detector copies and of the front end's cm_detect still moving near 0.36 V of
+supply. The same sample failed with the earlier starting guess, and nodesets of the copies'
+state did not mend it, so frontend_reset_window_mismatch is not measured.
 
 Notch core
 ----------

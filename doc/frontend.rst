@@ -15,10 +15,14 @@ are in the front-end netlist, among them 0.3 fF of coupling across each feedback
 fe_ota is a folded cascode with a pfet_01v8_lvt input pair (100 um / 4 um, four fingers, n-well
 on the common source) in weak inversion. The ibias pin is a diode of four lvt units that the
 bias block pulls 1.5 uA from. The tail (eight units) carries 3 uA, each output branch (four
-units) 1.5 uA, and each nfet folding sink 3 uA. Common-mode feedback uses two lvt pairs that compare each output
-with vcm and steer current into a diode that is one eighth of a folding sink. The pairs are
-long (1 um / 10 um) to keep the common-mode loop well below the pole at the sink gates. The
-front end draws 5.55 uA at tt.
+units) 1.5 uA, and each nfet folding sink 3 uA. Each sink is eight units of 4 um / 8 um. Five of
+them hang from the common-mode line nb and three from nfix, a diode of one sink unit fed by one
+lvt current unit, so that the common-mode loop drives ten sink gates rather than sixteen. The
+cascodes are 16 um / 2 um, and the nfet cascode's gate diode (1.3 um / 15 um) puts the folding
+nodes low enough for the low output at ff_hot. Common-mode feedback uses two lvt pairs
+(3 um / 10 um) that compare each output with vcm and steer current into nb, whose diode is one
+sink unit. The front end draws about 5.9 uA at tt (5.55 uA before nfix was added, which takes
+one current unit of 0.375 uA).
 
 pseudo_res is a series pair of standard-threshold pfet_01v8 halves (0.42 um / 20 um). The half
 at the amplifier input has its gate a replica voltage below copy, a low-impedance copy of the
@@ -120,18 +124,49 @@ upper bound for a path that switches. It is printed beside the total and left ou
 the noise rows hold the front end at rest. The ss_cold current is twice the 11 pA that 0.5 V/s
 needs.
 
-cmrr.cmrr_db over 30 mismatch samples (``--samples 30`` at tt) reads 73.48 to 100.99 dB,
-against the specification's 70 dB. It comes from the commit that gave the operating point the
-state at rest as its starting guess (see the design notes, Input common-mode path), which also
-reran cm_drift at the three corners and cm_window's mismatch row. The channel's twotone bench at
-tt gives a 10 Hz gain of 40.39 dB, 43.80 dB of 50 Hz rejection and
-13.60 uA of supply current on the commit named above. The stretch noise row of 15 uVrms is met at every
-corner run.
+cmrr.cmrr_db over 30 mismatch samples (``--samples 30`` at tt) read 73.48 to 100.99 dB on this
+design, against the specification's 70 dB, once the operating point took the state at rest as
+its starting guess (see the design notes, Input common-mode path). The channel's twotone bench
+at tt gives a 10 Hz gain of 40.39 dB, 43.80 dB of 50 Hz rejection and 13.60 uA of supply
+current on the commit named above. The stretch noise row of 15 uVrms is met at every corner run.
 
 The high-pass corner at tt read 0.4963 Hz with gmin 1e-15, as configured, and 0.5012 Hz with
 gmin 1e-16 (the frontend_loop deck of the tt run with the earlier 12-unit load, rerun by hand
 with the option changed), a move of 1.0 %. The differential and common-mode phase margins and the 10 Hz gain move by less than
 0.001 deg and 0.001 dB.
+
+Resized op-amp
+~~~~~~~~~~~~~~
+
+fe_ota then took the sizes of the Design section (attempt 11 in the design notes, Output swing
+of the front end). The benches below were rerun on it with ``signoff sim signoff/rosnotch.toml
+BENCH --corner CORNER --samples 0`` (schematic). The other figures of the Results table come
+from the earlier op-amp and were not rerun, among them the recovery benches cm_step and
+overload, cm_mains, lf_gain, offset and cm_window.
+
+======================================= ========= ========= ========= =====================
+Figure                                  tt        ss_cold   ff_hot    Row
+======================================= ========= ========= ========= =====================
+frontend_loop.pm_deg                    91.6      91.8      91.4      at least 60
+frontend_loop.cm_pm_deg                 51.8      54.5      49.7      at least 45
+frontend_loop.hp_hz                     0.445     0.326     0.711     0.05 to 2 (project)
+frontend_loop.lp_hz                     8648      6463      11761
+frontend_loop.gain_10hz_db              40.39     40.36     40.33
+frontend_loop.sat_margin_mv             68.6      66.4      73.7      at least 50 (project)
+input_range.frontend_sat_mv             65.9      57.7      71.2      at least 50
+input_range.range_shift_db              0.0081    0.0062    0.0106    -0.5 to 0.5
+settle.settle_pct, 2 kHz                6.1e-05   0.0070    2.0e-06   at most 0.05 (project)
+settle.settle_pct, 2.4 kHz              0.00067   0.0346    1.7e-05   at most 0.05 (project)
+noise.irn_uvrms (estimate)              10.67     10.59     11.52     at most 25
+cm_drift.reset_firings_slow             0         0         0         0 (project)
+cm_drift.reset_firings_fast             0         0         0         0 (project)
+cm_drift.drift_shift_db                 0.0100    0.0051    0.0092    at most 0.2 (project)
+======================================= ========= ========= ========= =====================
+
+cmrr.cmrr_db reads 72.86 to 95.48 dB over the 30 samples at tt. The 10 Hz gain is about 0.16 dB
+lower than with the earlier op-amp, because the folding sinks now stand near the edge of
+saturation and the open-loop gain fell from 78.7 to 69.9 dB at tt (see the design notes). The
+gain row of the channel (39 to 41 dB) was not rerun.
 
 Mains pickup and the high-pass corner
 -------------------------------------
@@ -423,7 +458,10 @@ common-mode drift is held at the dead band by cm_restore, inside the window.
 Open items
 ----------
 
-- frontend_range_saturation is pending (see the design notes, Output swing of the front end).
+- cm_step, overload, cm_mains, lf_gain, offset, cm_window and the channel's benches were not
+  rerun on the resized op-amp.
+- frontend_reset_window_mismatch is pending. Sample 3 of cm_window's mismatch run at tt fails
+  its operating point (see the design notes, Input common-mode path).
 - The paths from each input to fixed levels conduct 2.9 pS at ff_hot, three times the
   pseudo-resistor. Their noise is counted as the input-path term of the noise estimate
   (2.79 uVrms at ff_hot), and their effect on the output offset is not benched.
