@@ -9,7 +9,8 @@ the difference of two electrodes by 40 dB over a 0.5 to 150 Hz band and removes 
 a switched-capacitor notch centred at one fortieth of its clock. Input capacitors block the
 electrode offset ahead of any gain, and pseudo-resistors in the feedback set a 0.5 Hz high-pass.
 The notch zeros are placed by capacitor ratios and the clock alone, so the notch frequency
-follows the clock and does not drift with process or temperature. The channel has no trim input
+follows the clock and does not drift with process or temperature. A 2 kHz clock puts the notch at
+50 Hz and a 2.4 kHz clock at 60 Hz, with no other change. The channel has no trim input
 and no reference pin, and its common-mode level vcm is generated inside.
 
 Block diagram
@@ -25,14 +26,18 @@ Block diagram
                 ^                 ^   phi1, phi2 and complements  ^
                 | ib_fe, vcm, vpr | ib_bp, ib_sum                 |
           +-------------+   +-----------+
-          | bias        |   | clkgen    |<-- clk (2 kHz)
+          | bias        |   | clkgen    |<-- clk (2 or 2.4 kHz)
           +-------------+   +-----------+
 
 The front end is a capacitively coupled, fully differential folded-cascode amplifier with an lvt
-PMOS input pair, pseudo-resistor feedback and continuous-time common-mode feedback. A
-common-mode detector on its inputs and a swing detector on its outputs close a reset across the
-feedback capacitors after an electrode is lifted, stepped or overloaded, and open it once the
-inputs are back in their window.
+PMOS input pair, pseudo-resistor feedback and continuous-time common-mode feedback. The bias of
+each pseudo-resistor follows a buffered copy of the input it spans, so that up to 300 mV of mains
+common mode on the electrodes leaves its conductance, and the high-pass corner, where they are.
+A restoring path with a dead band either side of vcm feeds matched currents of tens of
+picoamperes into both inputs once their common mode drifts out of the band, so electrode drift
+up to 0.5 V/s is followed without touching the signal. A common-mode detector on the inputs and
+a swing detector on the outputs close a reset across the feedback capacitors after an electrode
+is lifted, stepped or overloaded, and open it once the inputs are back in their window.
 
 The notch core contains a multiple-feedback band-pass centred at fclk/40 and a summing stage
 that subtracts the band-pass output from the front-end output, each with its own folded-cascode
@@ -54,7 +59,7 @@ Pin        Direction Description
 vdd        supply    1.62 to 1.98 V
 vss        supply    ground
 inp, inn   input     electrodes, AC coupled on chip, any DC level within the supply
-clk        input     2 kHz for the 50 Hz notch, 50 % duty, CMOS levels
+clk        input     2 kHz for the 50 Hz notch or 2.4 kHz for 60 Hz, 50 % duty, CMOS levels
 outp, outn output    notch output, differential about vcm, held between clock updates
 ========== ========= ====================================================================
 
@@ -66,9 +71,10 @@ Condition            Value
 ==================== ===========================================================================
 supply               1.62 to 1.98 V
 temperature          0 to 70 C
-clock                2 kHz, 50 % duty, driven through 1 kOhm with 20 ns edges
+clock                2 or 2.4 kHz, 50 % duty, driven through 1 kOhm with 20 ns edges
 electrodes           51 kOhm in parallel with 47 nF in series with each input
-electrode signal     differential about a common mode anywhere within the supply
+electrode signal     differential about a common mode anywhere within the supply, with up to
+                     300 mV peak of 50 Hz common mode and 0.5 V/s of common-mode drift
 output load          2 pF on each of outp and outn
 ==================== ===========================================================================
 
@@ -95,9 +101,14 @@ met are listed under Open items.
 .. include:: results.rst
 
 The noise rows are estimates from ``.noise``, because ngspice has no periodic noise analysis.
-They add the fold-over of wideband noise sampled at 2 kHz and the 4kTG noise of the
+They add the fold-over of wideband noise sampled at 2 kHz, the 4kTG noise of the
 pseudo-resistors and the other paths from each amplifier input to a fixed level, which the
-transistor models leave out. The two stretch rows are printed and gate nothing.
+transistor models leave out, the sampling kT/C of both notch stages referred to the input, and
+the shot noise of the common-mode restoring path at rest. While the restoring path works (an
+electrode drifting by more than about 1 mV/s), its shot noise adds some 40 to 65 uVrms across the
+band, which the noise rows do not cover. The stretch rows are printed and gate nothing. The 60 Hz
+columns hold the rows of the 60 Hz mode. Its gain and rejection come from the mode-switch run,
+0.1 s after the clock has changed from 2 kHz to 2.4 kHz.
 
 Open items
 ----------
@@ -105,19 +116,26 @@ Open items
 The following are not met or not built, and stand in the pending list of the sign-off
 configuration, which CI prints.
 
-================================ ==============================================================
-Item                             State
-================================ ==============================================================
-frontend_range_saturation        Over the 5 mV input range the front end's tightest device keeps
-                                 less than the project's 50 mV of saturation margin (39.3 mV at
-                                 tt, 20.6 mV at ss_cold, -38.0 mV at ff_hot, input_range bench).
-                                 The 10 Hz gain still holds within 0.5 dB. Five resized designs
-                                 are recorded in the design notes, and the one that meets the row
-                                 is not adopted yet.
-sc_ota_extracted_loops           The op-amp loop benches run on the schematic op-amp, because
-                                 their saturation measure names the schematic's devices. The
-                                 extracted op-amp runs inside the extracted notch core only.
-================================ ==============================================================
+========================================= =====================================================
+Item                                      State
+========================================= =====================================================
+frontend_reset_window_mismatch            The operating point fails in 3 of the 30 mismatch
+                                          samples of the reset-window bench, so the row has no
+                                          figure. The other 27 keep at least 41.2 mV.
+frontend_reset_hysteresis                 The Cf reset has no added hysteresis or fixed
+                                          minimum width yet.
+frontend_drift_mismatch                   The drift bench runs without mismatch of the two
+                                          restoring currents.
+frontend_well_junctions                   One pseudo-resistor device keeps its n-well on the
+                                          input, and that junction's leakage is not simulated.
+settle_converged                          The settling figure is not shown converged to 5 % at a
+                                          tenth of trtol at ss_cold.
+sc_ota_extracted_loops                    The op-amp loop benches run on the schematic op-amp,
+                                          because their saturation measure names the schematic's
+                                          devices.
+frontend, channel                         The front end, and the channel as one cell, are not
+                                          drawn yet.
+========================================= =====================================================
 
 Typical performance
 -------------------
@@ -130,7 +148,8 @@ Every plot below is generated by ``make plots`` and committed with its generator
    Two-tone transient of the whole channel, 10 Hz and 50 Hz at 1 mV each, at tt
    (``signoff sim plots/plots.toml twotone_wave --corner tt``). The notch core is its extracted
    layout and the other blocks are schematic. The electrode voltage is drawn 100 times larger
-   than it is. The rows take gain and rejection over 0.12 to 0.32 s, after the notch has settled.
+   than it is. The rows now take gain and rejection over 0.12 to 0.22 s, after the notch has
+   settled.
 
 .. figure:: plots/noise_density.png
    :width: 800px
