@@ -458,17 +458,16 @@ common-mode drift is held at the dead band by cm_restore, inside the window.
 Open items
 ----------
 
-- cm_step, overload, cm_mains, lf_gain, offset, cm_window and the channel's benches were not
-  rerun on the resized op-amp.
-- frontend_reset_window_mismatch is pending. Sample 3 of cm_window's mismatch run at tt fails
-  its operating point (see the design notes, Input common-mode path).
+- The figures of the clean-clone CI run on the resized op-amp are those of the README's results
+  table. Several front-end benches were run by hand only on the design before the resize.
+- frontend_reset_window_mismatch is pending. Samples 1, 3 and 12 of cm_window's mismatch run at
+  tt fail their operating point on the resized op-amp (see the design notes, Input common-mode
+  path).
 - The paths from each input to fixed levels conduct 2.9 pS at ff_hot, three times the
   pseudo-resistor. Their noise is counted as the input-path term of the noise estimate
   (2.79 uVrms at ff_hot), and their effect on the output offset is not benched.
-- The offset bench applies the electrode offset as a DC level, which the input capacitors take
-  in the operating point, so shift_db reads exactly zero. A step of the offset during the run
-  is not benched.
 - The reset keeps its first form: it has no hysteresis beyond the detector's 1 pF nodes and no
   fixed minimum width.
 - A mismatch run of cm_drift was not made. A mismatch of the restoring devices flows through the
   feedback capacitors while the path works (see Drift).
+- The n-well of MA stays on the input, and its well-to-substrate junction is not in the netlist.
