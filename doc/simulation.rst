@@ -184,35 +184,33 @@ fclk=2400 --at notch_hz=60``, about 1600 s on a loaded machine). Its converged r
 Bench CPU times
 ---------------
 
-CPU times at tt, one ngspice thread, from ``signoff sim signoff/rosnotch.toml BENCH --corner tt
---samples 0`` (wall time of the run on a machine with free cores). Times marked with an asterisk
-are the earlier measurements of the whole run at their longest corner, not repeated here. The
-after times of the notch benches were taken with KLU, which those benches do not select, so
-they run about 10 % longer.
+The table gives the time of each bench in the whole run of signoff/rosnotch.toml in the
+clean-clone .ci/run of commit 32c3255 under ``taskset -c 0,1``, summed over its corners and
+samples. Each is the wall time from a run's deck to its log, with two runs sharing the two
+cores, so it is close to the CPU time of one core. The model bench and the fault reruns are
+command runs whose time is not in this sum.
 
-================================ ============ ============ ==========================================
-Bench                            Before (s)   After (s)    Change
-================================ ============ ============ ==========================================
-twotone                          392          913          trtol 1, KLU
-model (transistor two-tone)      430 to 460*  about 1000   follows the two-tone deck
-notch (tt and 8 samples)         262          266          trtol 2, run to 0.22 s
-notch (notch core configuration) 113          51           trtol 2, run to 0.22 s
-bandedge                         383          383          none
-settle                           301          301          none
-offset, lf_gain, cm_mains        10, 8, 4     10, 8, 4     none
-input_range                      650 to 690*  650 to 690*  none
-cm_step (ss_cold)                888*         888*         none
-================================ ============ ============ ==========================================
+=============================== ======= ==========================================================
+Bench                           Time    Runs
+=============================== ======= ==========================================================
+notch                           2994 s  tt and 8 mismatch samples, trtol 2, about 330 s each
+twotone                         2317 s  three corners, trtol 1 with KLU, 0.22 s runs
+input_range                     1322 s  tt and ss_cold (ff_hot still running), two runs each
+settle                          703 s   three corners at 2 and 2.4 kHz
+bandedge                        354 s   tt
+cm_window                       270 s   three corners and 30 mismatch samples
+overload                        199 s   three corners
+bandpass_loop, summer_loop      253 s   three corners each
+every other bench               under 100 s each
+=============================== ======= ==========================================================
 
-The whole run of signoff/rosnotch.toml and signoff/notch_core.toml took about 12,000 CPU seconds
-of benches and 415 s of fault reruns before these changes. The converged two-tone adds about
-520 s at each of its three corners and in the model bench, so the estimate after the changes is
-about 14,500 s, with the two-tone at ss_cold or ff_hot (about 1,000 s) as the longest single run.
-The 60 Hz two-tone rows at three corners would add about 3,300 s more (768 clock periods a run at
-2.4 kHz). Both are above the 9,000 s that 75 minutes on two cores allow: on two cores the run
-would take about 120 minutes without the 60 Hz rows and about 150 minutes with them, and on
-eight cores about 30 and 37 minutes. The notch window saves about 30 % of each notch run, which
-the tighter trtol takes back.
+Before this revision the benches took about 12,000 CPU seconds in all. With the converged
+tolerances and the 60 Hz mode's rows (the mode switch at three corners, the settling and clock
+rows at 2.4 kHz) the whole run still takes more than the 9,000 s that 75 minutes on two cores
+allow, so the two-core target stands in the pending list with the measured time. The notch
+bench, whose nine runs take about 3,000 s, is the largest share. Its runs hold the clock
+generator and the bias, which set most of the time points, and a notch run driven from sources
+takes 51 s (notch core configuration).
 
 Front-end bench times
 ---------------------
