@@ -271,7 +271,8 @@ from the schematic.
      - Project row frontend_mains_common_mode (cm_mains) at 300 mV peak, gain shift at most
        0.2 dB at every corner.
      - Met on the schematic: shift 0.0031, 0.0149 and 0.0085 dB at tt, ss_cold and ff_hot
-       (``signoff sim signoff/rosnotch.toml cm_mains --corner C``, commit a6a9155).
+       (``signoff sim signoff/rosnotch.toml cm_mains --corner C``, commit a6a9155); 0.0015,
+       0.0663 and 0.0134 dB on the resized amplifier (two-core CI run of commit 32c3255).
    * - F2
      - A 50 mV/s electrode common-mode drift fired the Cf-shorting reset twice in 3 s at tt and
        0.5 V/s five times a second at every corner, and each firing cleared the differential
@@ -311,8 +312,9 @@ from the schematic.
      - Folding nodes raised against the sinks' saturation voltage, and a CMFB of wider range;
        attempts are recorded in the design notes (Output swing of the front end).
      - frontend_range_saturation (input_range) at every corner, with every channel row.
-     - Open. 12.5, -30.1 and -60.1 mV at tt, ss_cold and ff_hot after the front-end bias rose
-       to 1.5 uA (input_range, commit a6a9155); the attempts stand in the design notes.
+     - Met with attempt 11 (design notes): 65.9, 57.6 and 71.2 mV at tt, ss_cold and ff_hot
+       (input_range, run logs of the two-core CI run of commit 32c3255). Its 0.16 dB gain drop
+       comes from sinks near the edge of saturation (open-loop gain 78.7 to 69.9 dB at tt).
    * - L1
      - The notch figures were not converged at ngspice's default tolerances: the channel's
        two-tone read 43.70 dB at tt against 45.19 dB at a tenth of the truncation-error
