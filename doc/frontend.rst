@@ -471,3 +471,8 @@ Open items
 - A mismatch run of cm_drift was not made. A mismatch of the restoring devices flows through the
   feedback capacitors while the path works (see Drift).
 - The n-well of MA stays on the input, and its well-to-substrate junction is not in the netlist.
+- cm_drift runs 0.6 s, a 30 mV step and then the ramp. At 0.05 V/s the inputs then travel about
+  60 mV in all, close to the reset window's edge (about 61 mV at tt), so the slow ramp alone
+  would barely reach the reset even without the restoring path; the fault is caught on the fast
+  ramp. A longer slow-ramp run (several seconds, past the first firing of the old design at
+  1.59 s) is not in the bench yet.
