@@ -97,26 +97,11 @@ let gate_high = 150
 
 set gate_value = "$&gate_uvrms"
 
-* shot noise of the common-mode restoring path, 2qI from each input as the conductance
-* qI/2kT; at rest from the currents of its off devices, and while it works from the mean of
-* its sink and source line currents, flowing into both inputs without a break
-let restore_temp = @rep[temp] + 273.15
-let restore_rest_a = abs(@m.xfe.xcore.xrestore.xmoa.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xfe.xcore.xrestore.xmqa.msky130_fd_pr__pfet_01v8[id])
-let restore_rest_b = abs(@m.xfe.xcore.xrestore.xmob.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xfe.xcore.xrestore.xmqb.msky130_fd_pr__pfet_01v8[id])
-let restore_on = (abs(@m.xfe.xcore.xrestore.xmnd.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xfe.xcore.xrestore.xmpq.msky130_fd_pr__pfet_01v8[id]))/2
-let gate_g = 1.602177e-19*(restore_rest_a + restore_rest_b)/2/(2*1.380649e-23*restore_temp)
-.include lib/gate_noise.sp
-set restore_rest_value = "$&gate_uvrms"
-let gate_g = 1.602177e-19*restore_on/(2*1.380649e-23*restore_temp)
-.include lib/gate_noise.sp
-set restore_on_value = "$&gate_uvrms"
-let restore_on_pa = 1e12*restore_on
-
-let irn_uvrms = sqrt($noise_value^2 + $fold_value^2 + $pr_value^2 + $gate_value^2 + $ktc_value^2 + $restore_rest_value^2)
+let irn_uvrms = sqrt($noise_value^2 + $fold_value^2 + $pr_value^2 + $gate_value^2 + $ktc_value^2)
 let cm_g_ps = 1e12*cm_g
 let pr_g_ps = 1e12*$pr_g_value
 let cin_pf = 1e12*$cin_value
-echo "estimate from .noise, 0.5 to 150 Hz, with fold-over at 2 kHz, pseudo-resistor, input-path, notch sampling and resting restore terms"
+echo "estimate from .noise, 0.5 to 150 Hz, with fold-over at 2 kHz, pseudo-resistor, input-path and notch sampling terms"
 echo "irn_uvrms = $&irn_uvrms"
 echo "noise_only_uvrms = $noise_value"
 echo "fold_estimate_uvrms = $fold_value"
@@ -124,9 +109,6 @@ echo "pr_estimate_uvrms = $pr_value"
 echo "gate_estimate_uvrms = $gate_value"
 echo "ktc_estimate_uvrms = $ktc_value"
 echo "cin_pf = $&cin_pf"
-echo "restore_rest_uvrms = $restore_rest_value"
-echo "restore_working_uvrms = $restore_on_value"
-echo "restore_working_pa = $&restore_on_pa"
 echo "cm_g_ps = $&cm_g_ps"
 echo "pr_g_ps = $&pr_g_ps"
 .endc

@@ -5,9 +5,10 @@ Description
 -----------
 
 rosnotch is one analog channel for a single-lead ECG on SKY130 with 1.8 V devices. It amplifies
-the difference of two electrodes by 40 dB over a 0.5 to 150 Hz band and removes 50 Hz mains with
-a switched-capacitor notch centred at one fortieth of its clock. Input capacitors block the
-electrode offset ahead of any gain, and pseudo-resistors in the feedback set a 0.5 Hz high-pass.
+the difference of two electrodes by 40 dB up to 150 Hz and removes 50 Hz mains with a
+switched-capacitor notch centred at one fortieth of its clock. Input capacitors block the
+electrode offset ahead of any gain, and pseudo-resistors in the feedback set a high-pass corner
+near 0.5 Hz (0.33 to 0.71 Hz over the corners).
 The notch zeros are placed by capacitor ratios and the clock alone, so the notch frequency
 follows the clock and does not drift with process or temperature. A 2 kHz clock puts the notch at
 50 Hz and a 2.4 kHz clock at 60 Hz, with no other change. The channel has no trim input
@@ -33,9 +34,10 @@ The front end is a capacitively coupled, fully differential folded-cascode ampli
 PMOS input pair, pseudo-resistor feedback and continuous-time common-mode feedback. The bias of
 each pseudo-resistor follows a buffered copy of the input it spans, so that up to 300 mV of mains
 common mode on the electrodes leaves its conductance, and the high-pass corner, where they are.
-A restoring path with a dead band either side of vcm feeds matched currents of tens of
-picoamperes into both inputs once their common mode drifts out of the band, so electrode drift
-up to 0.5 V/s is followed without touching the signal. A common-mode detector on the inputs and
+A lead bias of 50 MOhm from each electrode pin to vcm defines the potential of the body, which
+floats on a battery-powered patch, so a drift of the electrodes' half-cell potentials moves the
+body and leaves the inputs where they are. The mains and drift conditions below hold over the
+fixed-seed mismatch runs of the sign-off configuration. A common-mode detector on the inputs and
 a swing detector on the outputs close a reset across the feedback capacitors after an electrode
 is lifted, stepped or overloaded, and open it once the inputs are back in their window.
 
@@ -58,7 +60,7 @@ Pin        Direction Description
 ========== ========= ====================================================================
 vdd        supply    1.62 to 1.98 V
 vss        supply    ground
-inp, inn   input     electrodes, AC coupled on chip, any DC level within the supply
+inp, inn   input     electrodes, AC coupled on chip, each with 50 MOhm of lead bias to vcm
 clk        input     2 kHz for the 50 Hz notch or 2.4 kHz for 60 Hz, 50 % duty, CMOS levels
 outp, outn output    notch output, differential about vcm, held between clock updates
 ========== ========= ====================================================================
@@ -74,7 +76,8 @@ temperature          0 to 70 C
 clock                2 or 2.4 kHz, 50 % duty, driven through 1 kOhm with 20 ns edges
 electrodes           51 kOhm in parallel with 47 nF in series with each input
 electrode signal     differential about a common mode anywhere within the supply, with up to
-                     300 mV peak of 50 Hz common mode and 0.5 V/s of common-mode drift
+                     300 mV peak of 50 Hz common mode and 0.5 V/s of drift of both half-cell
+                     potentials, the body floating on up to 1 nF
 output load          2 pF on each of outp and outn
 ==================== ===========================================================================
 
@@ -103,10 +106,8 @@ met are listed under Open items.
 The noise rows are estimates from ``.noise``, because ngspice has no periodic noise analysis.
 They add the fold-over of wideband noise sampled at 2 kHz, the 4kTG noise of the
 pseudo-resistors and the other paths from each amplifier input to a fixed level, which the
-transistor models leave out, the sampling kT/C of both notch stages referred to the input, and
-the shot noise of the common-mode restoring path at rest. While the restoring path works (an
-electrode drifting by more than about 1 mV/s), its shot noise adds some 40 to 65 uVrms across the
-band, which the noise rows do not cover. The stretch rows are printed and gate nothing. The 60 Hz
+transistor models leave out, and the sampling kT/C of both notch stages referred to the input.
+The stretch rows are printed and gate nothing. The 60 Hz
 columns hold the rows of the 60 Hz mode. Its gain and rejection come from the mode-switch run,
 0.1 s after the clock has changed from 2 kHz to 2.4 kHz.
 
@@ -119,15 +120,17 @@ configuration, which CI prints.
 ========================================= =====================================================
 Item                                      State
 ========================================= =====================================================
-frontend_reset_window_mismatch            The operating point fails in 3 of the 30 mismatch
-                                          samples of the reset-window bench, so the row has no
-                                          figure. The other 27 keep at least 41.2 mV.
 frontend_reset_hysteresis                 The Cf reset has no added hysteresis or fixed
-                                          minimum width yet.
-frontend_drift_mismatch                   The drift bench runs without mismatch of the two
-                                          restoring currents.
+                                          minimum width yet, and the lead bias does not drop
+                                          to a low value while the reset is closed.
 frontend_well_junctions                   One pseudo-resistor device keeps its n-well on the
                                           input, and that junction's leakage is not simulated.
+frontend_drift_records                    Drift is run at 1 nF of body capacitance only, and
+                                          the conversion of common mode by electrodes of
+                                          unequal impedance is estimated, not run.
+frontend_mains_long                       Over 20 s of 300 mV mains at ff_hot the inputs' mean
+                                          level settles near -0.11 V against vcm (reset open);
+                                          the rows run 1 s, and no long mismatch run is made.
 settle_converged                          The settling figure is not shown converged to 5 % at a
                                           tenth of trtol at ss_cold.
 sc_ota_extracted_loops                    The op-amp loop benches run on the schematic op-amp,

@@ -325,6 +325,78 @@ nodes of the detector copies and of the front end's cm_detect still moving near 
 supply. The same sample failed with the earlier starting guess, and nodesets of the copies'
 state did not mend it, so frontend_reset_window_mismatch is not measured.
 
+With its devices mismatched, cm_restore turned mains common mode and drift into differential
+charge on the feedback capacitors. Its dead band (n Ut ln 3, about 40 mV) lies well inside the
+common mode that the inputs follow, so its sinks and sources conducted on every half period of a
+100 mV mains common mode. Each line current was split between two single 0.42 um / 1 um
+devices, whose threshold mismatch sent a differential current into 0.2 pF, which the
+pseudo-resistors could not take back, and the outputs walked to the rails until swing_detect
+closed the reset. The mismatch runs of cm_mains (100 and 300 mV peak) and cm_drift (0.5 V/s of
+either sign, the body floating on 1 nF) at tt over 10 fixed-seed samples read, before the
+change, a 50 Hz rejection of 19.8 to 53.0 dB, 6 to 27 reset firings in 1 s and a 10 Hz gain
+shift of 2.9 to 19.9 dB under mains, and 1 to 4 firings with a gain shift of 3.9 to 13.1 dB
+under drift (``signoff sim signoff/rosnotch.toml cm_mains cm_drift --corner tt --samples 10``,
+commit 83ea820). The nominal runs showed none of it, since the two devices of each pair carried
+equal currents there. A path of tens of picoamperes into the inputs can't match to the 0.2 %
+that a quiet baseline needs, so cm_restore was taken out. A lead bias of 50 MOhm from each pad
+to vcm now defines the potential of the floating body, and a drift of the half-cells moves the
+body rather than the pads. The same runs then read 81.4 to 97.2 dB, no firing and at most
+0.028 dB under mains, and no firing and at most 0.006 dB under drift. Without cm_restore the
+operating point of cm_window's mismatch run converges in all 30 samples at tt, where three failed
+with it.
+
+The lead bias was first one res_high_po device of 50 mm per side. The noise bench's fold-over
+term then read NaN, from the bands at 8 kHz and above, while an ideal 50 MOhm resistor gave
+4.90 uVrms. Twenty series units of 2.5 mm each give 4.90 uVrms as well, and the lead bias is
+built that way.
+
+With cm_restore gone, a 12-sample cm_mains run at ss_cold still missed the CMRR at 300 mV: 64.9
+to 87.0 dB, three samples below 70 dB, against 75.3 dB or more at 100 mV. At 1.8 V of supply the
+worst sample (5) read 79.8 and 78.5 dB, while taking the clamps or cm_detect off the inputs in
+its deck changed nothing (64.86 and 64.88 dB). The tail of fe_ota, eight lvt units of 4 um /
+4 um at 0.11 V of saturation voltage, left saturation at the positive peaks of the common mode
+(-28.6 mV of margin), and with it the mismatch of the input pair turned the common mode into a
+differential signal. The fix widens every lvt current unit on ibias (the diode, the tail, the
+output-branch sources, the common-mode tails and the two bias units) together, so that all
+currents stay as they were. Sample 5 at ss_cold, 300 mV:
+
+========================== ============= ==================
+Unit width                 50 Hz CMRR    tail margin at peak
+========================== ============= ==================
+4 um (before)              64.9 dB       -28.6 mV
+8 um                       69.0 dB
+16 um                      72.3 dB       14.1 mV
+32 um (built)              75.5 dB       27.0 mV
+========================== ============= ==================
+
+The 32 um units gave 74.1 to 99.2 dB over the same 12 samples at ss_cold (``signoff sim
+signoff/rosnotch.toml cm_mains --corner ss_cold --samples 12``, scratch clone of this change).
+Their returns diminish, since the tail is in weak inversion by then.
+
+The same mismatch run at ff_hot, taken to 10 samples, then failed in three: the reset fired once
+in samples 6, 7 and 9 at 300 mV, and sample 7 read 56.0 dB with a gain shift of 4.6 dB. In
+sample 7 the outputs walked apart at about 1 V/s until swing_detect closed the reset, while the
+inputs' mean level fell by about 90 mV. Two elements on the inputs rectified the 300 mV swing at
+70 C. Each common-mode clamp, one pfet diode from the input to vcm, conducted on every peak, and
+the two inputs' clamps did not match. The reset pfet's drain junction on the input, in an n-well
+on vcm, was forward-biased by 0.3 V on every positive peak. In sample 7's deck, with the clamps
+disconnected no reset fired; in the nominal ff_hot deck, with the reset pfets' wells moved off
+vcm the mean level settled at -33 mV instead of passing -90 mV. Each clamp is now two diodes in
+series, and each reset pfet's well sits on copy, the pseudo-resistor's image of its input, which
+pseudo_res now brings out. The 10-sample runs at the three corners then read 75.7 to 100.3 dB at
+tt, 71.1 to 98.2 dB at ss_cold and 78.4 to 104.6 dB at ff_hot, with no firing and at most
+0.023 dB of gain shift (``signoff sim signoff/rosnotch.toml cm_mains --corner tt,ss_cold,ff_hot
+--samples 10``). The added devices moved the mismatch draws, so these samples are not the
+earlier ones.
+
+With the two-diode clamps the noise bench's fold-over term read NaN again at tt, in the band
+just above 40 kHz alone, while the output density there was finite. ngspice integrates each
+device's density between the points of a band on a log-log scale, and one device's share gave
+NaN. The fold-over include now sums each band's own output density by the trapezoid rule
+(benches/lib/fold_band.sp), which agreed with ngspice's total within 0.01 % on a resistor and
+capacitor deck, and the noise tests of the include pass unchanged. The estimate reads 10.51,
+10.44 and 11.08 uVrms at tt, ss_cold and ff_hot.
+
 Notch core
 ----------
 

@@ -278,19 +278,15 @@ from the schematic.
        0.5 V/s five times a second at every corner, and each firing cleared the differential
        output.
      - serious
-     - cm_restore, a common-mode restoring path: window comparators with a dead band either
-       side of vcm switch matched current sources and sinks (about 40 pA a side at tt, 22 pA at
-       ss_cold) into both gates, off at rest. The Cf reset stays for overload.
-     - Project rows frontend_drift_resets_slow and frontend_drift_resets_fast (cm_drift, no
-       reset firing under 0.05 and 0.5 V/s ramps with a 1 mV 10 Hz tone) and
-       frontend_drift_gain (gain within 0.2 dB), every corner; the recovery and overload rows;
-       the restoring path's noise at rest (in the estimate) and while it works (printed); the
-       fault restore_sinks_off, caught by frontend_drift_resets_fast.
-     - Met on the schematic: no firing under either ramp at any corner, gain shift 0.011,
-       0.005 and 0.010 dB (cm_drift, commit a6a9155); the fault gave 3 firings at tt. While it
-       works the path adds 50, 39 and 65 uVrms (2qI, printed by the noise bench), so the noise
-       rows hold at rest only. The reset's own hysteresis and minimum width, and a mismatch run
-       of cm_drift, are open (pending list).
+     - A lead bias of 50 MOhm from each pad to vcm holds the floating body, so a half-cell
+       drift moves the body and not the pads (front-end document, Drift). The Cf reset stays
+       for overload.
+     - Project rows frontend_drift_resets_slow, frontend_drift_resets_fast and
+       frontend_drift_gain (cm_drift, half-cells ramped at 0.05 and at 0.5 V/s of either sign
+       under a 1 mV 10 Hz tone, body floating on 1 nF), every corner and over fixed-seed
+       mismatch samples; the fault lead_bias_one_side, caught by frontend_mains_cmrr.
+     - Met on the schematic (results table). The reset's own hysteresis and minimum width are
+       open (pending list).
    * - F3
      - Wells on the gate nodes leak at 70 C: 120 fA a gate moved the standing level 26 mV at
        ff_hot against a window edge of 74 mV, past which the reset stays closed.
@@ -315,6 +311,13 @@ from the schematic.
      - Met with attempt 11 (design notes): 65.9, 57.6 and 71.2 mV at tt, ss_cold and ff_hot
        (input_range, run logs of the two-core CI run of commit 32c3255). Its 0.16 dB gain drop
        comes from sinks near the edge of saturation (open-loop gain 78.7 to 69.9 dB at tt).
+   * - G1
+     - Mismatched cm_restore turned 100 mV of mains into resets (CMRR down to 19.8 dB) and
+       0.5 V/s drift into 13.1 dB of gain error.
+     - serious
+     - Lead bias at the pads replaces it. Wider tail units.
+     - Mismatch rows of cm_mains, cm_drift.
+     - Met.
    * - L1
      - The notch figures were not converged at ngspice's default tolerances: the channel's
        two-tone read 43.70 dB at tt against 45.19 dB at a tenth of the truncation-error

@@ -13,9 +13,9 @@ when the notch core's input capacitors leave the outputs, and sets the closed-lo
 are in the front-end netlist, among them 0.3 fF of coupling across each feedback capacitor.
 
 fe_ota is a folded cascode with a pfet_01v8_lvt input pair (100 um / 4 um, four fingers, n-well
-on the common source) in weak inversion. The ibias pin is a diode of four lvt units that the
-bias block pulls 1.5 uA from. The tail (eight units) carries 3 uA, each output branch (four
-units) 1.5 uA, and each nfet folding sink 3 uA. Each sink is eight units of 4 um / 8 um. Five of
+on the common source) in weak inversion. The ibias pin is a diode of four lvt current units
+(32 um / 4 um) that the bias block pulls 1.5 uA from. The tail (eight units) carries 3 uA, each
+output branch (four units) 1.5 uA, and each nfet folding sink 3 uA. Each sink is eight units of 4 um / 8 um. Five of
 them hang from the common-mode line nb and three from nfix, a diode of one sink unit fed by one
 lvt current unit, so that the common-mode loop drives ten sink gates rather than sixteen. The
 cascodes are 16 um / 2 um, and the nfet cascode's gate diode (1.3 um / 15 um) puts the folding
@@ -32,13 +32,14 @@ carries 1.5 pA from an nfet sink on the vpr line and has its n-well on its own s
 made by an lvt follower (0.42 um / 4 um) on the input and a matched lvt diode below it, which
 carry about 0.4 nA each from ten units of 4 um / 1 um on vpr, so that the follower's level
 shift cancels. The n-wells of the replica and the upper clamp sit on copy. The input-side half
-keeps its n-well on the input (see Leakage). Two diode-connected pfet_01v8 clamps from the
-amplifier input to vcm limit input common-mode excursions.
+keeps its n-well on the input (see Leakage). Two clamps from the amplifier input to vcm, each
+two diode-connected pfet_01v8 in series, limit input common-mode excursions. They stay off under
+300 mV of mains common mode at ff_hot, where a single diode conducted on every peak.
 
-cm_restore pulls the common mode of the amplifier inputs back with equal currents into both,
-once it leaves a dead band of n Ut ln 3 around vcm (about 0.6 of the reset window), and is off
-inside it. It carries about 40 pA a side at tt, against 11 pA that a 0.5 V/s electrode drift
-needs on 21.9 pF (see Drift).
+A lead bias of 50 MOhm runs from each pad (inp, inn) to vcm, as twenty series res_high_po
+units of 0.35 um x 2.5 mm. It defines the potential of the body, which floats on a
+battery-powered patch, so that a drift of the electrodes' half-cell potentials moves the body
+and not the pads (see Drift). Nothing else on the inputs restores their common mode.
 
 cm_detect and input_reset bring the amplifier inputs back after a large common-mode or
 differential excursion, by shorting each feedback capacitor while the inputs are outside the
@@ -62,18 +63,19 @@ Ports
 Cell         Ports                                                  Note
 ============ ====================================================== ==========================
 fe_ota       vdd vss inp inn outp outn ibias vcm                    ibias sits near vdd - 0.6 V
-pseudo_res   a b vpr vcm vss vdd                                    a at the amplifier input
+pseudo_res   a b vpr vcm vss vdd copy                               a at the amplifier input
 cm_detect    vdd vss a b vcm vpr rst rstb                           a, b at the amplifier inputs
-cm_restore   vdd vss a b vcm vpr                                    a, b at the amplifier inputs
-input_reset  a b oa ob rst rstb vcm vss                             oa, ob at the opposite outputs
+input_reset  a b oa ob rst rstb vcm vss ca cb                       oa, ob at the opposite outputs
 swing_detect vdd vss a b vpr cm_rstb rst rstb                       a, b at the amplifier outputs
 bias         vdd vss ib_fe ib_bp ib_sum vcm vpr                     ib_* sink 0.5 uA at tt
+lead_bias    a b vss                                                hand-written SPICE, a at a pad
 frontend     vdd vss inp inn outp outn ibias vcm vpr                hand-written SPICE
 ============ ====================================================== ==========================
 
-pseudo_res has three ports beyond a, b and vpr. The follower that makes copy runs from vdd,
+pseudo_res has four ports beyond a, b and vpr. The follower that makes copy runs from vdd,
 because the amplifier input can carry no DC current, vcm is the far end of the clamps, and vss
-returns the replica sinks, whose gate line is vpr.
+returns the replica sinks, whose gate line is vpr. copy is an output, on which input_reset puts
+the n-well of each reset pfet (ca and cb).
 
 Results
 -------
@@ -95,8 +97,6 @@ noise, .noise alone                     11.08     11.42     10.92
 noise, fold-over estimate               5.30      4.89      5.85
 noise, pseudo-resistor estimate         1.43      1.17      1.94
 noise, input-path estimate              0.32      0.48      2.79
-noise, restoring path at rest           0.0009    0.0002    0.0054
-noise, restoring path working           50.1      38.9      65.4      not in the total
 offset.shift_db                         0.0001    0.0001    0.0001    at most 1
 frontend_loop.pm_deg                    90.6      90.6      90.5      at least 60
 frontend_loop.cm_pm_deg                 50.4      54.3      48.1      at least 45
@@ -111,18 +111,9 @@ lf_gain.lf_loss_db                      -0.17     -0.09     -0.35     -0.5 to 0.
 cm_step.cm_recovery_s                   3.22      3.93      4.46      at most 10 (project)
 overload.overload_recovery_s            0         7.2       0         at most 10 (project)
 cm_mains.cm_shift_db (300 mV)           0.0031    0.0149    0.0085    at most 0.2 (project)
-cm_drift.reset_firings_slow             0         0         0         0 (project)
-cm_drift.reset_firings_fast             0         0         0         0 (project)
-cm_drift.drift_shift_db                 0.0111    0.0049    0.0103    at most 0.2 (project)
 cm_window.window_margin_mv              55.1      42.4      69.8      at least 20 (project)
 cm_window.standing_window_fraction      0.202     0.493     0.048     at most 1 (project)
 ======================================= ========= ========= ========= =====================
-
-The restoring path's working figure is 2qI of the mean of its sink and source line currents
-(37 pA at tt, 22 pA at ss_cold, 63 pA at ff_hot) flowing into both inputs without a break, an
-upper bound for a path that switches. It is printed beside the total and left out of it, since
-the noise rows hold the front end at rest. The ss_cold current is twice the 11 pA that 0.5 V/s
-needs.
 
 cmrr.cmrr_db over 30 mismatch samples (``--samples 30`` at tt) read 73.48 to 100.99 dB on this
 design, against the specification's 70 dB, once the operating point took the state at rest as
@@ -158,15 +149,64 @@ input_range.range_shift_db              0.0081    0.0062    0.0106    -0.5 to 0.
 settle.settle_pct, 2 kHz                6.1e-05   0.0070    2.0e-06   at most 0.05 (project)
 settle.settle_pct, 2.4 kHz              0.00067   0.0346    1.7e-05   at most 0.05 (project)
 noise.irn_uvrms (estimate)              10.67     10.59     11.52     at most 25
-cm_drift.reset_firings_slow             0         0         0         0 (project)
-cm_drift.reset_firings_fast             0         0         0         0 (project)
-cm_drift.drift_shift_db                 0.0100    0.0051    0.0092    at most 0.2 (project)
 ======================================= ========= ========= ========= =====================
 
 cmrr.cmrr_db reads 72.86 to 95.48 dB over the 30 samples at tt. The 10 Hz gain is about 0.16 dB
 lower than with the earlier op-amp, because the folding sinks now stand near the edge of
 saturation and the open-loop gain fell from 78.7 to 69.9 dB at tt (see the design notes). The
 gain row of the channel (39 to 41 dB) was not rerun.
+
+Lead bias, current units and clamps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The front end then lost cm_restore and gained the lead bias, every lvt current unit on ibias
+went from 4 um to 32 um wide, each clamp became two diodes in series, and the reset pfets' wells
+moved to copy (design notes, Input common-mode path). The figures below come from ``signoff sim
+signoff/rosnotch.toml BENCH --corner tt,ss_cold,ff_hot`` on that circuit (schematic); mismatch
+figures are ranges over 10 fixed-seed samples at each corner (cm_mains, cm_drift) or 30 (cmrr).
+The whole-channel runs (twotone, input_range) were made before the clamps and wells changed.
+
+======================================= ============ ============ ============ =================
+Figure                                  tt           ss_cold      ff_hot       Row
+======================================= ============ ============ ============ =================
+frontend_loop.pm_deg                    91.5         91.7         91.4         at least 60
+frontend_loop.cm_pm_deg                 50.7         53.0         48.6         at least 45
+frontend_loop.hp_hz                     0.441        0.322        0.716        0.05 to 2
+frontend_loop.lp_hz                     9051         6631         12154
+frontend_loop.gain_10hz_db              40.28        40.27        40.36
+frontend_loop.sat_margin_mv             70.7         67.9         76.1         at least 50
+noise.irn_uvrms (estimate)              10.51        10.44        11.08        at most 25
+noise, fold-over estimate               4.88         4.42         5.44
+settle.settle_pct, 2 kHz                6.4e-05      0.0069       5.6e-07      at most 0.05
+settle.settle_pct, 2.4 kHz              0.00077      0.0345       1.8e-05      at most 0.05
+offset.shift_db                         0.075        0.058        0.054        at most 1
+lf_gain.lf_loss_db                      -0.18        -0.09        -0.34        -0.5 to 0.5
+cmrr.cmrr_db, 30 samples                72.5-110.3   71.4-103.3   78.6-102.0   at least 70 (tt)
+cm_mains.cmrr_db, nominal               139.3        136.1        137.6        at least 70
+cm_mains.cmrr_db, 10 samples            75.7-100.3   71.1-98.2    78.4-104.6   at least 70
+cm_mains.cm_shift_db, 10 samples        0.010-0.014  0.007-0.014  0.006-0.023  at most 0.2
+cm_mains.mains_resets, 10 samples       0            0            0            0
+cm_drift.reset_firings_fast, 10 samples 0            0            0            0
+cm_drift.drift_shift_db, 10 samples     0.0004-0.007 0.0007-0.007 0.0005-0.002 at most 0.2
+cm_window.window_margin_mv              56.9         49.2         66.1         at least 20
+cm_window.standing_window_fraction      0.142        0.253        0.150        at most 1
+twotone.gain_db                         40.23        40.22        40.22        39 to 41
+twotone.rejection_db                    45.18        45.83        43.88        at least 30
+twotone.idd_ua                          14.19        10.99        19.05        at most 20 (tt)
+input_range.frontend_sat_mv             68.4         65.8         73.3         at least 50
+======================================= ============ ============ ============ =================
+
+The CI rows take 10 mismatch samples at tt and 5 at each extreme; the table's extra samples at
+the extremes are a record. cm_window's mismatch row now has a figure: 40.6 mV or more over 30
+samples at each corner, where three samples at tt had failed their operating point with the
+restoring path in place.
+
+Under 300 mV of mains the inputs' mean level is pulled away from their standing level, because
+the pseudo-resistors conduct unequally on the two half periods. In a 20 s run of the nominal
+cm_mains deck at ff_hot (run by hand), the mean settled towards about -0.11 V against vcm, past
+the window edge of -74 mV, while the detector's node lo stayed at 1.55 V or above and the reset
+never closed. The benches run 1 s, where the mean has moved about 15 mV, and no mismatch run
+of that length was made.
 
 Mains pickup and the high-pass corner
 -------------------------------------
@@ -211,7 +251,7 @@ Input common-mode path
 The input capacitors pass the electrode common mode to the amplifier inputs at about 99 %. The
 common-mode feedback holds the outputs, so the inputs return only through the pseudo-resistors,
 which carry no more than their saturation current of about 33 fA once a step has moved them far.
-Two diode-connected pfet_01v8 clamps in each pseudo_res bound the excursion to about 0.5 V, and
+Two clamps in each pseudo_res, each two diode-connected pfet_01v8, bound the excursion, and
 cm_detect with input_reset bring the inputs back. While the inputs are outside the detector's
 window, rst is high, and input_reset shorts each feedback capacitor through a series switch, so
 that each input goes to the level of the output it feeds back from. Those levels are the
@@ -237,9 +277,10 @@ One half of the path, with the other input (gn) wired the same way to outp::
                             +-- gates of MN1 (high side) and MP6 (low side) of cm_detect
 
 Each switch is a pfet_01v8_lvt at the amplifier input in series with an nfet_01v8 at the
-output, both 0.42 um / 0.5 um. The pfet's n-well is on vcm, so its junction on the input sits
-within a few millivolts of zero bias and leaks nothing that moves the standing level. The nfet
-keeps the outputs off that n-well, and a third nfet holds the node between the two at vcm while
+output, both 0.42 um / 0.5 um. The pfet's n-well is on copy, the pseudo-resistor's buffered
+image of the same input, so its junction on the input sits within a few millivolts of zero bias
+even while a mains common mode swings the input (with the well on vcm that junction was
+forward-biased on every positive peak at ff_hot). The nfet keeps the outputs off that n-well, and a third nfet holds the node between the two at vcm while
 the switch is open. Both inputs carry the same devices, so the charge that the switches leave as
 they open is common mode. A probe deck of the 300 mV overload with no tone, run by hand at tt
 with a 1 us step limit, gave 8 uV between the inputs 1 us after the release and 1.7 mV between
@@ -259,43 +300,43 @@ ss_cold and 270 pA at ff_hot, from its operating point on the bias block, run by
 hi and lo each carry 1 pF, which sets the response. A step of the inputs far outside the window
 discharges the node with the whole tail current, about 30 V/s at tt. A 50 Hz common mode of either sign moves the node only while it is outside the window, and the
 six-fold current pulls the node back in the other half period, so a common mode that sits near
-vcm on average never trips it, whatever its amplitude. With 300 mV of 50 Hz on both electrodes,
-hi never falls below 1.44 V at ss_cold, against a gate threshold near vdd/2 (cm_mains).
+vcm on average does not trip it. cm_mains holds this up to 300 mV peak of 50 Hz, with no firing
+at any corner and in any of its mismatch samples. A larger amplitude was not run.
 
 Drift
 ~~~~~
 
-Electrode drift moves the common mode of both electrodes slowly, up to about 0.5 V/s while a
-patch settles or the subject moves. The pseudo-resistors restore at most about 1.5 mV/s, so
-without a further path such a drift reaches the detector's window, and the reset clears the
-differential output with the common-mode error: a baseline step that the high-pass stretches
-and the notch rings on. cm_restore moves the common mode only. Equal currents into both inputs
-leave the differential charge on the feedback capacitors in place, while a switch to vcm, as
-in the reset, does not. It works beyond a dead band, so it is off and adds no noise at rest,
-and its currents are saturated, so its strength does not depend on how far the common mode has
-gone.
+Electrode drift moves the half-cell potentials of both electrodes slowly, up to about 0.5 V/s
+while a patch settles or the subject moves. On a battery-powered patch the body floats, and the
+input capacitors block the only path from the chip to it, so without a lead bias the pads would
+follow such a drift, the inputs would follow the pads at 99 %, and the pseudo-resistors (at
+most about 1.5 mV/s) could not hold them inside the detector's window. The lead bias defines
+the body's potential instead. A drift of the half-cells then moves the body, and the pads move
+only by the drift current into the body's capacitance times 25 MOhm (the two elements in
+parallel): 12.5 mV at 0.5 V/s on 1 nF, the most that a body shows, and 2.5 mV on 200 pF. The
+pads settle to that level with 25 ms on 1 nF.
 
-Each side is a comparator and a pair of restoring devices. On the high side an nfet pair on a
-tail of 40 pA sets the two inputs against two devices on vcm, and a pfet mirror of ratio 1/3
-lets node sy rise only once the input side carries three times the vcm side, at n Ut ln 3 from
-vcm. A long nfet (0.5 um / 20 um) on sy pulls the source line skn of the restoring sinks down
-against a current source of about 70 pA. The sinks MOA and MOB are 0.42 um / 1 um copies of a
-40 pA diode, one on each input. With skn at vdd they are off and carry attoamperes. The low side
-is the same with a pfet pair, node uy and the restoring sources MQA and MQB on line skp. The
-dead band follows the reset window over the corners, since both come from n Ut ln of a current
-ratio, and it stays above the spread of the standing level over mismatch (up to +29 mV at ss_cold in the cm_window mismatch run).
+Any current path on the inputs that moves their common mode also puts the mismatch of its
+devices onto the feedback capacitors as a differential current. At the 11 pA that 0.5 V/s needs
+on 21.9 pF, devices of pA level mismatch by tens of percent, so the front end holds the common
+mode at the pads and has no such path.
 
-At 0.5 V/s the inputs' common mode rises to the dead band and is held there with a small ripple
-as the restoring sinks switch. Their current is matched only as far as the two devices match,
-and the difference flows through the feedback capacitors as a differential current: 10 % of
-11 pA would move the outputs apart at about 5 V/s while the path works. The corners run
-without mismatch and do not show this, and no mismatch run of cm_drift was made. The restoring
-devices are narrow so that their junctions on the inputs stay small (see Leakage).
+The lead bias costs a little elsewhere. It loads each electrode by Z/R, about 1e-3 of the gain
+(0.007 dB). With electrodes of unequal impedance it turns a common mode into a differential
+signal by the impedance difference over R: 51 kOhm in parallel with 47 nF is 40.7 kOhm at 50 Hz,
+so one such electrode against a perfect one would give about 240 uV of 50 Hz from 300 mV of
+common mode (estimate, not run), which the notch then reduces. With equal electrodes, as in the
+benches, its own mismatch is negligible, since each element is 28,000 um2 of poly. Its 4kT/R
+current flows into the electrode impedance, well under 1 nV/rtHz, and .noise counts it. When
+drawn, the two elements take about 0.15 mm2 of res_high_po together.
 
-cm_drift applies a common-mode ramp of 0.05 or 0.5 V/s to both electrodes under a 1 mV tone at
-10 Hz, after a 30 mV step that brings the inputs to the dead band within a few hundred ms, and
-compares the 10 Hz gain over 0.4 to 0.6 s with the gain with no ramp. It counts the rising edges
-of the reset line rst over each 0.6 s run (benches/lib/pulse_count.sp).
+cm_drift models the electrodes with a floating body: 1 nF and 100 GOhm from the body to ground,
+and from the body to each pad a half-cell source in series with 51 kOhm in parallel with 47 nF.
+Both half-cells ramp together at 0.05, 0.5 and -0.5 V/s for 0.6 s under a 1 mV 10 Hz tone. The
+bench compares the 10 Hz gain over 0.4 to 0.6 s with the gain with no ramp and counts the rising
+edges of the reset line rst over each run (benches/lib/pulse_count.sp). The pads settle within
+24 of their time constants, so the slow ramp shows its steady state too. The body capacitance
+of 200 pF was not run, since the pads move less there.
 
 Output swing
 ~~~~~~~~~~~~
@@ -376,16 +417,15 @@ input is then the half's own drain-to-well junction, at zero bias. With that wel
 path ends on the follower instead of the input, and the high-pass corner at ff_hot fell to
 about 2 mHz (an AC run of the frontend_loop deck at ff_hot, by hand). The one well left on each
 input is that of a 0.42 um / 20 um device. Its well-to-substrate junction is not in the
-schematic netlists, and the restoring path bounds the standing level at the dead band whatever
-a junction leaks, well inside the reset window.
+schematic netlists. Only the pseudo-resistors hold the inputs against it, and about 90 fA a
+gate at ff_hot (by hand) would move the standing level by about 31 mV against a half window of
+about 37 mV, so this leakage stays an open item.
 
-The junctions that remain on an input are the source and well of that half, the drains of the
-two clamps and of the reset pfet, and one terminal each of a restoring sink (n+ to substrate)
-and source (p+ to an n-well on vdd). The xschem netlists carry each MOSFET junction with its
-area and perimeter (the symbols compute them from W and nf), and the leakage of the sink and the
-source flows in opposite directions. cm_window prints the standing level against half the
-detector's window on its own side (standing_window_fraction), with these junctions in the
-netlist.
+The junctions that remain on an input are the source and well of that half and the drains of
+the two clamps and of the reset pfet. The xschem netlists carry each MOSFET junction with its
+area and perimeter (the symbols compute them from W and nf). cm_window prints the standing level
+against half the detector's window on its own side (standing_window_fraction), with these
+junctions in the netlist.
 
 Recovery
 ~~~~~~~~
@@ -399,29 +439,32 @@ falls below vdd/2. It then steps one electrode by +300, -300, +50, -50, +20 and 
 1 mV tone at 10 Hz and takes the tone gain over Hann-weighted windows of two periods. Its figure
 is the end of the last window whose gain is more than 1 dB from the gain before the step, so 0 s
 means that no window was out. The step runs take 1 ms steps, and the deck takes 86 s of one core
-at tt and 78 s at ss_cold. cm_mains adds 300 mV peak of 50 Hz on both electrodes and compares the
-10 Hz gain with the plain one.
+at tt and 78 s at ss_cold. cm_mains holds the body at vdd/2 with 100 or 300 mV peak of 50 Hz on
+it, a stiff source and so the harsher case, and takes over 0.6 to 1.0 s the shift of the 10 Hz
+gain, the 50 Hz rejection (the 10 Hz gain over the gain from the body's common mode to the
+differential output, benches/lib/cm_rejection.sp) and the firings of the reset in each 1 s run.
 
 ================================= ========= ========= ========= ============
 Figure                            tt        ss_cold   ff_hot    Row
 ================================= ========= ========= ========= ============
-cm_step.cm_recovery_s             3.22      3.93      4.46      at most 10
-cm_step, inputs after a fall, V   -0.730    -0.799    -0.625
-cm_step, inputs after a rise, V   +0.501    +0.578    +0.377
-cm_step, reset released, ms       24-43     40-61     15-28
-overload.overload_recovery_s      0         7.2       0         at most 10
+cm_step.cm_recovery_s             0.039     0.056     0.027     at most 10
+cm_step, inputs after a fall, V   -1.499    -1.485    -1.341
+cm_step, inputs after a rise, V   +1.044    +0.997    +0.824
+cm_step, reset released, ms       34-52     48-71     23-38
+overload.overload_recovery_s      0         0         0         at most 10
 overload, normal signal, rstb V   1.80      1.62      1.98
-cm_mains.cm_shift_db (300 mV)     0.0031    0.0149    0.0085    at most 0.2
-cm_mains.high_side_min_v          1.51      1.44      1.55
 ================================= ========= ========= ========= ============
 
-The recovery figures rose with the bootstrapped pseudo-resistors, the restoring path and the
-1.5 uA bias, against 0.039 / 0.057 / 0.027 s (cm_step) and 0 / 0.2 / 0 s (overload) before. In
-cm_step the reset still releases within 61 ms, and the slow part is the step from 0 to vdd: the
-inputs then stay more than 10 mV from the standing level of the operating point for 3 to 4.5 s
-and settle through the pseudo-resistors. In overload at ss_cold the -20 mV step no longer closes
-the reset, and the gain comes back through the pseudo-resistors after 7.2 s. Neither cause was
-traced in this revision. Both rows are met.
+These figures come from ``signoff sim signoff/rosnotch.toml cm_step overload --corner
+tt,ss_cold,ff_hot`` on the circuit with the lead bias, the 32 um current units and the two-diode
+clamps (schematic). With the restoring path in place cm_step read 3.2 to 4.5 s, because the
+inputs took seconds to settle through the pseudo-resistors after the step from 0 to vdd, and
+overload read 7.2 s at ss_cold, where the -20 mV step did not close the reset. Neither slow
+case appears now, and neither cause was traced further. The two-diode clamps let the inputs
+swing further after a step between the supply ends (extremes relative to the standing level,
+above). After a fall the input stands about 0.85 V below ground, where in silicon the n-well of
+the input-side pseudo-resistor half, which sits on the input, would clamp it at a junction
+drop against the substrate. That junction is not in the netlist (see Leakage).
 
 With the replica hung from vcm, the 10 Hz gain under a common mode fell steeply above 100 mV
 (0.7 dB at 200 mV and 2.0 dB at 300 mV at tt and ss_cold), which the bootstrapped replica
@@ -445,34 +488,27 @@ pr_g_ps, each input                 0.585     0.431     0.944
 gate_estimate_uvrms                 0.32      0.48      2.79
 =================================== ========= ========= =========
 
-These figures come from the noise runs of the Results table. The restoring path is counted
-apart, as 2qI of its own currents at the operating point (see Results).
+These figures come from the noise runs of the Results table.
 
 Limits of the reset
 ~~~~~~~~~~~~~~~~~~~
 
 A step on one electrode that moves the outputs less than about 0.8 V apart (below about 8 mV)
 trips neither detector, and it needs no reset since the amplifier stays linear. A slow
-common-mode drift is held at the dead band by cm_restore, inside the window.
+drift of the half-cells moves the body, which the lead bias holds, and stays away from the
+window.
 
 Open items
 ----------
 
-- The figures of the clean-clone CI run on the resized op-amp are those of the README's results
-  table. Several front-end benches were run by hand only on the design before the resize.
-- frontend_reset_window_mismatch is pending. Samples 1, 3 and 12 of cm_window's mismatch run at
-  tt fail their operating point on the resized op-amp (see the design notes, Input common-mode
-  path).
+- The figures of the Results tables above come from earlier revisions, as each says; those of
+  the lead bias and the wider current units are in their own section.
 - The paths from each input to fixed levels conduct 2.9 pS at ff_hot, three times the
   pseudo-resistor. Their noise is counted as the input-path term of the noise estimate
   (2.79 uVrms at ff_hot), and their effect on the output offset is not benched.
 - The reset keeps its first form: it has no hysteresis beyond the detector's 1 pF nodes and no
-  fixed minimum width.
-- A mismatch run of cm_drift was not made. A mismatch of the restoring devices flows through the
-  feedback capacitors while the path works (see Drift).
+  fixed minimum width, and the lead bias does not switch to a low value while the reset is
+  closed.
 - The n-well of MA stays on the input, and its well-to-substrate junction is not in the netlist.
-- cm_drift runs 0.6 s, a 30 mV step and then the ramp. At 0.05 V/s the inputs then travel about
-  60 mV in all, close to the reset window's edge (about 61 mV at tt), so the slow ramp alone
-  would barely reach the reset even without the restoring path; the fault is caught on the fast
-  ramp. A longer slow-ramp run (several seconds, past the first firing of the old design at
-  1.59 s) is not in the bench yet.
+- The drift rows run over 10 mismatch samples at tt and 5 at each extreme, and at 1 nF of body
+  capacitance only.

@@ -13,18 +13,18 @@ C {opin.sym} -200 -200 0 0 {name=p5 lab=outp}
 C {opin.sym} -200 -160 0 0 {name=p6 lab=outn}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=ibias}
 C {ipin.sym} -200 -80 0 0 {name=p8 lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD W=4 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD W=32 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {reference diode, 1.5 uA sunk by the bias block} 40 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP0 W=4 L=4 mult=8 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP0 W=32 L=4 mult=8 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {tail, 3 uA} 300 -70 0 0 0.18 0.18 {}
+T {tail, 3 uA; every current unit on ibias is 32 um wide, so that the tail stays saturated with the inputs 0.3 V above rest at ss_cold} 300 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP1 W=100 L=4 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=f1}
@@ -36,13 +36,13 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=cs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP5 W=4 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP5 W=32 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {output branch source, 1.5 uA; cascodes 16 um wide for a low saturation voltage on the high output} 1080 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MP6 W=4 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MP6 W=32 L=4 mult=4 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=ibias}
@@ -78,13 +78,13 @@ C {lab_pin.sym} 1320 190 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1320 250 0 0 {name=l46 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1280 220 0 0 {name=l47 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1320 220 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MPC0 W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MPC0 W=32 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 20 410 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 470 0 0 {name=l50 sig_type=std_logic lab=ca}
 C {lab_pin.sym} -20 440 0 0 {name=l51 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 440 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {common-mode sense, two pairs against vcm, 3 um wide so that a tail stays saturated when one device takes all of it at ss_cold} 40 370 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 440 0 0 {name=MPC5 W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 440 0 0 {name=MPC5 W=32 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 280 410 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 470 0 0 {name=l54 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 240 440 0 0 {name=l55 sig_type=std_logic lab=ibias}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 280 630 0 0 {name=l77 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 280 690 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 660 0 0 {name=l79 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 280 660 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 660 0 0 {name=MPB1 W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 660 0 0 {name=MPB1 W=32 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 540 630 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 690 0 0 {name=l82 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 500 660 0 0 {name=l83 sig_type=std_logic lab=ibias}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 540 910 0 0 {name=l959 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 880 0 0 {name=l960 sig_type=std_logic lab=nfix}
 C {lab_pin.sym} 540 880 0 0 {name=l961 sig_type=std_logic lab=vss}
 T {diode of the fixed line, one sink unit} 560 810 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 880 0 0 {name=MPF W=4 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 880 0 0 {name=MPF W=32 L=4 model=pfet_01v8_lvt spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 800 850 0 0 {name=l962 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 910 0 0 {name=l963 sig_type=std_logic lab=nfix}
 C {lab_pin.sym} 760 880 0 0 {name=l964 sig_type=std_logic lab=ibias}

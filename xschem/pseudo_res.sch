@@ -11,6 +11,7 @@ C {ipin.sym} -200 -280 0 0 {name=p3 lab=vpr}
 C {ipin.sym} -200 -240 0 0 {name=p4 lab=vcm}
 C {iopin.sym} -200 -200 0 0 {name=p5 lab=vss}
 C {iopin.sym} -200 -160 0 0 {name=p6 lab=vdd}
+C {opin.sym} -200 -120 0 0 {name=p7 lab=copy}
 T {copy: a follower and a matched diode rebuild a at low impedance, since the amplifier input can carry no current} -200 -550 0 0 0.2 0.2 {}
 T {vss: return of the replica sinks; vpr is the gate line of those sinks and sets each replica current} -200 -580 0 0 0.2 0.2 {}
 T {standard-threshold pfet_01v8: an lvt half leaks more at zero gate drive (14 pA at ff_hot) than the 33 fA it must carry} -200 -610 0 0 0.2 0.2 {}
@@ -49,15 +50,15 @@ C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MCL W=0.42 L=2 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
-C {lab_pin.sym} 20 190 0 0 {name=l25 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 20 190 0 0 {name=l25 sig_type=std_logic lab=mcl}
 C {lab_pin.sym} 20 250 0 0 {name=l26 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 220 0 0 {name=l27 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=vcm}
-T {common-mode clamp, off within 0.3 V of vcm} 40 150 0 0 0.18 0.18 {}
+C {lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=mcl}
+T {common-mode clamps, two diodes each, so that 300 mV of mains at ff_hot leaves them off; one diode conducted on every peak, and its mismatch walked the outputs} 40 150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MCH W=0.42 L=2 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
 C {lab_pin.sym} 280 190 0 0 {name=l29 sig_type=std_logic lab=a}
-C {lab_pin.sym} 280 250 0 0 {name=l30 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 240 220 0 0 {name=l31 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 280 250 0 0 {name=l30 sig_type=std_logic lab=mch}
+C {lab_pin.sym} 240 220 0 0 {name=l31 sig_type=std_logic lab=mch}
 C {lab_pin.sym} 280 220 0 0 {name=l32 sig_type=std_logic lab=copy}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MF W=0.42 L=4 mult=1 model=pfet_01v8_lvt spiceprefix=X nf=1}
 C {lab_pin.sym} 20 470 0 0 {name=l101 sig_type=std_logic lab=boot}
@@ -100,3 +101,14 @@ C {lab_pin.sym} 1580 530 0 0 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 500 0 0 {name=l127 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 1580 500 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {sink of the MD branch, as MNC} 1600 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MCL2 W=0.42 L=2 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
+C {lab_pin.sym} 20 690 0 0 {name=l101 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 20 750 0 0 {name=l102 sig_type=std_logic lab=mcl}
+C {lab_pin.sym} -20 720 0 0 {name=l103 sig_type=std_logic lab=mcl}
+C {lab_pin.sym} 20 720 0 0 {name=l104 sig_type=std_logic lab=vcm}
+T {second diode of each clamp} 40 650 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 720 0 0 {name=MCH2 W=0.42 L=2 model=pfet_01v8 spiceprefix=X nf=1 mult=1}
+C {lab_pin.sym} 280 690 0 0 {name=l105 sig_type=std_logic lab=mch}
+C {lab_pin.sym} 280 750 0 0 {name=l106 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 240 720 0 0 {name=l107 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 280 720 0 0 {name=l108 sig_type=std_logic lab=copy}

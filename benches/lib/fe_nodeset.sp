@@ -2,12 +2,10 @@
 .nodeset v(xbias.n1)=0.55 v(xbias.p1)=1.1 v(vcm)=0.65 v(vpr)=0.2 v(xbias.st)=0
 .nodeset v(outp)=0.65 v(outn)=0.65
 
-* front end at rest: gates near vcm, both resets open, restoring path off
-* gmin stepping pulls the gates to ground, where the reset and the restoring path fire, and in
-* some mismatch samples it finds no way back to this state
+* front end at rest: gates near vcm, both resets open
+* gmin stepping pulls the gates to ground, where the reset fires, and in some mismatch samples
+* it finds no way back to this state
 .nodeset v(xfe.xcore.gp)=0.65 v(xfe.xcore.gn)=0.65
 .nodeset v(xfe.xcore.cm_rst)=0 v(xfe.xcore.cm_rstb)=1.6 v(xfe.xcore.rst)=0 v(xfe.xcore.rstb)=1.6
 .nodeset v(xfe.xcore.xdetect.hi)=1.6 v(xfe.xcore.xdetect.lo)=1.6 v(xfe.xcore.xdetect.trig)=0
 .nodeset v(xfe.xcore.xswing.sw)=0 v(xfe.xcore.xswing.ok)=1.6 v(xfe.xcore.xswing.over)=0
-.nodeset v(xfe.xcore.xrestore.skn)=1.6 v(xfe.xcore.xrestore.skp)=0
-.nodeset v(xfe.xcore.xrestore.sy)=0 v(xfe.xcore.xrestore.uy)=1.6

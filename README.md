@@ -1,13 +1,14 @@
 # rosnotch
 
 rosnotch is a single-lead ECG analog front end for SKY130 with 1.8 V devices. A capacitively
-coupled fully differential amplifier gives 40 dB of gain and a 0.5 Hz high-pass. A
-switched-capacitor notch centred at one fortieth of the clock follows it: a multiple-feedback
-band-pass whose output a switched-capacitor summing stage subtracts from the amplifier output.
-The summing stage samples the amplifier output on the same phi1 edge as the band-pass, so the
-notch zeros sit on the unit circle, placed by capacitor ratios and the clock alone. With the
-2 kHz clock the notch is at 50 Hz, and with a 2.4 kHz clock at 60 Hz, with no other change. A
-constant-gm bias and a non-overlapping clock generator complete the channel. There is no trim input and no reference pin.
+coupled fully differential amplifier gives 40 dB of gain and a high-pass corner near 0.5 Hz (0.33
+to 0.71 Hz over the corners). A switched-capacitor notch centred at one fortieth of the clock
+follows it: a multiple-feedback band-pass whose output a switched-capacitor summing stage
+subtracts from the amplifier output. The summing stage samples the amplifier output on the same
+phi1 edge as the band-pass, so the notch zeros sit on the unit circle, placed by capacitor ratios
+and the clock alone. With the 2 kHz clock the notch is at 50 Hz, and with a 2.4 kHz clock at 60
+Hz, with no other change. A constant-gm bias and a non-overlapping clock generator complete the
+channel. There is no trim input and no reference pin.
 
 ```
         +-------------+  fep/fen  +------------+  bpp/bpn  +-----------+
@@ -25,7 +26,7 @@ constant-gm bias and a non-overlapping clock generator complete the channel. The
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | electrodes, AC coupled on chip |
+| inp, inn | input | electrodes, AC coupled on chip, each with 50 MOhm of lead bias to vcm |
 | clk | input | 2 kHz for a 50 Hz notch or 2.4 kHz for 60 Hz, 50 % duty, CMOS levels |
 | outp, outn | output | notch output, differential about vcm, held between clock updates |
 
@@ -128,7 +129,7 @@ While designing, one bench at one corner is run with
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: fe_ota, pseudo_res, cm_detect, input_reset, sc_ota, tgate, clkgen, bias |
+| xschem/ | leaf cells: fe_ota, pseudo_res, cm_detect, swing_detect, input_reset, sc_ota, tgate, clkgen, bias |
 | spice/ | hand-written levels: frontend, bandpass, summer, notch_core, rosnotch |
 | layout/ | Magic Tcl scripts of the drawn notch core (array, notch_core) and its leaf cells (tgate, sc_ota), and the leaf cells' full-rule DRC script |
 | benches/ | ngspice decks, one for each row, and their measurement includes in benches/lib/ |
