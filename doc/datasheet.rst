@@ -8,7 +8,7 @@ rosnotch is one analog channel for a single-lead ECG on SKY130 with 1.8 V device
 the difference of two electrodes by 40 dB up to 150 Hz and removes 50 Hz mains with a
 switched-capacitor notch centred at one fortieth of its clock. Input capacitors block the
 electrode offset ahead of any gain, and pseudo-resistors in the feedback set a high-pass corner
-near 0.5 Hz (0.33 to 0.71 Hz over the corners).
+near 0.5 Hz (0.32 to 0.72 Hz over the corners).
 The notch zeros are placed by capacitor ratios and the clock alone, so the notch frequency
 follows the clock and does not drift with process or temperature. A 2 kHz clock puts the notch at
 50 Hz and a 2.4 kHz clock at 60 Hz, with no other change. The channel has no trim input

@@ -1,8 +1,8 @@
 # rosnotch
 
 rosnotch is a single-lead ECG analog front end for SKY130 with 1.8 V devices. A capacitively
-coupled fully differential amplifier gives 40 dB of gain and a high-pass corner near 0.5 Hz (0.33
-to 0.71 Hz over the corners). A switched-capacitor notch centred at one fortieth of the clock
+coupled fully differential amplifier gives 40 dB of gain and a high-pass corner near 0.5 Hz (0.32
+to 0.72 Hz over the corners). A switched-capacitor notch centred at one fortieth of the clock
 follows it: a multiple-feedback band-pass whose output a switched-capacitor summing stage
 subtracts from the amplifier output. The summing stage samples the amplifier output on the same
 phi1 edge as the band-pass, so the notch zeros sit on the unit circle, placed by capacitor ratios
