@@ -140,6 +140,11 @@ frontend, channel                         The front end, and the channel as one 
                                           drawn yet.
 ========================================= =====================================================
 
+The mode-switch bench's operating point failed at ff_hot in the last clean-clone run, on the
+front end with the lead bias, so the 60 Hz mode's gain, rejection and switch settling have no
+figure there. This is not mended and is not in the pending list; the sign-off of the channel's
+configuration fails on it.
+
 Typical performance
 -------------------
 

@@ -32,44 +32,53 @@ channel. There is no trim input and no reference pin.
 
 ## Results
 
-The figures below were read from the run logs of the clean-clone .ci/run of commit 32c3255 under
-`taskset -c 0,1`, with shared/ beside it and an empty HOME (`signoff run signoff/rosnotch.toml`
-and `signoff/notch_core.toml`). That run had not ended after 101 minutes, when this revision was
-written (the mode-switch bench at ss_cold and ff_hot and the fault reruns were still running), so
-its verdict and its values.csv are not here, and the table was not made by `tcl/results_table.tcl`. The notch
+The rows below were selected from the table that `tcl/results_table.tcl` made from the values
+file of the clean-clone .ci/run of commit 649bff8 under `taskset -c 0,1`, with shared/ beside it
+and an empty HOME; the datasheet holds every row. That run took 7195 s and ended in SIGNOFF FAIL
+for `signoff/rosnotch.toml`: the operating point of the mode-switch bench failed at ff_hot, so
+its three rows (the 60 Hz mode's gain and rejection, and the switch settling) have no figure in
+the values file at any corner. Their run logs read 40.24 and 40.23 dB, 45.28 and 45.74 dB and
+0.1 s at tt and ss_cold. This failure is not mended and is not in `signoff/pending`. The notch
 core is its extracted layout in every channel run; the front end, bias and clock generator are
-schematics; model rows are the behavioural model. Rows that are not met, or have no figure,
-stand in `signoff/pending`.
+schematics; model rows are the behavioural model. Rows that are not met, or have no figure for
+another reason, stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | tt 60 Hz | ss_cold 60 Hz | ff_hot 60 Hz | Source |
 |---|---|---|---|---|---|---|---|---|
-| gain_10hz, gain_10hz_60hz_mode (dB) | 39.0 to 41.0 | 40.23 | 40.21 | 40.22 | 40.25 | | | extracted notch core |
-| rejection_50hz, rejection_60hz (dB) | at least 30.0 | 45.26 | 45.76 | 43.97 | 45.27 | | | extracted notch core |
-| mode_switch_settling (s) | at most 0.2 | 0.1 | | | | | | extracted notch core |
-| supply_current (uA) | at most 20.0 | 13.98 | | | | | | extracted notch core |
-| noise_irn (uVrms) | at most 25.0 | 10.67 | 10.59 | 11.52 | | | | schematic |
-| cmrr_50hz (dB) | at least 70.0 | 72.85 to 95.48 (30 samples) | | | | | | schematic |
-| offset_gain (dB) | at most 1.0 | 0.0746 | 0.0684 | 0.0595 | | | | schematic |
-| frontend_pm (deg) | at least 60.0 | 91.63 | 91.80 | 91.45 | | | | schematic |
-| frontend_cm_pm (deg) | at least 45.0 | 51.81 | 54.46 | 49.71 | | | | schematic |
-| frontend_highpass (Hz) | 0.05 to 2.0 | 0.445 | 0.326 | 0.711 | | | | schematic |
-| model_agreement (dB) | at most 3.0 | 1.751 | | | | | | model against extracted |
-| model_gain, model_gain_60hz_mode (dB) | 39.0 to 41.0 | 40.28 | 40.26 | 40.22 | 40.30 | 40.28 | 40.24 | model |
-| model_rejection, model_rejection_60hz (dB) | at least 30.0 | 43.51 | 44.58 | 42.35 | 43.53 | 44.60 | 42.38 | model |
-| model_band_edge, model_band_edge_60hz_mode (dB) | at least -3.0 | -1.340 | -1.348 | -1.324 | -1.306 | -1.315 | -1.290 | model |
-| notch_core_rejection (dB) | at least 40.0 | 45.03 | | | | | | extracted notch core |
-| notch_core_mismatch (dB) | at least 40.0 | 44.73 to 48.87 (8 samples) | | | | | | extracted notch core |
-| band_edge_150hz (dB) | at least -3.0 | -1.331 | | | | | | extracted notch core |
-| frontend_settling, frontend_settling_60hz (%) | 0.0 to 0.05 | 0.0000925 | 0.00769 | 0.00000104 | 0.00107 | 0.0377 | 0.0000294 | extracted notch core |
-| clock_nonoverlap, clock_nonoverlap_60hz_mode (ns) | at least 100.0 | 260 | 442 | 183 | no figure yet | | | schematic |
-| frontend_mains_common_mode (dB), 300 mV | at most 0.2 | 0.0015 | 0.0663 | 0.0134 | | | | schematic |
-| frontend_drift_gain (dB) | at most 0.2 | 0.0100 | 0.0051 | 0.0092 | | | | schematic |
-| frontend_standing_window | at most 1 | 0.268 | 0.392 | 0.069 | | | | schematic |
-| frontend_reset_window (mV) | at least 20.0 | 53.05 | 45.27 | 69.02 | | | | schematic |
-| frontend_input_recovery (s) | at most 10.0 | 4.69 | 0.057 | 4.66 | | | | schematic |
-| frontend_overload_recovery (s) | at most 10.0 | 0 | 0.2 | 0 | | | | schematic |
-| input_range (dB) | -0.5 to 0.5 | 0.0073 | 0.0060 | 0.0107 | | | | extracted notch core |
-| frontend_range_saturation (mV) | at least 50.0 | 65.90 | 57.60 | 71.24 | | | | extracted notch core |
+| gain_10hz, gain_10hz_60hz_mode (dB) | 39.0 to 41.0 | 40.23 | 40.21 | 40.22 | no figure |  |  | extracted notch core |
+| rejection_50hz, rejection_60hz (dB) | at least 30.0 | 45.19 | 45.84 | 43.96 | no figure |  |  | extracted notch core |
+| supply_current (uA) | at most 20.0 | 14.19 |  |  |  |  |  | extracted notch core |
+| noise_irn (uVrms) | at most 25.0 | 10.51 | 10.44 | 11.08 |  |  |  | schematic |
+| cmrr_50hz (dB) | at least 70.0 | 72.52 to 110.3 (30 samples) |  |  |  |  |  | schematic |
+| offset_gain (dB) | at most 1.0 | 0.0752 | 0.0581 | 0.0538 |  |  |  | schematic |
+| frontend_pm (deg) | at least 60.0 | 91.48 | 91.69 | 91.43 |  |  |  | schematic |
+| frontend_cm_pm (deg) | at least 45.0 | 50.65 | 53 | 48.61 |  |  |  | schematic |
+| model_agreement (dB) | at most 3.0 | 1.683 |  |  |  |  |  | model against extracted |
+| notch_core_rejection (dB) | at least 40.0 | 45.03 |  |  |  |  |  | extracted notch core |
+| notch_core_mismatch (dB) | at least 40.0 | 44.73 to 48.87 (8 samples) |  |  |  |  |  | extracted notch core |
+| clock_nonoverlap, clock_nonoverlap_60hz_mode (ns) | at least 100.0 | 260 | 442 | 183 | 257 | 447 | 184 | schematic |
+| band_edge_150hz (dB) | at least -3.0 | -1.321 |  |  |  |  |  | extracted notch core |
+| frontend_settling, frontend_settling_60hz (%) | 0.0 to 0.05 | 6.42e-05 | 0.006916 | 5.616e-07 | 0.0007731 | 0.03446 | 1.752e-05 | extracted notch core |
+| frontend_highpass (Hz) | 0.05 to 2.0 | 0.4409 | 0.3224 | 0.7164 |  |  |  | schematic |
+| frontend_input_recovery (s) | at most 10.0 | 0.03902 | 0.05634 | 0.0266 |  |  |  | schematic |
+| frontend_reset_window (mV) | at least 20.0 | 56.86 | 49.16 | 66.06 |  |  |  | schematic |
+| frontend_reset_window_mismatch (mV) | at least 15.0 | 47.98 to 63.54 (30 samples) |  |  |  |  |  | schematic |
+| frontend_standing_window | 0.0 to 1.0 | 0.1422 | 0.2527 | 0.15 |  |  |  | schematic |
+| frontend_overload_recovery (s) | at most 10.0 | 0 | 0 | 0 |  |  |  | schematic |
+| frontend_mains_common_mode (dB) | at most 0.2 | 0.0122 | 0.0082 | 0.014 |  |  |  | schematic |
+| frontend_mains_cmrr (dB) | at least 70.0 | 139.3 | 136.1 | 137.6 |  |  |  | schematic |
+| frontend_mains_cmrr_mismatch (dB) | at least 70.0 | 75.65 to 100.3 (10 samples) |  |  |  |  |  | schematic |
+| frontend_mains_resets_mismatch | 0 to 0 | 0 to 0 (10 samples) |  |  |  |  |  | schematic |
+| frontend_mains_cmrr_mismatch_corners (dB) | at least 70.0 | 71.14 to 100.2 (10 samples) |  |  |  |  |  | schematic |
+| frontend_drift_resets_fast | 0 to 0 | 0 | 0 | 0 |  |  |  | schematic |
+| frontend_drift_resets_fast_mismatch | 0 to 0 | 0 to 0 (10 samples) |  |  |  |  |  | schematic |
+| frontend_drift_gain_mismatch (dB) | at most 0.2 | 0.0004 to 0.0068 (10 samples) |  |  |  |  |  | schematic |
+| model_gain, model_gain_60hz_mode (dB) | 39.0 to 41.0 | 40.18 | 40.18 | 40.26 | 40.2 | 40.2 | 40.28 | model |
+| model_rejection, model_rejection_60hz (dB) | at least 30.0 | 43.51 | 44.58 | 42.35 | 43.53 | 44.6 | 42.38 | model |
+| model_band_edge, model_band_edge_60hz_mode (dB) | at least -3.0 | -1.34 | -1.348 | -1.324 | -1.306 | -1.315 | -1.29 | model |
+| input_range (dB) | -0.5 to 0.5 | 0.006 | 0.0054 | 0.0103 |  |  |  | extracted notch core |
+| frontend_range_saturation (mV) | at least 50.0 | 68.43 | 65.81 | 73.23 |  |  |  | extracted notch core |
+| mode_switch_settling (s) | at most 0.2 | no figure |  |  |  |  |  | extracted notch core |
 
 The drawn notch core's own configuration (`signoff run signoff/notch_core.toml`, same run) ended
 in SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout slip caught, and both of its
