@@ -140,10 +140,11 @@ frontend, channel                         The front end, and the channel as one 
                                           drawn yet.
 ========================================= =====================================================
 
-The mode-switch bench's operating point failed at ff_hot in the last clean-clone run, on the
-front end with the lead bias, so the 60 Hz mode's gain, rejection and switch settling have no
-figure there. This is not mended and is not in the pending list; the sign-off of the channel's
-configuration fails on it.
+The mode-switch bench's operating point failed at ff_hot in that run, so the table has no figure
+of the 60 Hz mode's gain, rejection and switch settling. With a starting guess of the front end
+at rest added to the channel benches, the same bench at ff_hot read 40.24 dB, 44.03 dB and 0.1 s
+(one run of that bench, schematic front end, extracted notch core); a whole clean-clone run with
+that change has not been made.
 
 Typical performance
 -------------------

@@ -397,6 +397,15 @@ NaN. The fold-over include now sums each band's own output density by the trapez
 capacitor deck, and the noise tests of the include pass unchanged. The estimate reads 10.51,
 10.44 and 11.08 uVrms at tt, ss_cold and ff_hot.
 
+In the clean-clone CI run of commit 649bff8 the operating point of the mode-switch bench failed
+at ff_hot: dynamic and true gmin stepping and source stepping all failed, while the two-tone
+bench at the same corner converged through true gmin stepping. More gmin and source steps, or
+nodesets of the clamps' middle nodes, did not help. A starting guess of the front end at rest
+(inputs at 0.65 V, both resets open), as the front-end benches already take, lets the first
+Newton solve converge, and it is now in the channel benches' start include. The mode-switch
+bench then read 40.24 dB, 44.03 dB and 0.1 s at ff_hot, and the two-tone bench 40.221 and
+43.974 dB against 40.221 and 43.962 dB without the guess.
+
 Notch core
 ----------
 

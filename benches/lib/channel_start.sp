@@ -15,3 +15,10 @@
 .ic v(xchannel.xnotch.xsummer_xnetwork_bxp)=0.65 v(xchannel.xnotch.xsummer_xnetwork_bxn)=0.65
 .ic v(xchannel.xnotch.xsummer_xnetwork_bbp)=0.65 v(xchannel.xnotch.xsummer_xnetwork_bbn)=0.65
 .ic v(xchannel.xnotch.xsummer_xnetwork_bdp)=0.65 v(xchannel.xnotch.xsummer_xnetwork_bdn)=0.65
+
+* the front end at rest: inputs near vcm, both resets open; without it the operating point of
+* the mode-switch deck failed at ff_hot, gmin and source stepping alike
+.nodeset v(xchannel.xfrontend.xcore.gp)=0.65 v(xchannel.xfrontend.xcore.gn)=0.65
+.nodeset v(xchannel.xfrontend.xcore.cm_rst)=0 v(xchannel.xfrontend.xcore.cm_rstb)=1.6 v(xchannel.xfrontend.xcore.rst)=0 v(xchannel.xfrontend.xcore.rstb)=1.6
+.nodeset v(xchannel.xfrontend.xcore.xdetect.hi)=1.6 v(xchannel.xfrontend.xcore.xdetect.lo)=1.6 v(xchannel.xfrontend.xcore.xdetect.trig)=0
+.nodeset v(xchannel.xfrontend.xcore.xswing.sw)=0 v(xchannel.xfrontend.xcore.xswing.ok)=1.6 v(xchannel.xfrontend.xcore.xswing.over)=0

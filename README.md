@@ -38,7 +38,11 @@ and an empty HOME; the datasheet holds every row. That run took 7195 s and ended
 for `signoff/rosnotch.toml`: the operating point of the mode-switch bench failed at ff_hot, so
 its three rows (the 60 Hz mode's gain and rejection, and the switch settling) have no figure in
 the values file at any corner. Their run logs read 40.24 and 40.23 dB, 45.28 and 45.74 dB and
-0.1 s at tt and ss_cold. This failure is not mended and is not in `signoff/pending`. The notch
+0.1 s at tt and ss_cold. The channel benches now take a starting guess of the front end at
+rest (benches/lib/channel_start.sp), with which the mode-switch bench at ff_hot read 40.24 dB,
+44.03 dB and 0.1 s, and the two-tone bench at ff_hot 40.22 and 43.97 dB (`signoff sim
+signoff/rosnotch.toml mode_switch --corner ff_hot`, and twotone likewise); a clean-clone CI run
+with that change was not made. The notch
 core is its extracted layout in every channel run; the front end, bias and clock generator are
 schematics; model rows are the behavioural model. Rows that are not met, or have no figure for
 another reason, stand in `signoff/pending`.
