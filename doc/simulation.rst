@@ -185,32 +185,38 @@ Bench CPU times
 ---------------
 
 The table gives the time of each bench in the whole run of signoff/rosnotch.toml in the
-clean-clone .ci/run of commit 32c3255 under ``taskset -c 0,1``, summed over its corners and
-samples. Each is the wall time from a run's deck to its log, with two runs sharing the two
-cores, so it is close to the CPU time of one core. The model bench and the fault reruns are
-command runs whose time is not in this sum.
+clean-clone .ci/run of commit 649bff8 under ``taskset -c 0,1``, summed over its corners and
+samples. Each is the time from a run's deck to its log in build/signoff/rosnotch/spec, with two
+runs sharing the two cores, so it is close to the CPU time of one core. The model bench and the
+fault reruns (786 s of wall time) are not in this sum, nor is the notch core's configuration.
+The mode-switch run at ff_hot failed its operating point at once in that run, so its row holds
+two runs; a whole run there takes about as long as the other two corners' mean.
 
 =============================== ======= ==========================================================
 Bench                           Time    Runs
 =============================== ======= ==========================================================
-notch                           2994 s  tt and 8 mismatch samples, trtol 2, about 330 s each
-twotone                         2317 s  three corners, trtol 1 with KLU, 0.22 s runs
-input_range                     1322 s  tt and ss_cold (ff_hot still running), two runs each
-settle                          703 s   three corners at 2 and 2.4 kHz
-bandedge                        354 s   tt
-cm_window                       270 s   three corners and 30 mismatch samples
-overload                        199 s   three corners
-bandpass_loop, summer_loop      253 s   three corners each
-every other bench               under 100 s each
+notch                           3173 s  tt and 8 mismatch samples
+twotone                         2398 s  three corners
+mode_switch                     1730 s  tt and ss_cold (ff_hot failed at its operating point)
+input_range                     1421 s  three corners
+cm_mains                        554 s   three corners, 10 samples at tt, 5 at each extreme
+settle                          467 s   three corners at 2 and 2.4 kHz
+cm_drift                        454 s   three corners, 10 samples at tt, 5 at each extreme
+bandedge                        259 s   tt
+cm_window                       214 s   three corners and 30 mismatch samples
+clkgen                          171 s   three corners at 2 and 2.4 kHz
+overload                        164 s   three corners
+bandpass_loop, summer_loop      234 s   three corners each
+every other bench               under 50 s each
+total                           11418 s
 =============================== ======= ==========================================================
 
-Before this revision the benches took about 12,000 CPU seconds in all. With the converged
-tolerances and the 60 Hz mode's rows (the mode switch at three corners, the settling and clock
-rows at 2.4 kHz) the whole run still takes more than the 9,000 s that 75 minutes on two cores
-allow, so the two-core target stands in the pending list with the measured time. The notch
-bench, whose nine runs take about 3,000 s, is the largest share. Its runs hold the clock
-generator and the bias, which set most of the time points, and a notch run driven from sources
-takes 51 s (notch core configuration).
+With the missing mode-switch run, the model bench and the faults, the whole run needs about
+13,000 CPU seconds against the 9,000 s that 75 minutes on two cores allow; that run took
+7195 s of wall time, the whole of CI's 120-minute limit, and the two-core target stands in the
+pending list. The notch bench, whose nine runs take about 3,200 s, is the largest share. Its
+runs hold the clock generator and the bias, which set most of the time points, and a notch run
+driven from sources takes 51 s (notch core configuration).
 
 Front-end bench times
 ---------------------
