@@ -129,8 +129,9 @@ frontend_drift_records                    Drift is run at 1 nF of body capacitan
                                           the conversion of common mode by electrodes of
                                           unequal impedance is estimated, not run.
 frontend_mains_long                       Over 20 s of 300 mV mains at ff_hot the inputs' mean
-                                          level settles near -0.11 V against vcm (reset open);
-                                          the rows run 1 s, and no long mismatch run is made.
+                                          level walks to about -0.11 V against vcm, still
+                                          moving; a 20 s run by hand over 10 samples a corner
+                                          read 70.9 dB or more, no reset; the rows run 1 s.
 settle_converged                          The settling figure is not shown converged to 5 % at a
                                           tenth of trtol at ss_cold.
 sc_ota_extracted_loops                    The op-amp loop benches run on the schematic op-amp,
@@ -139,12 +140,6 @@ sc_ota_extracted_loops                    The op-amp loop benches run on the sch
 frontend, channel                         The front end, and the channel as one cell, are not
                                           drawn yet.
 ========================================= =====================================================
-
-The mode-switch bench's operating point failed at ff_hot in that run, so the table has no figure
-of the 60 Hz mode's gain, rejection and switch settling. With a starting guess of the front end
-at rest added to the channel benches, the same bench at ff_hot read 40.24 dB, 44.03 dB and 0.1 s
-(one run of that bench, schematic front end, extracted notch core); a whole clean-clone run with
-that change has not been made.
 
 Typical performance
 -------------------

@@ -343,7 +343,10 @@ to vcm now defines the potential of the floating body, and a drift of the half-c
 body rather than the pads. The same runs then read 81.4 to 97.2 dB, no firing and at most
 0.028 dB under mains, and no firing and at most 0.006 dB under drift. Without cm_restore the
 operating point of cm_window's mismatch run converges in all 30 samples at tt, where three failed
-with it.
+with it. With the restoring path in place cm_step had read 3.2 to 4.5 s, because the inputs took
+seconds to settle through the pseudo-resistors after the step from 0 to vdd, and overload 7.2 s
+at ss_cold, where the -20 mV step did not close the reset. They now read 0.027 to
+0.056 s and 0 s on the front end as built. Neither slow case was traced further.
 
 The lead bias was first one res_high_po device of 50 mm per side. The noise bench's fold-over
 term then read NaN, from the bands at 8 kHz and above, while an ideal 50 MOhm resistor gave
@@ -404,7 +407,8 @@ nodesets of the clamps' middle nodes, did not help. A starting guess of the fron
 (inputs at 0.65 V, both resets open), as the front-end benches already take, lets the first
 Newton solve converge, and it is now in the channel benches' start include. The mode-switch
 bench then read 40.24 dB, 44.03 dB and 0.1 s at ff_hot, and the two-tone bench 40.221 and
-43.974 dB against 40.221 and 43.962 dB without the guess.
+43.974 dB against 40.221 and 43.962 dB without the guess. The clean-clone CI run of commit
+ad043e6 read the same figures at ff_hot.
 
 Notch core
 ----------
@@ -607,7 +611,7 @@ capacitor's instance in the same way, so the pseudo-resistor and input-path term
 MIM corner (Cin is 25.2 pF at ss_cold and 19.0 pF at ff_hot). Figures from `signoff sim
 signoff/rosnotch.toml noise --corner C --samples 0` at commit 094e9bd, schematic front end:
 
-========================== ======== ======== =
+========================== ======== ======== ========
 Term (uVrms)               tt       ss_cold  ff_hot
 ========================== ======== ======== ========
 .noise, 0.5 to 150 Hz      11.40    11.79    11.16

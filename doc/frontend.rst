@@ -12,17 +12,16 @@ when the notch core's input capacitors leave the outputs, and sets the closed-lo
 6.3 kHz at tt with them attached. Estimated wire loads
 are in the front-end netlist, among them 0.3 fF of coupling across each feedback capacitor.
 
-fe_ota is a folded cascode with a pfet_01v8_lvt input pair (100 um / 4 um, four fingers, n-well
-on the common source) in weak inversion. The ibias pin is a diode of four lvt current units
-(32 um / 4 um) that the bias block pulls 1.5 uA from. The tail (eight units) carries 3 uA, each
-output branch (four units) 1.5 uA, and each nfet folding sink 3 uA. Each sink is eight units of 4 um / 8 um. Five of
-them hang from the common-mode line nb and three from nfix, a diode of one sink unit fed by one
+fe_ota is a folded cascode with a pfet_01v8_lvt input pair (100 um / 4 um, four fingers, n-well on
+the common source) in weak inversion. The ibias pin is a diode of four lvt current units (32 um / 4
+um) that the bias block pulls 1.5 uA from. The tail (eight units) carries 3 uA, each output branch
+(four units) 1.5 uA, and each nfet folding sink 3 uA. Each sink is eight units of 4 um / 8 um. Five
+of them hang from the common-mode line nb and three from nfix, a diode of one sink unit fed by one
 lvt current unit, so that the common-mode loop drives ten sink gates rather than sixteen. The
-cascodes are 16 um / 2 um, and the nfet cascode's gate diode (1.3 um / 15 um) puts the folding
-nodes low enough for the low output at ff_hot. Common-mode feedback uses two lvt pairs
-(3 um / 10 um) that compare each output with vcm and steer current into nb, whose diode is one
-sink unit. The front end draws about 5.9 uA at tt (5.55 uA before nfix was added, which takes
-one current unit of 0.375 uA).
+cascodes are 16 um / 2 um, and the nfet cascode's gate diode (1.3 um / 15 um) puts the folding nodes
+low enough for the low output at ff_hot. Common-mode feedback uses two lvt pairs (3 um / 10 um) that
+compare each output with vcm and steer current into nb, whose diode is one sink unit. The front end
+draws about 5.9 uA at tt (5.55 uA before nfix was added, which takes one current unit of 0.375 uA).
 
 pseudo_res is a series pair of standard-threshold pfet_01v8 halves (0.42 um / 20 um). The half
 at the amplifier input has its gate a replica voltage below copy, a low-impedance copy of the
@@ -80,91 +79,15 @@ the n-well of each reset pfet (ca and cb).
 Results
 -------
 
-Every figure below comes from the schematics (xschem leaves, netlisted by make) with the
-front-end level in spice/frontend.spice, from ``signoff sim signoff/rosnotch.toml BENCH --corner
-CORNER --samples 0 -j 1`` on the commit that moved the front-end bias to 1.5 uA (the later
-commits change only the fault patch and documents), except startup.iref_ua, which runs the bias
-block alone and comes from the commit that added the input reset. Each bench loads the outputs
-with the notch core's sampling inputs (benches/lib/sampling_load.sp: 16 units through a
-transmission gate, and 30 fF of wire), held in phi1. frontend_loop takes its margins in both
-switch states and prints the worse.
-
-======================================= ========= ========= ========= =====================
-Figure                                  tt        ss_cold   ff_hot    Row
-======================================= ========= ========= ========= =====================
-noise.irn_uvrms (estimate)              12.37     12.49     12.85     at most 25
-noise, .noise alone                     11.08     11.42     10.92
-noise, fold-over estimate               5.30      4.89      5.85
-noise, pseudo-resistor estimate         1.43      1.17      1.94
-noise, input-path estimate              0.32      0.48      2.79
-offset.shift_db                         0.0001    0.0001    0.0001    at most 1
-frontend_loop.pm_deg                    90.6      90.6      90.5      at least 60
-frontend_loop.cm_pm_deg                 50.4      54.3      48.1      at least 45
-frontend_loop.hp_hz                     0.453     0.334     0.724     0.05 to 2 (project)
-frontend_loop.lp_hz                     8717      6494      11895
-frontend_loop.gain_10hz_db              40.55     40.54     40.47
-frontend_loop.sat_margin_mv             152       83        166       at least 50 (project)
-settle.settle_pct, 2 kHz                5.3e-05   0.0070    1.7e-06   at most 0.05 (project)
-settle.settle_pct, 2.4 kHz              0.00060   0.0346    1.4e-05   at most 0.05 (project)
-startup.iref_ua                         0.252     0.198     0.332     at least 0.1
-lf_gain.lf_loss_db                      -0.17     -0.09     -0.35     -0.5 to 0.5 (project)
-cm_step.cm_recovery_s                   3.22      3.93      4.46      at most 10 (project)
-overload.overload_recovery_s            0         7.2       0         at most 10 (project)
-cm_mains.cm_shift_db (300 mV)           0.0031    0.0149    0.0085    at most 0.2 (project)
-cm_window.window_margin_mv              55.1      42.4      69.8      at least 20 (project)
-cm_window.standing_window_fraction      0.202     0.493     0.048     at most 1 (project)
-======================================= ========= ========= ========= =====================
-
-cmrr.cmrr_db over 30 mismatch samples (``--samples 30`` at tt) read 73.48 to 100.99 dB on this
-design, against the specification's 70 dB, once the operating point took the state at rest as
-its starting guess (see the design notes, Input common-mode path). The channel's twotone bench
-at tt gives a 10 Hz gain of 40.39 dB, 43.80 dB of 50 Hz rejection and 13.60 uA of supply
-current on the commit named above. The stretch noise row of 15 uVrms is met at every corner run.
-
-The high-pass corner at tt read 0.4963 Hz with gmin 1e-15, as configured, and 0.5012 Hz with
-gmin 1e-16 (the frontend_loop deck of the tt run with the earlier 12-unit load, rerun by hand
-with the option changed), a move of 1.0 %. The differential and common-mode phase margins and the 10 Hz gain move by less than
-0.001 deg and 0.001 dB.
-
-Resized op-amp
-~~~~~~~~~~~~~~
-
-fe_ota then took the sizes of the Design section (attempt 11 in the design notes, Output swing
-of the front end). The benches below were rerun on it with ``signoff sim signoff/rosnotch.toml
-BENCH --corner CORNER --samples 0`` (schematic). The other figures of the Results table come
-from the earlier op-amp and were not rerun, among them the recovery benches cm_step and
-overload, cm_mains, lf_gain, offset and cm_window.
-
-======================================= ========= ========= ========= =====================
-Figure                                  tt        ss_cold   ff_hot    Row
-======================================= ========= ========= ========= =====================
-frontend_loop.pm_deg                    91.6      91.8      91.4      at least 60
-frontend_loop.cm_pm_deg                 51.8      54.5      49.7      at least 45
-frontend_loop.hp_hz                     0.445     0.326     0.711     0.05 to 2 (project)
-frontend_loop.lp_hz                     8648      6463      11761
-frontend_loop.gain_10hz_db              40.39     40.36     40.33
-frontend_loop.sat_margin_mv             68.6      66.4      73.7      at least 50 (project)
-input_range.frontend_sat_mv             65.9      57.7      71.2      at least 50
-input_range.range_shift_db              0.0081    0.0062    0.0106    -0.5 to 0.5
-settle.settle_pct, 2 kHz                6.1e-05   0.0070    2.0e-06   at most 0.05 (project)
-settle.settle_pct, 2.4 kHz              0.00067   0.0346    1.7e-05   at most 0.05 (project)
-noise.irn_uvrms (estimate)              10.67     10.59     11.52     at most 25
-======================================= ========= ========= ========= =====================
-
-cmrr.cmrr_db reads 72.86 to 95.48 dB over the 30 samples at tt. The 10 Hz gain is about 0.16 dB
-lower than with the earlier op-amp, because the folding sinks now stand near the edge of
-saturation and the open-loop gain fell from 78.7 to 69.9 dB at tt (see the design notes). The
-gain row of the channel (39 to 41 dB) was not rerun.
-
-Lead bias, current units and clamps
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The front end then lost cm_restore and gained the lead bias, every lvt current unit on ibias
-went from 4 um to 32 um wide, each clamp became two diodes in series, and the reset pfets' wells
-moved to copy (design notes, Input common-mode path). The figures below come from ``signoff sim
-signoff/rosnotch.toml BENCH --corner tt,ss_cold,ff_hot`` on that circuit (schematic); mismatch
-figures are ranges over 10 fixed-seed samples at each corner (cm_mains, cm_drift) or 30 (cmrr).
-The whole-channel runs (twotone, input_range) were made before the clamps and wells changed.
+Every figure below comes from the clean-clone .ci/run of commit ad043e6 under ``taskset -c
+0,1`` (``signoff run signoff/rosnotch.toml``), on the schematics (xschem leaves, netlisted by
+make) with the front-end level in spice/frontend.spice. twotone and input_range run the whole
+channel with the extracted notch core, and startup runs the bias block alone. Each front-end
+bench loads the outputs with the notch core's sampling inputs (benches/lib/sampling_load.sp: 16
+units through a transmission gate, and 30 fF of wire), held in phi1. frontend_loop takes its
+margins in both switch states and prints the worse. A range is taken over the fixed-seed
+mismatch samples of that run: 30 at tt for cmrr and cm_window, 10 at tt and 5 at each extreme
+for cm_mains and cm_drift.
 
 ======================================= ============ ============ ============ =================
 Figure                                  tt           ss_cold      ff_hot       Row
@@ -176,37 +99,74 @@ frontend_loop.lp_hz                     9051         6631         12154
 frontend_loop.gain_10hz_db              40.28        40.27        40.36
 frontend_loop.sat_margin_mv             70.7         67.9         76.1         at least 50
 noise.irn_uvrms (estimate)              10.51        10.44        11.08        at most 25
+noise, .noise alone                     9.12         9.34         9.06
 noise, fold-over estimate               4.88         4.42         5.44
+noise, pseudo-resistor estimate         1.43         1.09         2.08
+noise, input-path estimate              0.21         0.11         2.21
+noise, sampling kT/C estimate           1.16         1.03         1.33
+offset.shift_db                         0.075        0.058        0.054        at most 1
 settle.settle_pct, 2 kHz                6.4e-05      0.0069       5.6e-07      at most 0.05
 settle.settle_pct, 2.4 kHz              0.00077      0.0345       1.8e-05      at most 0.05
-offset.shift_db                         0.075        0.058        0.054        at most 1
+startup.iref_ua                         0.252        0.199        0.332        at least 0.1
 lf_gain.lf_loss_db                      -0.18        -0.09        -0.34        -0.5 to 0.5
-cmrr.cmrr_db, 30 samples                72.5-110.3   71.4-103.3   78.6-102.0   at least 70 (tt)
-cm_mains.cmrr_db, nominal               139.3        136.1        137.6        at least 70
-cm_mains.cmrr_db, 10 samples            75.7-100.3   71.1-98.2    78.4-104.6   at least 70
-cm_mains.cm_shift_db, 10 samples        0.010-0.014  0.007-0.014  0.006-0.023  at most 0.2
-cm_mains.mains_resets, 10 samples       0            0            0            0
-cm_drift.reset_firings_fast, 10 samples 0            0            0            0
-cm_drift.drift_shift_db, 10 samples     0.0004-0.007 0.0007-0.007 0.0005-0.002 at most 0.2
+cmrr.cmrr_db                            72.5-110.3                             at least 70
+cm_step.cm_recovery_s                   0.039        0.056        0.027        at most 10
+overload.overload_recovery_s            0            0            0            at most 10
+cm_mains.cmrr_db                        139.3        136.1        137.6        at least 70
+cm_mains.cmrr_db, samples               75.7-100.3   71.1-98.2    78.4-100.2   at least 70
+cm_mains.cm_shift_db                    0.012        0.008        0.014        at most 0.2
+cm_mains.cm_shift_db, samples           0.0095-0.014 0.008-0.009  0.006-0.023  at most 0.2
+cm_mains.mains_resets, all runs         0            0            0            0
+cm_drift.reset_firings_slow, all runs   0            0            0            0
+cm_drift.reset_firings_fast, all runs   0            0            0            0
+cm_drift.drift_shift_db                 0.0034       0.0029       0.0016       at most 0.2
+cm_drift.drift_shift_db, samples        0.0004-0.007 0.0007-0.005 0.0009-0.002 at most 0.2
 cm_window.window_margin_mv              56.9         49.2         66.1         at least 20
+cm_window.window_margin_mv, samples     48.0-63.5                              at least 15
 cm_window.standing_window_fraction      0.142        0.253        0.150        at most 1
-twotone.gain_db                         40.23        40.22        40.22        39 to 41
-twotone.rejection_db                    45.18        45.83        43.88        at least 30
+twotone.gain_db                         40.22        40.21        40.22        39 to 41
+twotone.rejection_db                    45.19        45.85        43.97        at least 30
 twotone.idd_ua                          14.19        10.99        19.05        at most 20 (tt)
-input_range.frontend_sat_mv             68.4         65.8         73.3         at least 50
+input_range.frontend_sat_mv             68.4         65.8         73.2         at least 50
+input_range.range_shift_db              0.0065       0.0055       0.010        -0.5 to 0.5
 ======================================= ============ ============ ============ =================
 
-The CI rows take 10 mismatch samples at tt and 5 at each extreme; the table's extra samples at
-the extremes are a record. cm_window's mismatch row now has a figure: 40.6 mV or more over 30
-samples at each corner, where three samples at tt had failed their operating point with the
-restoring path in place.
+The cm_window mismatch run at the extremes, 30 samples each (``signoff sim
+signoff/rosnotch.toml cm_window --corner ss_cold,ff_hot --samples 30`` on the same commit), read
+40.6 to 58.6 mV at ss_cold and 53.4 to 75.1 mV at ff_hot. The stretch noise row of 15 uVrms is
+met at every corner.
+
+The high-pass corner at tt read 0.4409 Hz with gmin 1e-15, as configured, and 0.4453 Hz with
+gmin 1e-16 (the frontend_loop deck of the tt run, rerun by hand with the option changed), a move
+of 1.0 %. The phase margins and the 10 Hz gain moved by less than 0.001 deg and 0.001 dB.
+
+Long mains runs
+~~~~~~~~~~~~~~~
 
 Under 300 mV of mains the inputs' mean level is pulled away from their standing level, because
-the pseudo-resistors conduct unequally on the two half periods. In a 20 s run of the nominal
-cm_mains deck at ff_hot (run by hand), the mean settled towards about -0.11 V against vcm, past
-the window edge of -74 mV, while the detector's node lo stayed at 1.55 V or above and the reset
-never closed. The benches run 1 s, where the mean has moved about 15 mV, and no mismatch run
-of that length was made.
+the pseudo-resistors conduct unequally on the two half periods. The 300 mV case of the cm_mains
+decks that ``signoff sim signoff/rosnotch.toml cm_mains --corner tt,ss_cold,ff_hot`` writes was
+run by hand for 20 s instead of 1 s, nominal and over the same 10 fixed-seed mismatch samples at
+each corner (schematic), with the 10 Hz gain and the 50 Hz rejection taken by quadrature over
+19.6 to 20 s:
+
+=============================== ============== ============== ==============
+Figure, 20 s run                tt             ss_cold        ff_hot
+=============================== ============== ============== ==============
+mean of the inputs, 19 to 20 s  -3.2 to 11 mV  4.6 to 22 mV   -111 to -100 mV
+50 Hz rejection, 10 samples     75.7-105.5 dB  70.9-105.9 dB  79.0-97.4 dB
+50 Hz rejection, 0.6 to 1.0 s   75.7-106.1 dB  71.1-106.9 dB  78.5-115.5 dB
+10 Hz gain, 10 samples          40.33-40.37 dB 40.30-40.36 dB 40.34-40.38 dB
+reset firings in 20 s           0              0              0
+=============================== ============== ============== ==============
+
+At tt and ss_cold the mean moved by at most 3.1 mV between the 10th and the 20th second. At ff_hot
+it still moved at about 1.2 mV/s at 20 s, towards about -0.12 V by extrapolation of the nominal run,
+past the window edge of -74 mV. The reset never closed (in a nominal run that recorded it, the
+detector's node lo stayed at 1.55 V or above). The worst sample at each corner lost at most 0.2 dB
+against its rejection at 1 s, and a sample far above the limit lost up to 18 dB (ff_hot, 115.5 to
+97.4 dB). The benches run 1 s, where the mean has moved about 15 mV at ff_hot, and the 20 s run is
+not a bench.
 
 Mains pickup and the high-pass corner
 -------------------------------------
@@ -258,7 +218,7 @@ that each input goes to the level of the output it feeds back from. Those levels
 standing level of the inputs, because the pseudo-resistors tie each input to the same output at
 DC, so the inputs land where they would settle, whatever the offset of the common-mode feedback.
 With the switches closed the amplifier is a unity-gain follower and its outputs stay in range.
-The detector releases the switches 24 to 71 ms after an electrode step between the supply ends
+The detector releases the switches 23 to 71 ms after an electrode step between the supply ends
 (cm_step at the three corners).
 
 One half of the path, with the other input (gn) wired the same way to outp::
@@ -276,32 +236,33 @@ One half of the path, with the other input (gn) wired the same way to outp::
                             |
                             +-- gates of MN1 (high side) and MP6 (low side) of cm_detect
 
-Each switch is a pfet_01v8_lvt at the amplifier input in series with an nfet_01v8 at the
-output, both 0.42 um / 0.5 um. The pfet's n-well is on copy, the pseudo-resistor's buffered
-image of the same input, so its junction on the input sits within a few millivolts of zero bias
-even while a mains common mode swings the input (with the well on vcm that junction was
-forward-biased on every positive peak at ff_hot). The nfet keeps the outputs off that n-well, and a third nfet holds the node between the two at vcm while
-the switch is open. Both inputs carry the same devices, so the charge that the switches leave as
-they open is common mode. A probe deck of the 300 mV overload with no tone, run by hand at tt
-with a 1 us step limit, gave 8 uV between the inputs 1 us after the release and 1.7 mV between
-the outputs 1 ms later, while the pseudo-resistors settle.
+Each switch is a pfet_01v8_lvt at the amplifier input in series with an nfet_01v8 at the output,
+both 0.42 um / 0.5 um. The pfet's n-well is on copy, the pseudo-resistor's buffered image of the
+same input, so its junction on the input sits within a few millivolts of zero bias even while a
+mains common mode swings the input (with the well on vcm that junction was forward-biased on every
+positive peak at ff_hot). The nfet keeps the outputs off that n-well, and a third nfet holds the
+node between the two at vcm while the switch is open. Both inputs carry the same devices, so the
+charge that the switches leave as they open is common mode. A probe deck of the 300 mV overload with
+no tone, run by hand at tt with a 1 us step limit, gave 8 uV between the inputs 1 us after the
+release and 1.7 mV between the outputs 1 ms later, while the pseudo-resistors settle.
 
-cm_detect has a high side and a low side. On the high side an nfet pair, whose tail is 20
-sinks of the vpr line (30 pA at tt, 21 pA at ss_cold, 45 pA at ff_hot), sets two devices with
-their gates on the inputs against two devices on vcm. Node hi falls once the input side carries
-six times the vcm side. The low side is the same with a pfet pair and node lo. A NAND of hi and
-lo followed by three inverters gives rst and rstb. In weak inversion both inputs together trip
-the detector at n Ut ln 6 from vcm. Because the currents of the two input devices add
-exponentially, one input alone trips it at n Ut ln 11, so a differential overload (a 300 mV step
-on one electrode) also resets the front end. Every device in cm_detect is standard-threshold,
-since an lvt unit leaks more than the whole tail at ff_hot. The detector draws 0.17 nA at tt (114 pA at
-ss_cold and 270 pA at ff_hot, from its operating point on the bias block, run by hand).
+cm_detect has a high side and a low side. On the high side an nfet pair, whose tail is 20 sinks of
+the vpr line (30 pA at tt, 21 pA at ss_cold, 45 pA at ff_hot), sets two devices with their gates on
+the inputs against two devices on vcm. Node hi falls once the input side carries six times the vcm
+side. The low side is the same with a pfet pair and node lo. A NAND of hi and lo followed by three
+inverters gives rst and rstb. In weak inversion both inputs together trip the detector at n Ut ln 6
+from vcm. Because the currents of the two input devices add exponentially, one input alone trips it
+at n Ut ln 11, so a differential overload (a 300 mV step on one electrode) also resets the front
+end. Every device in cm_detect is standard-threshold, since an lvt unit leaks more than the whole
+tail at ff_hot. The detector draws 0.17 nA at tt (114 pA at ss_cold and 270 pA at ff_hot, from its
+operating point on the bias block, run by hand).
 
 hi and lo each carry 1 pF, which sets the response. A step of the inputs far outside the window
-discharges the node with the whole tail current, about 30 V/s at tt. A 50 Hz common mode of either sign moves the node only while it is outside the window, and the
-six-fold current pulls the node back in the other half period, so a common mode that sits near
-vcm on average does not trip it. cm_mains holds this up to 300 mV peak of 50 Hz, with no firing
-at any corner and in any of its mismatch samples. A larger amplitude was not run.
+discharges the node with the whole tail current, about 30 V/s at tt. A 50 Hz common mode of either
+sign moves the node only while it is outside the window, and the six-fold current pulls the node
+back in the other half period, so a common mode that sits near vcm on average does not trip it.
+cm_mains holds this up to 300 mV peak of 50 Hz, with no firing at any corner and in any of its
+mismatch samples. A larger amplitude was not run.
 
 Drift
 ~~~~~
@@ -364,13 +325,13 @@ sinks, and 50 mV or more drives them further. A normal signal reaches 0.5 V, whe
 carries 0.04 pA at ss_cold and 4 pA at ff_hot. With 5 mV peak at the inputs and 100 mV of 50 Hz
 common mode, sw rose by at most 4 mV at ff_hot (the overload deck's first run, by hand).
 
-A 0.5 pF capacitor from the second inverter's output (over) to sw gives the node hysteresis in
-time. As soon as the reset closes, the outputs collapse to vcm and the stacks stop, which would
-leave sw at the inverter threshold. The rising over kicks sw about a third of vdd past that
-threshold instead, and the sinks must discharge it before the reset opens. The reset opened
-21 to 32 ms after the step at tt, 16 to 21 ms at ff_hot and 35 to 130 ms at ss_cold, where sw rises slowly after
-a 20 mV step (overload). The falling over then kicks sw the other way, so the release is one
-clean edge. The inputs settle within microseconds once the switches close.
+A 0.5 pF capacitor from the second inverter's output (over) to sw gives the node hysteresis in time.
+As soon as the reset closes, the outputs collapse to vcm and the stacks stop, which would leave sw
+at the inverter threshold. The rising over kicks sw about a third of vdd past that threshold
+instead, and the sinks must discharge it before the reset opens. The reset opened 28 to 33 ms after
+the step at tt, 17 to 20 ms at ff_hot and 22 to 45 ms at ss_cold (overload, every step from 20 to
+300 mV of either sign). The falling over then kicks sw the other way, so the release is one clean
+edge. The inputs settle within microseconds once the switches close.
 
 swing_detect adds MOS gates on the outputs and nothing on the inputs. The stacks return their
 current to the outputs, which are driven, and at rest they carry a few femtoamperes, so the
@@ -380,9 +341,9 @@ Window
 ~~~~~~
 
 The window must hold the standing level of the inputs, which the offset of the common-mode
-feedback sets. That level is +6.1 mV at tt, +13.0 mV at ss_cold and +0.9 mV at ff_hot against vcm.
-Over mismatch seeds it spreads by about 8 mV rms at tt and 10 mV rms at ss_cold (operating
-points of the front end run by hand, 12 and 5 seeds). A sample outside the window would hold the
+feedback sets. That level is +4.4 mV at tt, +7.1 mV at ss_cold and +5.4 mV at ff_hot against
+vcm. Over 30 mismatch samples it spreads by 3.9 mV rms at tt and ss_cold and 8.0 mV rms at
+ff_hot (cm_window, Results). A sample outside the window would hold the
 reset closed and short the feedback capacitors for good, so the window is n Ut ln 6 rather than a
 few millivolts. cm_window ramps copies of the detector on the same bias lines up and down and
 prints the edges, with the front end's own standing level and the distance to the nearer edge.
@@ -390,18 +351,18 @@ prints the edges, with the front end's own standing level and the distance to th
 ======================== ========= ========= =========
 cm_window figure (mV)    tt        ss_cold   ff_hot
 ======================== ========= ========= =========
-window_high_mv           61.2      56.3      71.5
+window_high_mv           61.2      56.3      71.4
 window_low_mv            -64.6     -60.4     -73.6
-single_high_mv           82.6      75.8      95.9
-single_low_mv            -87.7     -82.4     -98.9
-standing_mv              6.1       13.0      0.9
-window_margin_mv         55.1      43.3      70.6
+single_high_mv           82.5      75.8      95.8
+single_low_mv            -87.7     -82.5     -98.9
+standing_mv              4.4       7.1       5.4
+window_margin_mv         56.9      49.2      66.1
 ======================== ========= ========= =========
 
 The mismatch row draws 30 samples at each corner that is run, with the front end and the
-detector copies drawn apart (``signoff sim signoff/rosnotch.toml cm_window --corner CORNER``).
-The distance is 37.9 to 62.9 mV at tt, 27.4 to 54.9 mV at ss_cold and 59.5 to 75.2 mV at ff_hot.
-At ss_cold the standing level spans -12.5 to +29.2 mV and the high edge 45.9 to 60.4 mV.
+detector copies drawn apart. The distance is 48.0 to 63.5 mV at tt, 40.6 to 58.6 mV at ss_cold
+and 53.4 to 75.1 mV at ff_hot. At ss_cold the standing level spans -1.6 to +16.6 mV and the high
+edge 50.9 to 62.3 mV.
 
 Leakage
 ~~~~~~~
@@ -430,19 +391,19 @@ junctions in the netlist.
 Recovery
 ~~~~~~~~
 
-cm_step starts the front end from a supply ramp with every node at zero and steps both
-electrodes from vdd to 0 and from 0 to vdd through the electrode model. It prints the time after
-which the mean of the two inputs stays within 10 mV of the standing level of the operating point.
-overload first runs a normal signal for 0.6 s, 5 mV peak at 10 Hz (0.5 V peak between the
-outputs) under 100 mV peak of 50 Hz on both electrodes, and voids its figure if the reset line
-falls below vdd/2. It then steps one electrode by +300, -300, +50, -50, +20 and -20 mV under a
-1 mV tone at 10 Hz and takes the tone gain over Hann-weighted windows of two periods. Its figure
-is the end of the last window whose gain is more than 1 dB from the gain before the step, so 0 s
-means that no window was out. The step runs take 1 ms steps, and the deck takes 86 s of one core
-at tt and 78 s at ss_cold. cm_mains holds the body at vdd/2 with 100 or 300 mV peak of 50 Hz on
-it, a stiff source and so the harsher case, and takes over 0.6 to 1.0 s the shift of the 10 Hz
-gain, the 50 Hz rejection (the 10 Hz gain over the gain from the body's common mode to the
-differential output, benches/lib/cm_rejection.sp) and the firings of the reset in each 1 s run.
+cm_step starts the front end from a supply ramp with every node at zero and steps both electrodes
+from vdd to 0 and from 0 to vdd through the electrode model. It prints the time after which the mean
+of the two inputs stays within 10 mV of the standing level of the operating point. overload first
+runs a normal signal for 0.6 s, 5 mV peak at 10 Hz (0.5 V peak between the outputs) under 100 mV
+peak of 50 Hz on both electrodes, and voids its figure if the reset line falls below vdd/2. It then
+steps one electrode by +300, -300, +50, -50, +20 and -20 mV under a 1 mV tone at 10 Hz and takes the
+tone gain over Hann-weighted windows of two periods. Its figure is the end of the last window whose
+gain is more than 1 dB from the gain before the step, so 0 s means that no window was out. The step
+runs take 1 ms steps, and the deck takes 49 s of one core at tt and 56 s at ss_cold in the CI run of
+the Results table. cm_mains holds the body at vdd/2 with 100 or 300 mV peak of 50 Hz on it, a stiff
+source and so the harsher case, and takes over 0.6 to 1.0 s the shift of the 10 Hz gain, the 50 Hz
+rejection (the 10 Hz gain over the gain from the body's common mode to the differential output,
+benches/lib/cm_rejection.sp) and the firings of the reset in each 1 s run.
 
 ================================= ========= ========= ========= ============
 Figure                            tt        ss_cold   ff_hot    Row
@@ -456,15 +417,12 @@ overload, normal signal, rstb V   1.80      1.62      1.98
 ================================= ========= ========= ========= ============
 
 These figures come from ``signoff sim signoff/rosnotch.toml cm_step overload --corner
-tt,ss_cold,ff_hot`` on the circuit with the lead bias, the 32 um current units and the two-diode
-clamps (schematic). With the restoring path in place cm_step read 3.2 to 4.5 s, because the
-inputs took seconds to settle through the pseudo-resistors after the step from 0 to vdd, and
-overload read 7.2 s at ss_cold, where the -20 mV step did not close the reset. Neither slow
-case appears now, and neither cause was traced further. The two-diode clamps let the inputs
-swing further after a step between the supply ends (extremes relative to the standing level,
-above). After a fall the input stands about 0.85 V below ground, where in silicon the n-well of
-the input-side pseudo-resistor half, which sits on the input, would clamp it at a junction
-drop against the substrate. That junction is not in the netlist (see Leakage).
+tt,ss_cold,ff_hot`` on the circuit of the Results table (schematic), and the CI run there read
+the same recovery times. The two-diode clamps let the inputs swing far after a step between the
+supply ends (extremes relative to the standing level, above). After a fall the input stands
+about 0.85 V below ground, where in silicon the n-well of the input-side pseudo-resistor half,
+which sits on the input, would clamp it at a junction drop against the substrate. That junction
+is not in the netlist (see Leakage).
 
 With the replica hung from vcm, the 10 Hz gain under a common mode fell steeply above 100 mV
 (0.7 dB at 200 mV and 2.0 dB at 300 mV at tt and ss_cold), which the bootstrapped replica
@@ -483,9 +441,9 @@ rest as 4kTG on each input (benches/lib/gate_noise.sp).
 =================================== ========= ========= =========
 noise figure                        tt        ss_cold   ff_hot
 =================================== ========= ========= =========
-cm_g_ps, each input                 0.615     0.502     2.900
-pr_g_ps, each input                 0.585     0.431     0.944
-gate_estimate_uvrms                 0.32      0.48      2.79
+cm_g_ps, each input                 0.603     0.499     1.750
+pr_g_ps, each input                 0.590     0.494     0.822
+gate_estimate_uvrms                 0.21      0.11      2.21
 =================================== ========= ========= =========
 
 These figures come from the noise runs of the Results table.
@@ -501,11 +459,9 @@ window.
 Open items
 ----------
 
-- The figures of the Results tables above come from earlier revisions, as each says; those of
-  the lead bias and the wider current units are in their own section.
-- The paths from each input to fixed levels conduct 2.9 pS at ff_hot, three times the
+- The paths from each input to fixed levels conduct 1.75 pS at ff_hot, twice the
   pseudo-resistor. Their noise is counted as the input-path term of the noise estimate
-  (2.79 uVrms at ff_hot), and their effect on the output offset is not benched.
+  (2.21 uVrms at ff_hot), and their effect on the output offset is not benched.
 - The reset keeps its first form: it has no hysteresis beyond the detector's 1 pF nodes and no
   fixed minimum width, and the lead bias does not switch to a low value while the reset is
   closed.

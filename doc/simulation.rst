@@ -185,38 +185,37 @@ Bench CPU times
 ---------------
 
 The table gives the time of each bench in the whole run of signoff/rosnotch.toml in the
-clean-clone .ci/run of commit 649bff8 under ``taskset -c 0,1``, summed over its corners and
+clean-clone .ci/run of commit ad043e6 under ``taskset -c 0,1``, summed over its corners and
 samples. Each is the time from a run's deck to its log in build/signoff/rosnotch/spec, with two
 runs sharing the two cores, so it is close to the CPU time of one core. The model bench and the
-fault reruns (786 s of wall time) are not in this sum, nor is the notch core's configuration.
-The mode-switch run at ff_hot failed its operating point at once in that run, so its row holds
-two runs; a whole run there takes about as long as the other two corners' mean.
+fault reruns (788 s of wall time) are not in this sum, nor is the notch core's configuration.
 
 =============================== ======= ==========================================================
 Bench                           Time    Runs
 =============================== ======= ==========================================================
-notch                           3173 s  tt and 8 mismatch samples
-twotone                         2398 s  three corners
-mode_switch                     1730 s  tt and ss_cold (ff_hot failed at its operating point)
-input_range                     1421 s  three corners
-cm_mains                        554 s   three corners, 10 samples at tt, 5 at each extreme
-settle                          467 s   three corners at 2 and 2.4 kHz
-cm_drift                        454 s   three corners, 10 samples at tt, 5 at each extreme
-bandedge                        259 s   tt
-cm_window                       214 s   three corners and 30 mismatch samples
-clkgen                          171 s   three corners at 2 and 2.4 kHz
-overload                        164 s   three corners
-bandpass_loop, summer_loop      234 s   three corners each
-every other bench               under 50 s each
-total                           11418 s
+notch                           3219 s  tt and 8 mismatch samples
+mode_switch                     2594 s  three corners
+twotone                         2313 s  three corners
+input_range                     1474 s  three corners
+cm_mains                        557 s   three corners, 10 samples at tt, 5 at each extreme
+settle                          518 s   three corners at 2 and 2.4 kHz
+cm_drift                        467 s   three corners, 10 samples at tt, 5 at each extreme
+bandedge                        290 s   tt
+cm_window                       211 s   three corners and 30 mismatch samples at tt
+overload                        156 s   three corners
+clkgen                          137 s   three corners at 2 and 2.4 kHz
+bandpass_loop, summer_loop      237 s   three corners each
+every other bench                       under 50 s each
+total                           12347 s
 =============================== ======= ==========================================================
 
-With the missing mode-switch run, the model bench and the faults, the whole run needs about
-13,000 CPU seconds against the 9,000 s that 75 minutes on two cores allow; that run took
-7195 s of wall time, the whole of CI's 120-minute limit, and the two-core target stands in the
-pending list. The notch bench, whose nine runs take about 3,200 s, is the largest share. Its
-runs hold the clock generator and the bias, which set most of the time points, and a notch run
-driven from sources takes 51 s (notch core configuration).
+With the model bench, the faults, the notch core's configuration, the builds and the test
+command, the whole run took 7574 s of wall time on two cores (126 minutes, about 15,000 CPU
+seconds at most) against the 9,000 s that 75 minutes on two cores allow and CI's 120-minute
+limit, so the two-core target stands in the pending list. The notch bench, whose nine runs take
+about 3,200 s, is the largest share. Its runs hold the clock generator and the bias, which set
+most of the time points, and a notch run driven from sources takes 51 s (notch core
+configuration).
 
 Front-end bench times
 ---------------------

@@ -32,32 +32,25 @@ channel. There is no trim input and no reference pin.
 
 ## Results
 
-The rows below were selected from the table that `tcl/results_table.tcl` made from the values
-file of the clean-clone .ci/run of commit 649bff8 under `taskset -c 0,1`, with shared/ beside it
-and an empty HOME; the datasheet holds every row. That run took 7195 s and ended in SIGNOFF FAIL
-for `signoff/rosnotch.toml`: the operating point of the mode-switch bench failed at ff_hot, so
-its three rows (the 60 Hz mode's gain and rejection, and the switch settling) have no figure in
-the values file at any corner. Their run logs read 40.24 and 40.23 dB, 45.28 and 45.74 dB and
-0.1 s at tt and ss_cold. The channel benches now take a starting guess of the front end at
-rest (benches/lib/channel_start.sp), with which the mode-switch bench at ff_hot read 40.24 dB,
-44.03 dB and 0.1 s, and the two-tone bench at ff_hot 40.22 and 43.97 dB (`signoff sim
-signoff/rosnotch.toml mode_switch --corner ff_hot`, and twotone likewise); a clean-clone CI run
-with that change was not made. The notch
-core is its extracted layout in every channel run; the front end, bias and clock generator are
-schematics; model rows are the behavioural model. Rows that are not met, or have no figure for
-another reason, stand in `signoff/pending`.
+The rows below were selected from the table that `tcl/results_table.tcl` made from the values file
+of the clean-clone .ci/run of commit ad043e6 under `taskset -c 0,1`, with shared/ beside it and an
+empty HOME; the datasheet holds every row. That run ended in SIGNOFF PASS for both configurations
+and `289 passed, 0 failed`, and took 7574 s, more than CI's 120 minutes on two cores
+(`signoff/pending`, ci_two_cores). The notch core is its extracted layout in every channel run; the
+front end, bias and clock generator are schematics; model rows are the behavioural model. Rows that
+are not met, or have no figure for another reason, stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | tt 60 Hz | ss_cold 60 Hz | ff_hot 60 Hz | Source |
 |---|---|---|---|---|---|---|---|---|
-| gain_10hz, gain_10hz_60hz_mode (dB) | 39.0 to 41.0 | 40.23 | 40.21 | 40.22 | no figure |  |  | extracted notch core |
-| rejection_50hz, rejection_60hz (dB) | at least 30.0 | 45.19 | 45.84 | 43.96 | no figure |  |  | extracted notch core |
+| gain_10hz, gain_10hz_60hz_mode (dB) | 39.0 to 41.0 | 40.22 | 40.21 | 40.22 | 40.24 | 40.23 | 40.24 | extracted notch core |
+| rejection_50hz, rejection_60hz (dB) | at least 30.0 | 45.19 | 45.85 | 43.97 | 45.28 | 45.77 | 44.03 | extracted notch core |
 | supply_current (uA) | at most 20.0 | 14.19 |  |  |  |  |  | extracted notch core |
 | noise_irn (uVrms) | at most 25.0 | 10.51 | 10.44 | 11.08 |  |  |  | schematic |
 | cmrr_50hz (dB) | at least 70.0 | 72.52 to 110.3 (30 samples) |  |  |  |  |  | schematic |
 | offset_gain (dB) | at most 1.0 | 0.0752 | 0.0581 | 0.0538 |  |  |  | schematic |
 | frontend_pm (deg) | at least 60.0 | 91.48 | 91.69 | 91.43 |  |  |  | schematic |
 | frontend_cm_pm (deg) | at least 45.0 | 50.65 | 53 | 48.61 |  |  |  | schematic |
-| model_agreement (dB) | at most 3.0 | 1.683 |  |  |  |  |  | model against extracted |
+| model_agreement (dB) | at most 3.0 | 1.686 |  |  |  |  |  | model against extracted |
 | notch_core_rejection (dB) | at least 40.0 | 45.03 |  |  |  |  |  | extracted notch core |
 | notch_core_mismatch (dB) | at least 40.0 | 44.73 to 48.87 (8 samples) |  |  |  |  |  | extracted notch core |
 | clock_nonoverlap, clock_nonoverlap_60hz_mode (ns) | at least 100.0 | 260 | 442 | 183 | 257 | 447 | 184 | schematic |
@@ -80,9 +73,9 @@ another reason, stand in `signoff/pending`.
 | model_gain, model_gain_60hz_mode (dB) | 39.0 to 41.0 | 40.18 | 40.18 | 40.26 | 40.2 | 40.2 | 40.28 | model |
 | model_rejection, model_rejection_60hz (dB) | at least 30.0 | 43.51 | 44.58 | 42.35 | 43.53 | 44.6 | 42.38 | model |
 | model_band_edge, model_band_edge_60hz_mode (dB) | at least -3.0 | -1.34 | -1.348 | -1.324 | -1.306 | -1.315 | -1.29 | model |
-| input_range (dB) | -0.5 to 0.5 | 0.006 | 0.0054 | 0.0103 |  |  |  | extracted notch core |
-| frontend_range_saturation (mV) | at least 50.0 | 68.43 | 65.81 | 73.23 |  |  |  | extracted notch core |
-| mode_switch_settling (s) | at most 0.2 | no figure |  |  |  |  |  | extracted notch core |
+| input_range (dB) | -0.5 to 0.5 | 0.0065 | 0.0055 | 0.01 |  |  |  | extracted notch core |
+| frontend_range_saturation (mV) | at least 50.0 | 68.43 | 65.81 | 73.22 |  |  |  | extracted notch core |
+| mode_switch_settling (s) | at most 0.2 | 0.1 | 0.1 | 0.1 |  |  |  | extracted notch core |
 
 The drawn notch core's own configuration (`signoff run signoff/notch_core.toml`, same run) ended
 in SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout slip caught, and both of its
