@@ -340,13 +340,13 @@ detector adds no noise at the inputs.
 Window
 ~~~~~~
 
-The window must hold the standing level of the inputs, which the offset of the common-mode
-feedback sets. That level is +4.4 mV at tt, +7.1 mV at ss_cold and +5.4 mV at ff_hot against
-vcm. Over 30 mismatch samples it spreads by 3.9 mV rms at tt and ss_cold and 8.0 mV rms at
-ff_hot (cm_window, Results). A sample outside the window would hold the
-reset closed and short the feedback capacitors for good, so the window is n Ut ln 6 rather than a
-few millivolts. cm_window ramps copies of the detector on the same bias lines up and down and
-prints the edges, with the front end's own standing level and the distance to the nearer edge.
+The window must hold the standing level of the inputs, which the offset of the common-mode feedback
+sets. That level is +4.4 mV at tt, +7.1 mV at ss_cold and +5.4 mV at ff_hot against vcm. Over 30
+mismatch samples a corner it spreads by 3.9 mV rms at tt and ss_cold and 8.0 mV rms at ff_hot
+(cm_window's mismatch runs of the Results section). A sample outside the window would hold the reset
+closed and short the feedback capacitors for good, so the window is n Ut ln 6 rather than a few
+millivolts. cm_window ramps copies of the detector on the same bias lines up and down and prints the
+edges, with the front end's own standing level and the distance to the nearer edge.
 
 ======================== ========= ========= =========
 cm_window figure (mV)    tt        ss_cold   ff_hot
@@ -359,10 +359,10 @@ standing_mv              4.4       7.1       5.4
 window_margin_mv         56.9      49.2      66.1
 ======================== ========= ========= =========
 
-The mismatch row draws 30 samples at each corner that is run, with the front end and the
-detector copies drawn apart. The distance is 48.0 to 63.5 mV at tt, 40.6 to 58.6 mV at ss_cold
-and 53.4 to 75.1 mV at ff_hot. At ss_cold the standing level spans -1.6 to +16.6 mV and the high
-edge 50.9 to 62.3 mV.
+The mismatch row draws 30 samples at tt in CI, with the front end and the detector copies drawn
+apart, and the same run at the extremes was made by hand (Results). The distance is 48.0 to 63.5 mV
+at tt, 40.6 to 58.6 mV at ss_cold and 53.4 to 75.1 mV at ff_hot. At ss_cold the standing level spans
+-1.6 to +16.6 mV and the high edge 50.9 to 62.3 mV.
 
 Leakage
 ~~~~~~~
@@ -459,8 +459,8 @@ window.
 Open items
 ----------
 
-- The paths from each input to fixed levels conduct 1.75 pS at ff_hot, twice the
-  pseudo-resistor. Their noise is counted as the input-path term of the noise estimate
+- Each input conducts 1.75 pS to fixed levels at ff_hot, of which the pseudo-resistor carries
+  0.82 pS. The other paths' noise is counted as the input-path term of the noise estimate
   (2.21 uVrms at ff_hot), and their effect on the output offset is not benched.
 - The reset keeps its first form: it has no hysteresis beyond the detector's 1 pF nodes and no
   fixed minimum width, and the lead bias does not switch to a low value while the reset is
